@@ -1,0 +1,46 @@
+PYTHON ?= python3
+CONFIG := signoff/tabrel.toml
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+RTL := rtl/tabrel_control.sv
+
+.PHONY: all build cosim control test unit signoff convert clean
+
+all: build
+
+build: cosim control
+
+# CO-SIMULATION IMAGES
+cosim: build/cosim/bank1.vvp build/cosim/bank2.vvp build/cosim/bank3.vvp
+
+build/cosim/bank%.vvp: bench/cosim/tabrel_bank.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Ptabrel_bank.CHANNELS=$* -s tabrel_bank -o $@ $^
+
+# CONTROL AS KIT CELLS
+control: build/control/tabrel_control.spice
+
+build/control/tabrel_control.json: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/control/synth.log -p "read_slang $(RTL) --top tabrel_control; \
+		synth -top tabrel_control -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+		hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt -purge; \
+		insbuf -buf sg13g2_buf_1 A X; opt_clean; stat -liberty $(LIBERTY); write_json $@"
+
+build/control/tabrel_control.spice: build/control/tabrel_control.json tabrel/netlist.py
+	$(PYTHON) -m tabrel.netlist $< $(CELLS_SPICE) --top tabrel_control --out $@
+
+# CHECKS
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+convert: build
+	signoff sim $(CONFIG) function --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,149 @@
+// Conversion control and counting decimator of the Tabrel channel.
+`timescale 1ns / 1ps
+
+module tabrel_control (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [7:0] gain,      // G - 1
+    input  logic [7:0] osr,       // OSR - 1
+    input  logic       shunt,
+    input  logic       d,         // comparator decision, 1 when vout is below vmid
+    output logic       int_on,
+    output logic       rstwe_n,
+    output logic       rstp_n,
+    output logic       az_n,
+    output logic       up,
+    output logic       dn,
+    output logic       stb,
+    output logic [7:0] code,
+    output logic       ready,
+    output logic       ovr
+);
+
+    // SETTINGS OF THE RUNNING CONVERSION
+    logic [7:0] gain_q, osr_q;
+    logic       shunt_q;
+    logic       running;
+
+    // POSITION
+    logic [7:0] period;           // dsClk period, 0 is the reset
+    logic [7:0] cycle;            // clock cycle within the period
+    logic [7:0] count;
+    logic       in_reset;
+    logic       strobe_due;       // last cycle of an integration period
+    logic       toggle;
+
+    // OSR below 4 gives no conversion
+    wire valid_setting = (osr >= 8'd3);
+
+    wire period_end     = (cycle == gain_q);
+    wire conversion_end = running && period_end && (period == osr_q);
+    wire start          = !running || conversion_end;
+
+    // Position of the cycle that the coming edge opens
+    logic [7:0] next_period, next_cycle;
+    logic [7:0] next_gain, next_osr;
+    always_comb begin
+        next_gain = start ? gain : gain_q;
+        next_osr  = start ? osr : osr_q;
+        if (start) begin
+            next_period = 8'd0;
+            next_cycle  = 8'd0;
+        end else if (period_end) begin
+            next_period = period + 8'd1;
+            next_cycle  = 8'd0;
+        end else begin
+            next_period = period;
+            next_cycle  = cycle + 8'd1;
+        end
+    end
+
+    wire next_running = start ? valid_setting : running;
+    wire next_shunt   = start ? shunt : shunt_q;
+    wire decide       = running && period_end && (period != 8'd0);
+
+    // RISING-EDGE PHASES
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_q     <= 8'd0;
+            osr_q      <= 8'd0;
+            shunt_q    <= 1'b0;
+            running    <= 1'b0;
+            period     <= 8'd0;
+            cycle      <= 8'd0;
+            count      <= 8'd0;
+            in_reset   <= 1'b1;
+            strobe_due <= 1'b0;
+            toggle     <= 1'b0;
+            int_on     <= 1'b0;
+            rstwe_n    <= 1'b0;
+            rstp_n     <= 1'b0;
+            up         <= 1'b0;
+            dn         <= 1'b0;
+            code       <= 8'd0;
+            ready      <= 1'b0;
+            ovr        <= 1'b0;
+        end else begin
+            gain_q   <= next_gain;
+            osr_q    <= next_osr;
+            shunt_q  <= next_shunt;
+            running  <= next_running;
+            period   <= next_period;
+            cycle    <= next_cycle;
+            toggle   <= !toggle;
+
+            // decimator
+            if (start)
+                count <= 8'd0;
+            if (decide && !conversion_end)
+                count <= count + {7'd0, d};
+
+            ready <= conversion_end;
+            if (conversion_end) begin
+                code <= count + {7'd0, d};
+                ovr  <= (count + {7'd0, d} == 8'd0) || (count + {7'd0, d} == osr_q);
+            end
+
+            // switches: the reset holds through a setting without conversion
+            in_reset   <= !next_running || next_period == 8'd0;
+            int_on     <= next_running && next_period != 8'd0;
+            rstwe_n    <= next_running && next_period != 8'd0;
+            rstp_n     <= next_running && next_period != 8'd0;
+            strobe_due <= next_running && next_period != 8'd0 && next_cycle == next_gain;
+
+            // DAC pulse in the first cycle of each integration period
+            if (!next_running || next_period == 8'd0 || next_cycle != 8'd0 || next_shunt) begin
+                up <= 1'b0;
+                dn <= 1'b0;
+            end else if (next_period == 8'd1) begin
+                up <= 1'b1;
+                dn <= 1'b0;
+            end else begin
+                up <= !d;
+                dn <= d;
+            end
+        end
+    end
+
+    // FALLING-EDGE PHASES
+    logic az_late, strobe_late, toggle_late;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            az_late     <= 1'b1;
+            strobe_late <= 1'b0;
+            toggle_late <= 1'b0;
+        end else begin
+            az_late     <= in_reset;
+            strobe_late <= strobe_due;
+            toggle_late <= toggle;
+        end
+    end
+
+    // Auto-zero closes half a cycle into the reset and opens on the edge that ends it.
+    assign az_n = !(az_late && in_reset);
+
+    // The strobe rises on the falling edge and falls on the next rising edge, also when
+    // consecutive cycles strobe at G=1.
+    assign stb = strobe_late && (toggle_late == toggle);
+
+endmodule

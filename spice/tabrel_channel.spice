@@ -1,0 +1,28 @@
+.include tabrel_integrator.spice
+.include tabrel_comparator.spice
+.include tabrel_dac.spice
+.include tabrel_bias.spice
+.include tabrel_clkdrv.spice
+
+.subckt tabrel_channel avdd dvdd vss we vref vmid iref
++ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
++ int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i d
+
+* SWITCH DRIVERS
+xclkdrv avdd dvdd vss int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i
++ int intb rstwe rstweb rstp rstpb az azb up upb dn dnb stb stbb tabrel_clkdrv
+
+* INTEGRATOR AND COMPARATOR
+xintegrator avdd vss we vmid vout ibamp az azb rstp rstpb int intb tabrel_integrator
+xcomparator avdd dvdd vss vout vmid ibcmp stb stbb d tabrel_comparator
+
+* DAC AND BIAS
+xdac avdd vss iref vn we vref up upb dn dnb rstwe rstweb
++ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 vcn tabrel_dac
+xbias avdd vss vn ibamp ibcmp vcn tabrel_bias
+
+* WIRES BETWEEN BLOCKS
+cw_we we vss 15f $ wire, DAC core to integrator caps
+cw_vout vout vss 10f $ wire, integrator to comparator
+cw_bias ibamp vss 10f $ wire
+.ends tabrel_channel
