@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/tabrel_control.sv
 
-.PHONY: all build cosim control test unit signoff convert clean
+.PHONY: all build cosim control test unit signoff convert timing clean
 
 all: build
 
@@ -44,3 +44,13 @@ convert: build
 
 clean:
 	rm -rf build
+
+# PHASE TABLES FOR THE DOCUMENTATION
+timing: doc/timing_g1.txt doc/timing_g4.txt
+
+build/logic/timing_table.vvp: bench/logic/timing_table.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+doc/timing_g%.txt: build/logic/timing_table.vvp
+	vvp -n $< +gain=$* | grep -v '\$$finish' > $@

@@ -45,7 +45,7 @@ aout [k23 k22 k21 k20 k19 k18 k17 k16 k15 k14 k13 k12 k11 k10 k9 k8 k7 k6 k5 k4 
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bank3.vvp"] delay=100p
 .model toanalog dac_bridge out_low=0 out_high={dvdd} out_undef=0 input_load=1f t_rise=200p t_fall=200p
 
-.save v(ready2) v(ready1) v(ready0) v(a23) v(a22) v(a21) v(a20) v(a19) v(a18) v(a17) v(a16)
+.save v(dvdd) v(ready2) v(ready1) v(ready0) v(a23) v(a22) v(a21) v(a20) v(a19) v(a18) v(a17) v(a16)
 + v(a15) v(a14) v(a13) v(a12) v(a11) v(a10) v(a9) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
 + v(xzero.xdut.vout) v(xzero.we) v(xplus.xdut.vout) v(xminus.xdut.vout)
 + i(vavdd) i(vdvdd)
@@ -53,10 +53,10 @@ aout [k23 k22 k21 k20 k19 k18 k17 k16 k15 k14 k13 k12 k11 k10 k9 k8 k7 k6 k5 k4 
 .control
 set wr_singlescale
 tran 10n 42u
-let hi = 0.5*dvdd
-let code2 = 128*(a23 gt hi)+64*(a22 gt hi)+32*(a21 gt hi)+16*(a20 gt hi)+8*(a19 gt hi)+4*(a18 gt hi)+2*(a17 gt hi)+(a16 gt hi)
-let code1 = 128*(a15 gt hi)+64*(a14 gt hi)+32*(a13 gt hi)+16*(a12 gt hi)+8*(a11 gt hi)+4*(a10 gt hi)+2*(a9 gt hi)+(a8 gt hi)
-let code0 = 128*(a7 gt hi)+64*(a6 gt hi)+32*(a5 gt hi)+16*(a4 gt hi)+8*(a3 gt hi)+4*(a2 gt hi)+2*(a1 gt hi)+(a0 gt hi)
+let threshold = 0.5*v(dvdd)
+let code2 = 128*(a23 gt threshold)+64*(a22 gt threshold)+32*(a21 gt threshold)+16*(a20 gt threshold)+8*(a19 gt threshold)+4*(a18 gt threshold)+2*(a17 gt threshold)+(a16 gt threshold)
+let code1 = 128*(a15 gt threshold)+64*(a14 gt threshold)+32*(a13 gt threshold)+16*(a12 gt threshold)+8*(a11 gt threshold)+4*(a10 gt threshold)+2*(a9 gt threshold)+(a8 gt threshold)
+let code0 = 128*(a7 gt threshold)+64*(a6 gt threshold)+32*(a5 gt threshold)+16*(a4 gt threshold)+8*(a3 gt threshold)+4*(a2 gt threshold)+2*(a1 gt threshold)+(a0 gt threshold)
 meas tran ready_minus_1 when v(ready2)=0.6 rise=1
 meas tran ready_minus_2 when v(ready2)=0.6 rise=2
 meas tran ready_zero_1 when v(ready1)=0.6 rise=1

@@ -2,7 +2,7 @@
 
 .subckt tabrel_rig avdd dvdd vss ce vref_source vmid_source
 + int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c
-+ params: iin=0 trimp=32 trimn=32
++ params: iin=0 trimp=32 trimn=32 iref_steady=1 iref_start=1u
 
 * RANDLES ELECTRODE
 cdl we solution 100p
@@ -14,7 +14,8 @@ rs solution ce 10k
 rvref vref_source vref 1k
 cvref vref vss 1n
 rvmid vmid_source vmid 1k
-iiref vss iref dc 200n
+iiref vss iref dc {200n*iref_steady}
+iiramp vss iref pwl(0 0 {iref_start} 0 {iref_start+10u} {200n*(1-iref_steady)})
 riref iref vss 1g
 
 * FUSE BANK

@@ -75,6 +75,19 @@ def worst(values):
     return best
 
 
+def offset_and_gain(records, zero, minus, plus):
+    """Offset in codes at zero input, and the error of the code span from minus to plus in percent."""
+    missing = [name for name in (zero, minus, plus) if name not in records]
+    if missing:
+        raise RecordError(f"no record named {', '.join(missing)}")
+    offset = errors({zero: records[zero]})[zero]
+    span = records[plus][3] - records[minus][3]
+    ideal = ideal_code(*records[plus][:3]) - ideal_code(*records[minus][:3])
+    if ideal == 0:
+        raise RecordError(f"{minus} and {plus} have the same ideal code, so they span no gain")
+    return offset, (span / ideal - 1) * 100
+
+
 def read(path):
     try:
         with open(path) as handle:
@@ -88,13 +101,21 @@ def main(argv=None):
     parser.add_argument("records")
     parser.add_argument("--difference", nargs=2, metavar=("FIRST", "SECOND"),
                         help="print difference_codes, the code of FIRST less that of SECOND")
+    parser.add_argument("--offset-gain", nargs=3, metavar=("ZERO", "MINUS", "PLUS"),
+                        help="print the offset at ZERO and the gain error from MINUS to PLUS")
+    parser.add_argument("--label", default="", help="word put into the offset and gain figure names")
     args = parser.parse_args(argv)
     try:
         records = read(args.records)
         for name, (gain, osr, iin, code) in records.items():
             print(f"code_{name} = {code}")
             print(f"ideal_{name} = {ideal_code(gain, osr, iin):.4f}")
-        if args.difference:
+        if args.offset_gain:
+            offset, gain = offset_and_gain(records, *args.offset_gain)
+            label = f"_{args.label}" if args.label else ""
+            print(f"offset{label}_codes = {offset:.4f}")
+            print(f"gain_error{label}_pct = {gain:.4f}")
+        elif args.difference:
             missing = [name for name in args.difference if name not in records]
             if missing:
                 raise RecordError(f"no record named {', '.join(missing)}")

@@ -90,3 +90,25 @@ def test_unknown_name_in_difference_fails(capsys):
     status, _, err = run(capsys, f"{CASES}/gainmod.txt", "--difference", "gain4", "gain2")
     assert status == 1
     assert "gain2" in err
+
+
+# OFFSET AND GAIN
+def test_offset_and_gain(capsys):
+    status, figures, _ = run(capsys, f"{CASES}/trim.txt", "--offset-gain", "zero", "minus", "plus", "--label", "untrimmed")
+    assert status == 0
+    assert float(figures["offset_untrimmed_codes"]) == pytest.approx(2.5)
+    # span 190 codes against an ideal 191.25
+    assert float(figures["gain_error_untrimmed_pct"]) == pytest.approx((190 / 191.25 - 1) * 100, abs=1e-4)
+    assert "offset_codes" not in figures
+
+
+def test_gain_sign_follows_span(capsys):
+    _, figures, _ = run(capsys, f"{CASES}/trim_wide.txt", "--offset-gain", "zero", "minus", "plus")
+    assert float(figures["gain_error_pct"]) == pytest.approx((194 / 191.25 - 1) * 100, abs=1e-4)
+    assert float(figures["offset_codes"]) == pytest.approx(-1.5)
+
+
+def test_offset_gain_needs_its_records(capsys):
+    status, _, err = run(capsys, f"{CASES}/function.txt", "--offset-gain", "zero", "minus", "absent")
+    assert status == 1
+    assert "absent" in err

@@ -1,0 +1,61 @@
+Tabrel start-up: supplies and iref ramp in 10 us, in three orders, control held in reset
+.include rig.spice
+
+* REFERENCES AND COUNTER ELECTRODE
+vvref vref_source 0 1.5
+vvmid vmid_source 0 1.65
+vce ce 0 1.5
+vlo lo 0 0
+rlo lo reset_phase 100
+
+* TOGETHER
+vavdd_together avdd_together 0 pwl(0 0 1u 0 11u {vdd})
+vdvdd_together dvdd_together 0 pwl(0 0 1u 0 11u {dvdd})
+xtogether avdd_together dvdd_together 0 ce vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
++ reset_phase reset_phase reset_phase d_t tabrel_rig iref_steady=0 iref_start=1u
+
+* ANALOG FIRST, LOGIC 10 US LATER
+vavdd_analog avdd_analog 0 pwl(0 0 1u 0 11u {vdd})
+vdvdd_analog dvdd_analog 0 pwl(0 0 21u 0 31u {dvdd})
+xanalog avdd_analog dvdd_analog 0 ce vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
++ reset_phase reset_phase reset_phase d_a tabrel_rig iref_steady=0 iref_start=1u
+
+* LOGIC FIRST, ANALOG 10 US LATER
+vavdd_logic avdd_logic 0 pwl(0 0 21u 0 31u {vdd})
+vdvdd_logic dvdd_logic 0 pwl(0 0 1u 0 11u {dvdd})
+xlogic avdd_logic dvdd_logic 0 ce vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
++ reset_phase reset_phase reset_phase d_l tabrel_rig iref_steady=0 iref_start=21u
+
+.save v(avdd_together) v(dvdd_together) v(avdd_analog) v(dvdd_analog) v(avdd_logic) v(dvdd_logic)
++ v(xtogether.xdut.vout) v(xanalog.xdut.vout) v(xlogic.xdut.vout)
++ v(xtogether.xdut.vn) v(xanalog.xdut.vn) v(xlogic.xdut.vn)
++ v(xtogether.we) v(xanalog.we) v(xlogic.we)
+
+.control
+tran 20n 110u
+* settled: vout within 5 mV and vn within 1 mV of their final values, after both supplies are up
+foreach order together analog logic
+  meas tran avdd_final find v(avdd_$order) at=108u
+  meas tran dvdd_final find v(dvdd_$order) at=108u
+  let avdd_level = 0.999*avdd_final
+  let dvdd_level = 0.999*dvdd_final
+  meas tran avdd_top when v(avdd_$order)=$&avdd_level rise=1
+  meas tran dvdd_top when v(dvdd_$order)=$&dvdd_level rise=1
+  let top = avdd_top + (dvdd_top - avdd_top)*(dvdd_top gt avdd_top)
+  meas tran vout_final find v(x$order.xdut.vout) at=108u
+  meas tran vn_final find v(x$order.xdut.vn) at=108u
+  let vout_error = abs(v(x$order.xdut.vout) - vout_final)
+  let vn_error = abs(v(x$order.xdut.vn) - vn_final)
+  meas tran vout_last when vout_error=5m fall=LAST
+  meas tran vn_last when vn_error=1m fall=LAST
+  let vout_after = (vout_last - top)*(vout_last gt top)
+  let vn_after = (vn_last - top)*(vn_last gt top)
+  let settle_us = 1e6*(vout_after + (vn_after - vout_after)*(vn_after gt vout_after))
+  let we_error = abs(v(x$order.we) - 1.5)
+  meas tran we_excursion max we_error
+  let we_excursion_mv = 1e3*we_excursion
+  echo "order $order"
+  print settle_us we_excursion_mv
+end
+.endc
+.end
