@@ -18,8 +18,9 @@ xcomparator avdd dvdd vss vout vmid ibcmp stb stbb d tabrel_comparator
 
 * DAC AND BIAS
 xdac avdd vss iref vn we vref up upb dn dnb rstwe rstweb
-+ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 vcn tabrel_dac
-xbias avdd vss vn ibamp ibcmp vcn tabrel_bias
++ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 tabrel_dac
+* the iref pin is the DAC's cascode gate, so the bias's cascodes take it too
+xbias avdd vss vn ibamp ibcmp iref tabrel_bias
 
 * WIRES BETWEEN BLOCKS
 cw_we we vss 15f $ wire, DAC core to integrator caps

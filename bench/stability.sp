@@ -1,0 +1,125 @@
+integrator loop stability
+.include ../spice/tabrel_integrator.spice
+
+* The loop is broken between the amplifier gate (gate) and the C2 plate (sum) of the
+* block's core, Middlebrook's way. A 0 V source in series and a zero current source
+* at the gate leave the operating point untouched, one AC run injects a voltage and
+* the other a current, and T = (Tv*Ti - 1)/(Tv + Ti + 2) is exact for this break.
+
+.param vtarget=1.65
+
+* SUPPLIES
+vdd avdd 0 {vdd}
+
+* INTEGRATE PHASE
+vmidi midi_src 0 1.65
+rmidi midi_src midi 1k
+cmidi midi 0 1n
+iibi ibi 0 0.4u                                        $ stands for tabrel_bias
+ribi ibi 0 1g
+xi avdd 0 wei midi vouti ibi 0 avdd 0 avdd avdd 0 gatei sumi tabrel_integrator_core
+vinji gatei sumi dc 0 ac {vac}
+iinji 0 gatei dc 0 ac {iac}
+cdli wei fari 100p                                     $ Randles cell
+rcti wei fari 100meg
+rsi fari cei 10k
+vcei cei 0 1.5                                         $ counter-electrode drive
+cdaci wei 0 30f                                        $ DAC switches on we
+ccmpi vouti 0 20f                                      $ comparator input
+* Bench-only servo that puts vout at vtarget, as the auto-zero would. The gate swing
+* is clamped to 0.3 to 0.9 V, which keeps Newton off a false root. The choke
+* keeps it out of the AC loop (1e18 H is 6e17 Ohm at 0.1 Hz).
+eservo servo 0 vol='0.6 + 0.3*tanh(300*(v(vouti) - {vtarget}))'
+lservo servo gatei 1e18
+
+* AUTO-ZERO PHASE
+vrefa refa_src 0 1.5
+rrefa refa_src refa 1k
+crefa refa 0 1n
+vmida mida_src 0 1.65
+rmida mida_src mida 1k
+cmida mida 0 1n
+iiba iba 0 0.4u                                        $ stands for tabrel_bias
+riba iba 0 1g
+xa avdd 0 wea mida vouta iba avdd 0 avdd 0 0 avdd gatea suma tabrel_integrator_core
+vinja gatea suma dc 0 ac {vac}
+iinja 0 gatea dc 0 ac {iac}
+* WE reset switch of tabrel_dac, bench stand-in
+xtwn wea avdd refa 0 sg13_hv_nmos w=10u l=0.45u ng=4
+xtwp wea 0 refa avdd sg13_hv_pmos w=20u l=0.4u ng=8
+cdla wea fara 100p                                     $ Randles cell
+rcta wea fara 100meg
+rsa fara cea 10k
+vcea cea 0 1.5                                         $ counter-electrode drive
+cdaca wea 0 30f                                        $ DAC switches on we
+ccmpa vouta 0 20f                                      $ comparator input
+
+.param vac=0 iac=0
+.nodeset v(gatei)=0.55 v(vouti)=1.65 v(gatea)=0.55 v(vouta)=0.55 v(servo)=0.55
+
+.control
+set wr_singlescale
+alterparam vac=1
+alterparam iac=0
+reset
+ac dec 40 0.1 1g
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 0.1 1g
+
+* LOOP GAINS
+let tvi = -ac1.v(sumi)/ac1.v(gatei)
+let tii = ac2.i(vinji)/(1 - ac2.i(vinji))
+let ti = (tvi*tii - 1)/(tvi + tii + 2)
+let tva = -ac1.v(suma)/ac1.v(gatea)
+let tia = ac2.i(vinja)/(1 - ac2.i(vinja))
+let ta = (tva*tia - 1)/(tva + tia + 2)
+let magi = db(ti)
+let maga = db(ta)
+let phi = 180/pi*cph(ti)
+let pha = 180/pi*cph(ta)
+let gain_int = db(ac1.v(vouti)/ac1.v(gatei))
+meas ac ugfi when magi=0 fall=last
+meas ac ugfa when maga=0 fall=last
+meas ac phase_i find phi at=ugfi
+meas ac phase_a find pha at=ugfa
+meas ac dcg find maga at=0.1
+meas ac dcgi find gain_int at=0.1
+* phases wrapped into (-180, 180] before the margin is taken
+let pm_integrate_deg = 180 + phase_i - 360*floor((phase_i + 180)/360)
+let pm_autozero_deg = 180 + phase_a - 360*floor((phase_a + 180)/360)
+let ugf_integrate_khz = ugfi/1e3
+let ugf_autozero_mhz = ugfa/1e6
+let dc_gain_db = dcg
+let dc_gain_integrate_db = dcgi
+print pm_integrate_deg pm_autozero_deg ugf_integrate_khz ugf_autozero_mhz dc_gain_db dc_gain_integrate_db
+
+* SWING ENDS
+* Gain and the smallest vds - vdsat of the amplifier stack with vout at
+* vmid -/+ 0.75 V.
+alterparam vac=1
+alterparam iac=0
+alterparam vtarget=0.9
+reset
+ac lin 1 0.1 0.1
+let m1 = @n.xi.xin.nsg13_hv_nmos[vds] - @n.xi.xin.nsg13_hv_nmos[vdss]
+let m2 = @n.xi.xinc.nsg13_hv_nmos[vds] - @n.xi.xinc.nsg13_hv_nmos[vdss]
+let m3 = @n.xi.xldc.nsg13_hv_pmos[vds] - @n.xi.xldc.nsg13_hv_pmos[vdss]
+let m4 = @n.xi.xld.nsg13_hv_pmos[vds] - @n.xi.xld.nsg13_hv_pmos[vdss]
+let gain_low_db = db(v(vouti)/v(gatei))
+let sat_margin_low_mv = 1e3*min(min(m1, m2), min(m3, m4))
+print gain_low_db sat_margin_low_mv
+
+alterparam vtarget=2.4
+reset
+ac lin 1 0.1 0.1
+let m1 = @n.xi.xin.nsg13_hv_nmos[vds] - @n.xi.xin.nsg13_hv_nmos[vdss]
+let m2 = @n.xi.xinc.nsg13_hv_nmos[vds] - @n.xi.xinc.nsg13_hv_nmos[vdss]
+let m3 = @n.xi.xldc.nsg13_hv_pmos[vds] - @n.xi.xldc.nsg13_hv_pmos[vdss]
+let m4 = @n.xi.xld.nsg13_hv_pmos[vds] - @n.xi.xld.nsg13_hv_pmos[vdss]
+let gain_high_db = db(v(vouti)/v(gatei))
+let sat_margin_high_mv = 1e3*min(min(m1, m2), min(m3, m4))
+print gain_high_db sat_margin_high_mv
+.endc
+.end

@@ -1,0 +1,78 @@
+* LEVEL SHIFTER
+* out follows a, outb is its complement. While k is high (dvdd absent) node t is
+* pulled low, which is the state for a = 0.
+.subckt tabrel_clkdrv_shift avdd dvdd vss a k out outb
+xmlp ab a dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmln ab a vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+xmna f a vss vss sg13_hv_nmos w=0.8u l=0.45u
+xmnb t ab vss vss sg13_hv_nmos w=0.8u l=0.45u
+xmpt t f avdd avdd sg13_hv_pmos w=0.22u l=1.2u $ long L so that a 1.08 V gate wins at ss_cold
+xmpf f t avdd avdd sg13_hv_pmos w=0.22u l=1.2u
+xmnz t k vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+xmpo out f avdd avdd sg13_hv_pmos w=1.2u l=0.4u
+xmno out f vss vss sg13_hv_nmos w=0.6u l=0.45u
+xmpob outb t avdd avdd sg13_hv_pmos w=1.2u l=0.4u
+xmnob outb t vss vss sg13_hv_nmos w=0.6u l=0.45u
+.ends tabrel_clkdrv_shift
+
+* DELAY CELL
+.subckt tabrel_clkdrv_delay a y dvdd vss
+xmp1 m a dvdd dvdd sg13_lv_pmos w=0.15u l=4u $ starved stage sets the step
+xmn1 m a vss vss sg13_lv_nmos w=0.15u l=4u
+xmc m vss vss vss sg13_hv_nmos w=3u l=3u $ thick-oxide gate as load, free of gate leakage
+xmp2 mb m dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmn2 mb m vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmp3 n mb dvdd dvdd sg13_lv_pmos w=0.15u l=4u
+xmn3 n mb vss vss sg13_lv_nmos w=0.15u l=4u
+xmc2 n vss vss vss sg13_hv_nmos w=3u l=3u
+xmp4 y n dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmn4 y n vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends tabrel_clkdrv_delay
+
+.subckt tabrel_clkdrv avdd dvdd vss int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i int intb rstwe rstweb rstp rstpb az azb up upb dn dnb stb stbb
+
+* DVDD DETECTOR
+* kn is lifted by a diode stack of 0.1 to 0.5 nA and pulled down while dvdd is
+* present. The stack is the only standing current of the block. Once kn passes
+* the trip point, the weak feedback device takes it to avdd.
+xmd kn dvdd vss vss sg13_hv_nmos w=1u l=0.45u
+xms1 kn kn s1 avdd sg13_hv_pmos w=0.15u l=4u
+xms2 s1 s1 s2 avdd sg13_hv_pmos w=0.15u l=4u
+xms3 s2 s2 s3 avdd sg13_hv_pmos w=0.15u l=4u
+xms4 s3 s3 s4 avdd sg13_hv_pmos w=0.15u l=4u
+xms5 s4 s4 avdd avdd sg13_hv_pmos w=0.15u l=4u
+xmfb kn kb avdd avdd sg13_hv_pmos w=0.15u l=4u
+xmk1p kb kn avdd avdd sg13_hv_pmos w=0.15u l=2u $ low trip point, below the stack's level at 3.0 V
+xmk1n kb kn vss vss sg13_hv_nmos w=1u l=0.45u
+xmk2p k kb avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+xmk2n k kb vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* BREAK-BEFORE-MAKE DELAYS
+* rst follows its input one cell late on both edges. int rises three cells
+* late and falls at once, because a cell's rising delay is the shorter one.
+xdrw rstwe_ni rstwe_nd dvdd vss tabrel_clkdrv_delay
+xdrp rstp_ni rstp_nd dvdd vss tabrel_clkdrv_delay
+xdi1 int_i int_d1 dvdd vss tabrel_clkdrv_delay
+xdi2 int_d1 int_d2 dvdd vss tabrel_clkdrv_delay
+xdi3 int_d2 int_d3 dvdd vss tabrel_clkdrv_delay
+xmgp1 int_n int_i dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmgp2 int_n int_d3 dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmgn1 int_n int_i int_s vss sg13_lv_nmos w=0.3u l=0.13u
+xmgn2 int_s int_d3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmip int_a int_n dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u
+xmin int_a int_n vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* SHIFTERS
+xsint avdd dvdd vss int_a k int intb tabrel_clkdrv_shift
+xsrw avdd dvdd vss rstwe_nd k rstweb rstwe tabrel_clkdrv_shift
+xsrp avdd dvdd vss rstp_nd k rstpb rstp tabrel_clkdrv_shift
+xsaz avdd dvdd vss az_ni k azb az tabrel_clkdrv_shift
+xsup avdd dvdd vss up_i k up upb tabrel_clkdrv_shift
+xsdn avdd dvdd vss dn_i k dn dnb tabrel_clkdrv_shift
+xsstb avdd dvdd vss stb_i k stb stbb tabrel_clkdrv_shift
+
+* WIRE
+ck k vss 5f $ wire
+.ends tabrel_clkdrv

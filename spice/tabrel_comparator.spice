@@ -1,0 +1,59 @@
+.subckt tabrel_comparator avdd dvdd vss vin vmid ib stb stbb d
+
+* BIAS
+xmpb ib ib avdd avdd sg13_hv_pmos w=1u l=4u
+xmpt tail ib avdd avdd sg13_hv_pmos w=2u l=4u $ 0.4 uA tail for 200 ns overload recovery
+
+* PREAMPLIFIER
+xmp1 p1 vin tail avdd sg13_hv_pmos w=4u l=1u
+xmp2 p2 vmid tail avdd sg13_hv_pmos w=4u l=1u
+xmn3 p1 p1 vss vss sg13_hv_nmos w=0.6u l=1u
+xmn4 p2 p2 vss vss sg13_hv_nmos w=0.6u l=1u
+xmn5 p1 p2 vss vss sg13_hv_nmos w=0.3u l=1u $ half-strength cross pair, gain near 2 without hysteresis
+xmn6 p2 p1 vss vss sg13_hv_nmos w=0.3u l=1u
+
+* INTEGRATING STAGE
+xmn7 y1 p1 foot vss sg13_hv_nmos w=0.6u l=1u
+xmn8 y2 p2 foot vss sg13_hv_nmos w=0.6u l=1u
+xmnf foot stb vss vss sg13_hv_nmos w=1u l=0.45u
+xmpr1 y1 stb avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+xmpr2 y2 stb avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+
+* LATCH
+* Each side is fed only through its injector, so the latch cannot fire before
+* one of y1 and y2 has fallen a threshold below avdd.
+xmpi1 h1 y1 avdd avdd sg13_hv_pmos w=0.6u l=0.4u
+xmpi2 h2 y2 avdd avdd sg13_hv_pmos w=0.6u l=0.4u
+xmpl1 o1 o2 h1 avdd sg13_hv_pmos w=0.6u l=0.4u
+xmpl2 o2 o1 h2 avdd sg13_hv_pmos w=0.6u l=0.4u
+xmnl1 o1 o2 vss vss sg13_hv_nmos w=0.6u l=0.45u
+xmnl2 o2 o1 vss vss sg13_hv_nmos w=0.6u l=0.45u
+xmno1 o1 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmno2 o2 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmnh1 h1 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u $ clears the last decision from the injector nodes
+xmnh2 h2 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* OUTPUT LATCH ON DVDD
+* Two inverters isolate the latch from the set and reset devices, whose Miller
+* charge would otherwise favour the previous decision.
+xmpu1 u1 o1 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+xmnu1 u1 o1 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpu2 u2 o2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+xmnu2 u2 o2 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpv1 v1 u1 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+xmnv1 v1 u1 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpv2 v2 u2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u
+xmnv2 v2 u2 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmns qb v1 vss vss sg13_hv_nmos w=0.6u l=0.45u
+xmnr q v2 vss vss sg13_hv_nmos w=0.6u l=0.45u
+xmlp1 q qb dvdd dvdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, overridden by the set and reset devices
+xmln1 q qb vss vss sg13_lv_nmos w=0.15u l=0.5u
+xmlp2 qb q dvdd dvdd sg13_lv_pmos w=0.15u l=0.5u
+xmln2 qb q vss vss sg13_lv_nmos w=0.15u l=0.5u
+xmlp3 d qb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u
+xmln3 d qb vss vss sg13_lv_nmos w=0.4u l=0.13u
+
+* WIRE
+cw1 vin vss 2f $ wire
+cw2 d vss 2f $ wire
+.ends tabrel_comparator

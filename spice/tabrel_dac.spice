@@ -1,0 +1,158 @@
+.subckt tabrel_dac avdd vss iref vn we vref up upb dn dnb rstwe rstweb tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
+
+* NMOS REFERENCE
+* The drop across xrn lifts the cascode gate (the iref pin, also vcn of tabrel_bias) above vn.
+* It holds every mirror drain near 0.45 V and leaves the sink 0.6 V of compliance.
+xrn iref vn vss rhigh w=0.5u l=500u b=0 $ 1.36 Meg
+xmnc_ref vn iref nref vss sg13_hv_nmos w=2u l=1u
+xmna_ref nref vn vss vss sg13_hv_nmos w=3.68u l=80u $ long L, gm/Id near 6 for noise and matching
+xmnb_ref nref vn vss vss sg13_hv_nmos w=0.32u l=60u $ 16 nA slice, twin of trim bit 5
+
+* PMOS REFERENCE
+xmnc_feed vcp iref nfeed vss sg13_hv_nmos w=2u l=1u
+xmna_feed nfeed vn vss vss sg13_hv_nmos w=3.68u l=80u
+xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.32u l=60u
+xrp vp vcp vss rhigh w=0.5u l=500u b=0 $ 1.36 Meg
+xmpc_ref vp vcp pref avdd sg13_hv_pmos w=4u l=1u
+xmpa_ref pref vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ long L, gm/Id near 5
+xmpb_ref pref vp avdd avdd sg13_hv_pmos w=0.32u l=50u $ 16 nA slice, twin of trim bit 5
+
+* +IREF SOURCE
+xmpa_src xp vp avdd avdd sg13_hv_pmos w=3.68u l=40u
+xmpc_src sp vcp xp avdd sg13_hv_pmos w=4u l=1u
+
+* +IREF TRIM
+* bit 5 is a twin of xmpb_ref
+xmpt5 pt5 vp avdd avdd sg13_hv_pmos w=0.32u l=50u
+xmps5 xp tpb5 pt5 avdd sg13_hv_pmos w=0.3u l=0.45u
+* Bits 4 to 0 split a second 16 nA unit over 32 equal legs, which keeps the gate area on vp
+* small so that the mirror settles within the start-up window. Unselected legs dump to vss.
+xmptl ptl vp avdd avdd sg13_hv_pmos w=0.32u l=50u
+xmpl0 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl1 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl2 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl3 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl4 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl5 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl6 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl7 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl8 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl9 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl10 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl11 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl12 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl13 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl14 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl15 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl16 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl17 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl18 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl19 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl20 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl21 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl22 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl23 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl24 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl25 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl26 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl27 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl28 pg1 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl29 pg1 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl30 pg0 vcp ptl avdd sg13_hv_pmos w=1u l=4u
+xmpl31 vss vcp ptl avdd sg13_hv_pmos w=1u l=4u $ always dumped
+xmps4 sp tpb4 pg4 avdd sg13_hv_pmos w=0.3u l=0.45u
+xmpd4 pg4 tpb4 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmps3 sp tpb3 pg3 avdd sg13_hv_pmos w=0.3u l=0.45u
+xmpd3 pg3 tpb3 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmps2 sp tpb2 pg2 avdd sg13_hv_pmos w=0.3u l=0.45u
+xmpd2 pg2 tpb2 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmps1 sp tpb1 pg1 avdd sg13_hv_pmos w=0.3u l=0.45u
+xmpd1 pg1 tpb1 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmps0 sp tpb0 pg0 avdd sg13_hv_pmos w=0.3u l=0.45u
+xmpd0 pg0 tpb0 vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* trim bit inverters
+xmpi5 tpb5 tp5 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmni5 tpb5 tp5 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpi4 tpb4 tp4 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmni4 tpb4 tp4 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpi3 tpb3 tp3 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmni3 tpb3 tp3 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpi2 tpb2 tp2 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmni2 tpb2 tp2 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpi1 tpb1 tp1 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmni1 tpb1 tp1 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpi0 tpb0 tp0 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmni0 tpb0 tp0 vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+* -IREF SINK
+xmna_snk xn vn vss vss sg13_hv_nmos w=3.68u l=80u
+xmnc_snk sn iref xn vss sg13_hv_nmos w=2u l=1u
+
+* -IREF TRIM
+* same split as the +Iref trim, unselected legs dump to avdd
+xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.32u l=60u
+xmns5 xn tn5 nt5 vss sg13_hv_nmos w=0.3u l=0.45u
+xmntl ntl vn vss vss sg13_hv_nmos w=0.32u l=60u
+xmnl0 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl1 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl2 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl3 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl4 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl5 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl6 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl7 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl8 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl9 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl10 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl11 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl12 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl13 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl14 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl15 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl16 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl17 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl18 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl19 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl20 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl21 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl22 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl23 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl24 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl25 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl26 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl27 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl28 ng1 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl29 ng1 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl30 ng0 iref ntl vss sg13_hv_nmos w=1u l=4u
+xmnl31 avdd iref ntl vss sg13_hv_nmos w=1u l=4u $ always dumped
+xmns4 sn tn4 ng4 vss sg13_hv_nmos w=0.3u l=0.45u
+xmnd4 ng4 tn4 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmns3 sn tn3 ng3 vss sg13_hv_nmos w=0.3u l=0.45u
+xmnd3 ng3 tn3 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmns2 sn tn2 ng2 vss sg13_hv_nmos w=0.3u l=0.45u
+xmnd2 ng2 tn2 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmns1 sn tn1 ng1 vss sg13_hv_nmos w=0.3u l=0.45u
+xmnd1 ng1 tn1 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmns0 sn tn0 ng0 vss sg13_hv_nmos w=0.3u l=0.45u
+xmnd0 ng0 tn0 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+
+* STEERING
+xmpu we upb sp avdd sg13_hv_pmos w=0.3u l=0.45u $ minimum size for edge charge on we
+xmpus vref up sp avdd sg13_hv_pmos w=0.3u l=0.45u
+xmnd we dn sn vss sg13_hv_nmos w=0.3u l=0.45u $ minimum size for edge charge on we
+xmnds vref dnb sn vss sg13_hv_nmos w=0.3u l=0.45u
+
+* WE RESET
+* The N to P ratio cancels most of the opening charge. The PMOS leaks into we by GIDL
+* while its gate sits at avdd (14 pA at ff_hot), so it is kept no wider than 500 Ohm needs.
+xmnr we rstwe vref vss sg13_hv_nmos w=14u l=0.45u $ 320 Ohm worst case at ss_cold
+xmpr we rstweb vref avdd sg13_hv_pmos w=36u l=0.4u
+
+* WIRES
+cw_we we vss 10f $ wire
+cw_vref vref vss 10f $ wire
+cw_vn vn vss 20f $ wire
+cw_vp vp vss 10f $ wire
+cw_iref iref vss 20f $ wire
+.ends tabrel_dac
