@@ -17,9 +17,12 @@ vlo lo 0 0
 vosr osr_high 0 pwl(0 0 7u 0 7.001u {dvdd})
 
 * CHANNELS, EACH FROM THE RESET STATE WITH ITS INPUT FLOWING
-xminus avdd dvdd 0 ce vref_source vmid_source c2int c2rwe c2rp c2az c2up c2dn c2stb c2d tabrel_rig iin=-150n
-xzero avdd dvdd 0 ce vref_source vmid_source c1int c1rwe c1rp c1az c1up c1dn c1stb c1d tabrel_rig iin=0
-xplus avdd dvdd 0 ce vref_source vmid_source c0int c0rwe c0rp c0az c0up c0dn c0stb c0d tabrel_rig iin=150n
+xminus avdd dvdd 0 we_minus vref_source vmid_source c2int c2rwe c2rp c2az c2up c2dn c2stb c2d tabrel_rig
+xelectrode_minus we_minus ce randles iin=-150n
+xzero avdd dvdd 0 we_zero vref_source vmid_source c1int c1rwe c1rp c1az c1up c1dn c1stb c1d tabrel_rig
+xelectrode_zero we_zero ce randles iin=0
+xplus avdd dvdd 0 we_plus vref_source vmid_source c0int c0rwe c0rp c0az c0up c0dn c0stb c0d tabrel_rig
+xelectrode_plus we_plus ce randles iin=150n
 
 * CONTROL IN ICARUS
 aadc [clk rst_n rst_n rst_n
@@ -47,7 +50,7 @@ aout [k23 k22 k21 k20 k19 k18 k17 k16 k15 k14 k13 k12 k11 k10 k9 k8 k7 k6 k5 k4 
 
 .save v(dvdd) v(ready2) v(ready1) v(ready0) v(a23) v(a22) v(a21) v(a20) v(a19) v(a18) v(a17) v(a16)
 + v(a15) v(a14) v(a13) v(a12) v(a11) v(a10) v(a9) v(a8) v(a7) v(a6) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0)
-+ v(xzero.xdut.vout) v(xzero.we) v(xplus.xdut.vout) v(xminus.xdut.vout)
++ v(xzero.xdut.vout) v(we_zero) v(xplus.xdut.vout) v(xminus.xdut.vout)
 + i(vavdd) i(vdvdd)
 
 .control

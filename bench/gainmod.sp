@@ -17,8 +17,10 @@ vlo lo 0 0
 vosr osr_high 0 pwl(0 0 7u 0 7.001u {dvdd})
 
 * CHANNELS
-xgain4 avdd dvdd 0 ce vref_source vmid_source c1int c1rwe c1rp c1az c1up c1dn c1stb c1d tabrel_rig iin=37.5n
-xgain1 avdd dvdd 0 ce vref_source vmid_source c0int c0rwe c0rp c0az c0up c0dn c0stb c0d tabrel_rig iin=150n
+xgain4 avdd dvdd 0 we_gain4 vref_source vmid_source c1int c1rwe c1rp c1az c1up c1dn c1stb c1d tabrel_rig
+xelectrode_gain4 we_gain4 ce randles iin=37.5n
+xgain1 avdd dvdd 0 we_gain1 vref_source vmid_source c0int c0rwe c0rp c0az c0up c0dn c0stb c0d tabrel_rig
+xelectrode_gain1 we_gain1 ce randles iin=150n
 
 * CONTROL IN ICARUS
 aadc [clk rst_n rst_n

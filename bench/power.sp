@@ -20,7 +20,8 @@ rhi hi setting_high 100
 rlo lo setting_low 100
 
 * CHANNEL AT 100 nA, OSR 16
-xchannel avdd dvdd 0 ce vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c tabrel_rig iin=100n
+xchannel avdd dvdd 0 we_channel vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c tabrel_rig
+xelectrode_channel we_channel ce randles iin=100n
 
 * CONTROL AS KIT CELLS
 xcontrol clk rst_n

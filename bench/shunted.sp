@@ -17,7 +17,8 @@ vlo lo 0 0
 vosr osr_high 0 pwl(0 0 7u 0 7.001u {dvdd})
 
 * CHANNEL
-xshunted avdd dvdd 0 ce vref_source vmid_source c0int c0rwe c0rp c0az c0up c0dn c0stb c0d tabrel_rig iin=0
+xshunted avdd dvdd 0 we_shunted vref_source vmid_source c0int c0rwe c0rp c0az c0up c0dn c0stb c0d tabrel_rig
+xelectrode_shunted we_shunted ce randles iin=0
 
 * CONTROL IN ICARUS
 aadc [clk rst_n lo lo lo lo lo lo lo lo
@@ -31,7 +32,7 @@ aout [r0] [ready0] toanalog
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/bank1.vvp"] delay=100p
 .model toanalog dac_bridge out_low=0 out_high={dvdd} out_undef=0 input_load=1f t_rise=200p t_fall=200p
 
-.save v(ready0) v(c0int) v(xshunted.xdut.vout) v(xshunted.vmid) v(xshunted.we)
+.save v(ready0) v(c0int) v(xshunted.xdut.vout) v(xshunted.vmid) v(we_shunted)
 
 .control
 tran 10n 138u

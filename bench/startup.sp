@@ -11,25 +11,28 @@ rlo lo reset_phase 100
 * TOGETHER
 vavdd_together avdd_together 0 pwl(0 0 1u 0 11u {vdd})
 vdvdd_together dvdd_together 0 pwl(0 0 1u 0 11u {dvdd})
-xtogether avdd_together dvdd_together 0 ce vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
+xtogether avdd_together dvdd_together 0 we_together vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
 + reset_phase reset_phase reset_phase d_t tabrel_rig iref_steady=0 iref_start=1u
+xelectrode_together we_together ce randles iin=0
 
 * ANALOG FIRST, LOGIC 10 US LATER
 vavdd_analog avdd_analog 0 pwl(0 0 1u 0 11u {vdd})
 vdvdd_analog dvdd_analog 0 pwl(0 0 21u 0 31u {dvdd})
-xanalog avdd_analog dvdd_analog 0 ce vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
+xanalog avdd_analog dvdd_analog 0 we_analog vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
 + reset_phase reset_phase reset_phase d_a tabrel_rig iref_steady=0 iref_start=1u
+xelectrode_analog we_analog ce randles iin=0
 
 * LOGIC FIRST, ANALOG 10 US LATER
 vavdd_logic avdd_logic 0 pwl(0 0 21u 0 31u {vdd})
 vdvdd_logic dvdd_logic 0 pwl(0 0 1u 0 11u {dvdd})
-xlogic avdd_logic dvdd_logic 0 ce vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
+xlogic avdd_logic dvdd_logic 0 we_logic vref_source vmid_source reset_phase reset_phase reset_phase reset_phase
 + reset_phase reset_phase reset_phase d_l tabrel_rig iref_steady=0 iref_start=21u
+xelectrode_logic we_logic ce randles iin=0
 
 .save v(avdd_together) v(dvdd_together) v(avdd_analog) v(dvdd_analog) v(avdd_logic) v(dvdd_logic)
 + v(xtogether.xdut.vout) v(xanalog.xdut.vout) v(xlogic.xdut.vout)
 + v(xtogether.xdut.vn) v(xanalog.xdut.vn) v(xlogic.xdut.vn)
-+ v(xtogether.we) v(xanalog.we) v(xlogic.we)
++ v(we_together) v(we_analog) v(we_logic)
 
 .control
 tran 20n 110u
@@ -51,7 +54,7 @@ foreach order together analog logic
   let vout_after = (vout_last - top)*(vout_last gt top)
   let vn_after = (vn_last - top)*(vn_last gt top)
   let settle_us = 1e6*(vout_after + (vn_after - vout_after)*(vn_after gt vout_after))
-  let we_error = abs(v(x$order.we) - 1.5)
+  let we_error = abs(v(we_$order) - 1.5)
   meas tran we_excursion max we_error
   let we_excursion_mv = 1e3*we_excursion
   echo "order $order"

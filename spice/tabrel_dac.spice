@@ -28,38 +28,12 @@ xmps5 xp tpb5 pt5 avdd sg13_hv_pmos w=0.3u l=0.45u
 * Bits 4 to 0 split a second 16 nA unit over 32 equal legs, which keeps the gate area on vp
 * small so that the mirror settles within the start-up window. Unselected legs dump to vss.
 xmptl ptl vp avdd avdd sg13_hv_pmos w=0.32u l=50u
-xmpl0 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl1 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl2 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl3 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl4 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl5 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl6 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl7 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl8 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl9 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl10 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl11 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl12 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl13 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl14 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl15 pg4 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl16 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl17 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl18 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl19 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl20 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl21 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl22 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl23 pg3 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl24 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl25 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl26 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl27 pg2 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl28 pg1 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl29 pg1 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl30 pg0 vcp ptl avdd sg13_hv_pmos w=1u l=4u
-xmpl31 vss vcp ptl avdd sg13_hv_pmos w=1u l=4u $ always dumped
+xmpl4 pg4 vcp ptl avdd sg13_hv_pmos w=16u l=4u ng=16 $ 16 of 32 legs
+xmpl3 pg3 vcp ptl avdd sg13_hv_pmos w=8u l=4u ng=8 $ 8 of 32 legs
+xmpl2 pg2 vcp ptl avdd sg13_hv_pmos w=4u l=4u ng=4 $ 4 of 32 legs
+xmpl1 pg1 vcp ptl avdd sg13_hv_pmos w=2u l=4u ng=2 $ 2 of 32 legs
+xmpl0 pg0 vcp ptl avdd sg13_hv_pmos w=1u l=4u ng=1 $ 1 of 32 legs
+xmpldump vss vcp ptl avdd sg13_hv_pmos w=1u l=4u ng=1 $ always dumped
 xmps4 sp tpb4 pg4 avdd sg13_hv_pmos w=0.3u l=0.45u
 xmpd4 pg4 tpb4 vss vss sg13_hv_nmos w=0.3u l=0.45u
 xmps3 sp tpb3 pg3 avdd sg13_hv_pmos w=0.3u l=0.45u
@@ -94,38 +68,12 @@ xmnc_snk sn iref xn vss sg13_hv_nmos w=2u l=1u
 xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.32u l=60u
 xmns5 xn tn5 nt5 vss sg13_hv_nmos w=0.3u l=0.45u
 xmntl ntl vn vss vss sg13_hv_nmos w=0.32u l=60u
-xmnl0 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl1 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl2 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl3 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl4 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl5 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl6 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl7 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl8 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl9 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl10 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl11 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl12 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl13 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl14 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl15 ng4 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl16 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl17 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl18 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl19 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl20 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl21 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl22 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl23 ng3 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl24 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl25 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl26 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl27 ng2 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl28 ng1 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl29 ng1 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl30 ng0 iref ntl vss sg13_hv_nmos w=1u l=4u
-xmnl31 avdd iref ntl vss sg13_hv_nmos w=1u l=4u $ always dumped
+xmnl4 ng4 iref ntl vss sg13_hv_nmos w=16u l=4u ng=16 $ 16 of 32 legs
+xmnl3 ng3 iref ntl vss sg13_hv_nmos w=8u l=4u ng=8 $ 8 of 32 legs
+xmnl2 ng2 iref ntl vss sg13_hv_nmos w=4u l=4u ng=4 $ 4 of 32 legs
+xmnl1 ng1 iref ntl vss sg13_hv_nmos w=2u l=4u ng=2 $ 2 of 32 legs
+xmnl0 ng0 iref ntl vss sg13_hv_nmos w=1u l=4u ng=1 $ 1 of 32 legs
+xmnldump avdd iref ntl vss sg13_hv_nmos w=1u l=4u ng=1 $ always dumped
 xmns4 sn tn4 ng4 vss sg13_hv_nmos w=0.3u l=0.45u
 xmnd4 ng4 tn4 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
 xmns3 sn tn3 ng3 vss sg13_hv_nmos w=0.3u l=0.45u
