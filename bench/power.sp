@@ -12,7 +12,7 @@ vce ce 0 1.5
 * CLOCK, RESET AND SETTINGS
 vclk clk_source 0 pulse(0 {dvdd} 0 1n 1n 249n 500n)
 xbclk clk clk_source dvdd 0 sg13g2_buf_2
-vrst rst_source 0 pwl(0 0 3.1u 0 3.101u {dvdd})
+vrst rst_source 0 pwl(0 0 2.1u 0 2.101u {dvdd})
 rrst rst_source rst_n 100
 vhi hi 0 {dvdd}
 vlo lo 0 0
@@ -33,14 +33,14 @@ xcontrol clk rst_n
 .save i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(ready)
 
 .control
-tran 10n 20u
-* one whole conversion of 16 periods, after the first
-meas tran ready_1 when v(ready)=0.6 rise=1
-meas tran ready_2 when v(ready)=0.6 rise=2
+tran 10n 11u
+* the first whole conversion, 16 periods of 500 ns up to its ready edge
+meas tran window_end when v(ready)=0.6 rise=1
+let window_start = window_end - 8u
 let analog_power = -i(vavdd)*v(avdd)
 let logic_power = -i(vdvdd)*v(dvdd)
-meas tran analog_w avg analog_power from=$&ready_1 to=$&ready_2
-meas tran logic_w avg logic_power from=$&ready_1 to=$&ready_2
+meas tran analog_w avg analog_power from=$&window_start to=$&window_end
+meas tran logic_w avg logic_power from=$&window_start to=$&window_end
 let analog_uw = analog_w*1e6
 let logic_uw = logic_w*1e6
 let total_uw = analog_uw + logic_uw

@@ -1,14 +1,17 @@
 .include ../spice/tabrel_channel.spice
 
-.subckt tabrel_rig avdd dvdd vss ce vref_source vmid_source
-+ int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c
-+ params: iin=0 trimp=32 trimn=32 iref_steady=1 iref_start=1u
-
 * RANDLES ELECTRODE
+* Positive iin flows out of the electrode into we.
+.subckt randles we ce params: iin=0
 cdl we solution 100p
 rct we solution 100meg
 ifaradaic solution we dc {iin}
 rs solution ce 10k
+.ends randles
+
+.subckt tabrel_rig avdd dvdd vss we vref_source vmid_source
++ int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c
++ params: trimp=32 trimn=32 iref_steady=1 iref_start=1u
 
 * REFERENCES
 rvref vref_source vref 1k

@@ -1,5 +1,8 @@
-integrator loop stability
+Tabrel stability: integrator loop in the integrate phase and amplifier in auto-zero, with bias, DAC and comparator
 .include ../spice/tabrel_integrator.spice
+.include ../spice/tabrel_dac.spice
+.include ../spice/tabrel_bias.spice
+.include ../spice/tabrel_comparator.spice
 
 * The loop is broken between the amplifier gate (gate) and the C2 plate (sum) of the
 * block's core, Middlebrook's way. A 0 V source in series and a zero current source
@@ -10,13 +13,21 @@ integrator loop stability
 
 * SUPPLIES
 vdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
 
 * INTEGRATE PHASE
 vmidi midi_src 0 1.65
 rmidi midi_src midi 1k
 cmidi midi 0 1n
-iibi ibi 0 0.4u                                        $ stands for tabrel_bias
-ribi ibi 0 1g
+vrefi refi_src 0 1.5
+rrefi refi_src refi 1k
+crefi refi 0 1n
+iirefi 0 irefi 200n
+rirefi irefi 0 1g
+* DAC on the shunt and WE released, trims at 32
+xdaci avdd 0 irefi vni wei refi 0 avdd 0 avdd 0 avdd 0 0 0 0 0 avdd 0 0 0 0 0 avdd tabrel_dac
+xbiasi avdd 0 vni ibi cmpbi irefi tabrel_bias
+xcmpi avdd dvdd 0 vouti midi cmpbi 0 avdd di tabrel_comparator
 xi avdd 0 wei midi vouti ibi 0 avdd 0 avdd avdd 0 gatei sumi tabrel_integrator_core
 vinji gatei sumi dc 0 ac {vac}
 iinji 0 gatei dc 0 ac {iac}
@@ -24,8 +35,6 @@ cdli wei fari 100p                                     $ Randles cell
 rcti wei fari 100meg
 rsi fari cei 10k
 vcei cei 0 1.5                                         $ counter-electrode drive
-cdaci wei 0 30f                                        $ DAC switches on we
-ccmpi vouti 0 20f                                      $ comparator input
 * Bench-only servo that puts vout at vtarget, as the auto-zero would. The gate swing
 * is clamped to 0.3 to 0.9 V, which keeps Newton off a false root. The choke
 * keeps it out of the AC loop (1e18 H is 6e17 Ohm at 0.1 Hz).
@@ -39,20 +48,19 @@ crefa refa 0 1n
 vmida mida_src 0 1.65
 rmida mida_src mida 1k
 cmida mida 0 1n
-iiba iba 0 0.4u                                        $ stands for tabrel_bias
-riba iba 0 1g
+iirefa 0 irefa 200n
+rirefa irefa 0 1g
+* DAC on the shunt and WE held on vref, trims at 32
+xdaca avdd 0 irefa vna wea refa 0 avdd 0 avdd avdd 0 0 0 0 0 0 avdd 0 0 0 0 0 avdd tabrel_dac
+xbiasa avdd 0 vna iba cmpba irefa tabrel_bias
+xcmpa avdd dvdd 0 vouta mida cmpba 0 avdd da tabrel_comparator
 xa avdd 0 wea mida vouta iba avdd 0 avdd 0 0 avdd gatea suma tabrel_integrator_core
 vinja gatea suma dc 0 ac {vac}
 iinja 0 gatea dc 0 ac {iac}
-* WE reset switch of tabrel_dac, bench stand-in
-xtwn wea avdd refa 0 sg13_hv_nmos w=10u l=0.45u ng=4
-xtwp wea 0 refa avdd sg13_hv_pmos w=20u l=0.4u ng=8
 cdla wea fara 100p                                     $ Randles cell
 rcta wea fara 100meg
 rsa fara cea 10k
 vcea cea 0 1.5                                         $ counter-electrode drive
-cdaca wea 0 30f                                        $ DAC switches on we
-ccmpa vouta 0 20f                                      $ comparator input
 
 .param vac=0 iac=0
 .nodeset v(gatei)=0.55 v(vouti)=1.65 v(gatea)=0.55 v(vouta)=0.55 v(servo)=0.55

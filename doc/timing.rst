@@ -1,0 +1,25 @@
+Phase timing
+============
+
+The control changes phases on both clock edges. Several phases share an edge at the start
+and the end of the reset period, and ``tabrel_clkdrv`` orders them with fixed delays: at the
+conversion start the integrate switch opens before the WE and plate resets close, and at the
+end of the reset the auto-zero switch opens first, then the resets, and the integrate switch
+closes last. The comparator is strobed in the last half cycle of every integration period,
+and its decision steers the DAC pulse of the next period.
+
+The tables list the switch states just after each edge of one conversion at OSR=4 that
+follows another directly. A 1 means the switch is closed, or the strobe, pulse or ``ready``
+is asserted. Decisions alternate in the bench, so that both pulse signs show. Cycle 0 is the
+reset period's first cycle, and ``ready`` marks the previous conversion's code. The tables
+are written by ``make timing``.
+
+G=1
+---
+
+.. include:: timing_g1.txt
+
+G=4
+---
+
+.. include:: timing_g4.txt

@@ -1,0 +1,67 @@
+# Tabrel
+
+Tabrel is one potentiostat channel for an implantable neurochemical-sensing chip, built as a hard macro on IHP SG13G2. It holds the working electrode (WE) at the virtual ground of a current integrator and converts the redox current, full scale ±200 nA, with a current-mode first-order incremental delta-sigma modulator. The 1-bit switched-current DAC feeds the integrating node for one clock cycle in every G and steers to a shunt at vref otherwise, so the range is set by duty cycle (gain modulation) and not by scaling the reference. A conversion lasts G·OSR cycles of the 2 MHz clock, and the ideal code is (OSR-1)/2·(1 + G·Iin/Iref).
+
+The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_stdcell at 1.08 to 1.32 V, from 0 to 70 C.
+
+## Block diagram
+
+```
+          avdd                                                       dvdd
+ iref ─► tabrel_dac ──── vn ───► tabrel_bias ── ibamp, ibcmp
+         │ ±Iref sources, 6-bit trims, steering and WE reset switches
+         │         ▲ up dn rstwe                 trim_p[5:0] trim_n[5:0]
+ we ─────┴──► tabrel_integrator (amplifier, C1, C2, auto-zero) ◄── az rstp int
+                    │ vout                                       ▲
+                    ▼                                            │
+              tabrel_comparator ◄── stb ────────────────── tabrel_clkdrv (1.2 V to 3.3 V)
+                    │ d                                          ▲
+                    └────────────► tabrel_control (SystemVerilog) ┘
+                                     clk rst_n gain osr shunt ─► code ready ovr
+
+ electrode: we ── Cdl 100 pF ∥ Rct 100 Mohm ∥ Ifaradaic ── Rs 10 kohm ── counter-electrode drive
+```
+
+| Block | File | Contents |
+|---|---|---|
+| tabrel_integrator | `spice/tabrel_integrator.spice` | Telescopic-cascode inverting amplifier, C1 and C2 (1 pF cap_cmim each), compensated auto-zero switch, plate switches |
+| tabrel_comparator | `spice/tabrel_comparator.spice` | Preamplifier, strobed regenerative latch, SR output latch on dvdd |
+| tabrel_dac | `spice/tabrel_dac.spice` | Reference mirrors, ±Iref sources with cascodes, 6-bit trims, steering switches, WE reset switch |
+| tabrel_bias | `spice/tabrel_bias.spice` | Cascode mirrors from vn for the integrator and the comparator |
+| tabrel_clkdrv | `spice/tabrel_clkdrv.spice` | Seven level shifters with true and complement outputs, break-before-make delays, reset state while dvdd is absent |
+| tabrel_control | `rtl/tabrel_control.sv` | Phases, decimator, code, ready and ovr |
+
+`spice/tabrel_channel.spice` wires the five analog blocks. The phase sequence is in `doc/timing.rst`.
+
+## Results
+
+Every figure below comes from the schematic (transistors with estimated wire loads), simulated in ngspice with the control co-simulated in Icarus, at the typical corner (tt, 3.3 V, 1.2 V, 27 C). Each names the `signoff sim signoff/tabrel.toml BENCH --corner tt` run that made it. Corners, mismatch, the drawn core and the model are not in these figures yet.
+
+| Row | Limit | tt | Run |
+|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
+
+## Setting up and running
+
+The project needs, on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, GNU Make and Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+
+```
+make convert    # one conversion of -150, 0 and +150 nA at the typical corner; prints the codes
+make test       # unit tests, then signoff run on signoff/tabrel.toml, whole
+```
+
+`.ci/run` installs what CI needs and runs `make test`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | Block subcircuits and the channel |
+| `rtl/` | Conversion control |
+| `bench/` | Channel benches, block benches (`bench/block/`), the co-simulation bank and the phase-table bench |
+| `tabrel/` | Ideal-code formula, code reader and the kit-cell netlister |
+| `signoff/` | Sign-off configuration, the locked limits' copy and the pending list |
+| `tests/` | Unit tests and their cases |
+| `doc/` | Design review, design failures, phase timing and CPU time |
