@@ -1,6 +1,5 @@
 tabrel_clkdrv block bench
 .include ../../spice/tabrel_clkdrv.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 * avdd ramps first while dvdd stays off, then dvdd comes up at 6 us

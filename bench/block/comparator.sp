@@ -1,6 +1,5 @@
 tabrel_comparator block bench
 .include ../../spice/tabrel_comparator.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES
 va avdd 0 {vdd}

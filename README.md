@@ -39,7 +39,19 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 
 | Row | Limit | tt | Run |
 |---|---|---|---|
-RESULTS_TABLE
+| function_typical | ±3 codes | 0.875 codes (codes 8, 32 and 56 against 7.875, 31.5 and 55.125) | function |
+| gain_modulation | ±2 codes | 0 codes (56 at G=1 and at G=4) | gainmod |
+| offset_untrimmable | ±1 nA | 0.269 nA | shunted |
+| noise (estimate from .noise) | ≤ 1 pA/√Hz | 0.287 pA/√Hz | noise |
+| noise_stretch (estimate from .noise) | ≤ 0.5 pA/√Hz | 0.287 pA/√Hz | noise |
+| power | ≤ 35 µW | 20.2 µW (15.7 from avdd, 4.4 from dvdd) | power |
+| stability_integrate | ≥ 60° | 114.0°, loop unity gain at 70.4 kHz | stability |
+| stability_autozero | ≥ 60° | 75.6°, amplifier DC gain 92.1 dB at its trip point | stability |
+| startup | ≤ 50 µs | 16.2 µs, WE within 1.4 mV of vref once avdd is up | startup |
+| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built (untrimmed: TRIM_FIGURES) | trim |
+| model_agreement | ±2 codes | not built | |
+| logic_bench, logic_reset | 0 | not built | |
+| flow_setup_slack, flow_hold_slack, flow_drc, flow_antenna | ≥ 0 ns, 0 | not built | |
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
