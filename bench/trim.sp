@@ -1,14 +1,13 @@
-Tabrel untrimmed conversions: -150, 0 and +150 nA, G=1, OSR=256, both trims at 32
+Tabrel untrimmed conversion at the trim condition, G=1, OSR=256, both trims at 32
 .include single.spice
+.param iin=0
 
 * SEQUENCE
-* Each input starts from 5 us of reset, converts once at OSR=4 and then at OSR=256, which is
-* the conversion that counts. The input changes while the channel is held in reset.
-vrst rst_n 0 pwl(0 0 5.1u 0 5.101u {dvdd} 135.85u {dvdd} 135.851u 0 141.1u 0 141.101u {dvdd}
-+ 271.85u {dvdd} 271.851u 0 277.1u 0 277.101u {dvdd})
-vosr osr_long 0 pwl(0 0 6.5u 0 6.501u {dvdd} 135.85u {dvdd} 135.851u 0 142.5u 0 142.501u {dvdd}
-+ 271.85u {dvdd} 271.851u 0 278.5u 0 278.501u {dvdd})
-ifaradaic solution we pwl(0 -150n 135.85u -150n 135.851u 0 271.85u 0 271.851u 150n)
+* From 5 us of reset with the input flowing, the channel converts once at OSR=4 and then at
+* OSR=256, which is the conversion that counts.
+vrst rst_n 0 pwl(0 0 5.1u 0 5.101u {dvdd})
+vosr osr_long 0 pwl(0 0 6.5u 0 6.501u {dvdd})
+ifaradaic solution we dc {iin}
 
 * SETTINGS
 vgain7 gain7 0 0
@@ -30,33 +29,17 @@ vosr0 osr0 0 {dvdd}
 vshunt shunt 0 0
 
 .save v(dvdd) v(ready) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xchannel.xdut.vout) v(we)
 
 .control
-tran 10n 407.8u
+tran 10n 135.8u
 let threshold = 0.5*v(dvdd)
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
 + +8*(code3 gt threshold)+4*(code2 gt threshold)+2*(code1 gt threshold)+(code0 gt threshold)
-meas tran ready_1 when v(ready)=0.6 rise=1
-meas tran ready_2 when v(ready)=0.6 rise=2
-meas tran ready_3 when v(ready)=0.6 rise=3
-meas tran ready_4 when v(ready)=0.6 rise=4
-meas tran ready_5 when v(ready)=0.6 rise=5
-meas tran ready_6 when v(ready)=0.6 rise=6
-let at_1 = ready_1 + 100n
-let at_2 = ready_2 + 100n
-let at_3 = ready_3 + 100n
-let at_4 = ready_4 + 100n
-let at_5 = ready_5 + 100n
-let at_6 = ready_6 + 100n
-meas tran code_minus_first find code at=$&at_1
-meas tran code_minus find code at=$&at_2
-meas tran code_zero_first find code at=$&at_3
-meas tran code_zero find code at=$&at_4
-meas tran code_plus_first find code at=$&at_5
-meas tran code_plus find code at=$&at_6
-echo "minus 1 256 -150 $&code_minus" > codes.txt
-echo "zero 1 256 0 $&code_zero" >> codes.txt
-echo "plus 1 256 150 $&code_plus" >> codes.txt
+meas tran ready_first when v(ready)=0.6 rise=1
+meas tran ready_measured when v(ready)=0.6 rise=2
+let at_first = ready_first + 100n
+let at_measured = ready_measured + 100n
+meas tran code_first find code at=$&at_first
+meas tran code_measured find code at=$&at_measured
 .endc
 .end

@@ -1,0 +1,1 @@
+r1 a b 1k

@@ -1,0 +1,2 @@
+.subckt tabrel_dac a b
+.ends
