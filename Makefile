@@ -22,7 +22,7 @@ control: build/control/tabrel_control.spice
 
 build/control/tabrel_control.json: $(RTL)
 	@mkdir -p $(@D)
-	yosys -q -l build/control/synth.log -p "read_slang $(RTL) --top tabrel_control; \
+	TMPDIR=/tmp yosys -q -l build/control/synth.log -p "read_slang $(RTL) --top tabrel_control; \
 		synth -top tabrel_control -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
 		hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt -purge; \
 		insbuf -buf sg13g2_buf_1 A X; opt_clean; stat -liberty $(LIBERTY); write_json $@"
