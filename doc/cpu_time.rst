@@ -3,7 +3,7 @@ CPU time
 
 Each bench below was run once at the typical corner with
 ``signoff sim signoff/tabrel.toml BENCH --corner tt``, one ngspice thread a run, on the
-8-core development machine. The times are the user CPU time of that run. Where several runs
+8-core development machine. The block benches take under a minute each. The times are the user CPU time of that run. Where several runs
 shared the machine, the wall time was longer.
 
 .. list-table::
@@ -22,8 +22,8 @@ shared the machine, the wall time was longer.
      - one channel, 136 us (reset, OSR=4, OSR=256 at G=1)
      - 12 min 2 s
    * - trim
-     - one channel, 408 us (three inputs, each with reset, OSR=4 and OSR=256 at G=1)
-     - TRIM_CPU
+     - three ngspice processes at once, one an input, each 136 us (reset, OSR=4, OSR=256 at G=1)
+     - 50 min 35 s in all, 18 min 21 s of wall time
    * - power
      - one channel with the control as kit cells, 11 us
      - 16 min 30 s
@@ -48,4 +48,7 @@ steps of 5 to 50 ps through the fast edges of the low-voltage devices. A relaxed
 nothing.
 
 A bench with three channels in one transient took twice the CPU time of the same three
-conversions run in sequence on one channel, so the channel benches convert in sequence.
+conversions run in sequence on one channel, so the channel benches convert in sequence. The
+trim bench runs its three OSR=256 conversions as separate processes, so that its wall time
+stays near that of one conversion. It refuses mismatch samples until the trim search exists,
+which saves five such runs a sign-off.

@@ -48,7 +48,7 @@ Every figure below comes from the schematic (transistors with estimated wire loa
 | stability_integrate | ≥ 60° | 114.0°, loop unity gain at 70.4 kHz | stability |
 | stability_autozero | ≥ 60° | 75.6°, amplifier DC gain 92.1 dB at its trip point | stability |
 | startup | ≤ 50 µs | 16.2 µs, WE within 1.4 mV of vref once avdd is up | startup |
-| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built; untrimmed, +0.5 codes and +0.92% (codes 31, 128 and 224) | trim |
+| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built; untrimmed, -0.5 codes and +0.92% (codes 31, 127 and 224) | trim |
 | model_agreement | ±2 codes | not built | |
 | logic_bench, logic_reset | 0 | not built | |
 | flow_setup_slack, flow_hold_slack, flow_drc, flow_antenna | ≥ 0 ns, 0 | not built | |
