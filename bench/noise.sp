@@ -27,6 +27,8 @@ rs solution ce 10k
 * BENCH-ONLY DC PATH
 * C1 and C2 leave the amplifier gate without a DC path in the integrate phase.
 rgate_dc xnoise.xdut.xintegrator.g xnoise.xdut.vout 1t
+* the first operating point starts from the integrate-phase levels
+.nodeset v(we)=1.5 v(xnoise.xdut.vout)=1.65
 
 .control
 op

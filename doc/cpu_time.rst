@@ -52,3 +52,7 @@ conversions run in sequence on one channel, so the channel benches convert in se
 trim bench runs its three OSR=256 conversions as separate processes, so that its wall time
 stays near that of one conversion. It refuses mismatch samples until the trim search exists,
 which saves five such runs a sign-off.
+
+A whole ``signoff run signoff/tabrel.toml`` in a clean clone, as ``.ci/run`` calls it, spent
+2550 s in its spec check on the 8-core machine, and the CI script took about 45 minutes in
+all, against the 30 minutes that CI aims at.

@@ -36,3 +36,9 @@ Start-up with references ahead of avdd
    junctions pulled the vref pin to 0.87 V, and the bench read 1.3 V of WE excursion that
    says nothing about the channel. The references and the counter-electrode drive now rise
    with avdd, and the excursion is taken against the vref pin once avdd is up.
+
+Noise operating point at ff_hot
+   The noise bench's first operating point at ff_hot failed gmin and source stepping and
+   converged only through ngspice's transient fallback, which can leave a latch unsettled.
+   A nodeset at the integrate-phase levels of WE and vout now lets every operating point of
+   the bench converge directly, with the same density at all three corners.
