@@ -11,7 +11,7 @@ all: build
 build: cosim control
 
 # CO-SIMULATION IMAGES
-cosim: build/cosim/bank1.vvp build/cosim/bank2.vvp build/cosim/bank3.vvp
+cosim: build/cosim/bank1.vvp
 
 build/cosim/bank%.vvp: bench/cosim/tabrel_bank.sv $(RTL)
 	@mkdir -p $(@D)

@@ -4,37 +4,38 @@ Design failures
 Each failure met while building the channel, with its cause and the fix we kept.
 
 Integrator bias at ff_hot
-   The first cascode bias used rhigh level shifts. The resistor moved by about 33% over the
-   corners and left the input device at the edge of saturation at ff_hot. The cascode gates
-   now come from long, narrow diodes that track the device thresholds, which keeps the input
-   device's drain-source voltage at 0.25 to 0.27 V at every corner.
+   The first cascode bias used rhigh level shifts. In the stability bench at the three
+   corners the resistor moved by about 33% and left the input device at the edge of
+   saturation at ff_hot. The cascode gates now come from long, narrow diodes that track the
+   device thresholds, which keeps the input device's drain-source voltage at 0.25 to 0.27 V
+   at every corner.
 
 Comparator memory at ss_cold
-   Right after vin = 0.9 V the comparator decided +0.5 mV wrongly at ss_cold, because the
-   latch's injector nodes and the set and reset devices' Miller charge kept the previous
-   decision. Reset devices on the injector nodes and two isolating inverters before the dvdd
-   latch removed it.
+   In blk_comparator at ss_cold, right after vin = 0.9 V, the comparator decided +0.5 mV
+   wrongly, because the latch's injector nodes and the set and reset devices' Miller charge
+   kept the previous decision. Reset devices on the injector nodes and two isolating
+   inverters before the dvdd latch removed it.
 
 DAC trim legs and bias start-up
    The first trim array used series stacks of long devices for the low bits. The stacks
-   stalled the operating point, and their gate area on vn stretched the bias start-up to
-   about 59 us, beyond the 50 us of the start-up row. Bits 4 to 0 now split one 16 nA unit
-   over 32 equal legs, grouped 16, 8, 4, 2, 1 and one always dumped.
+   stalled the operating point, and their gate area on vn stretched the bias start-up in
+   blk_bias at tt to about 59 us, beyond the 50 us of the start-up row. Bits 4 to 0 now
+   split one 16 nA unit over 32 equal legs, grouped 16, 8, 4, 2, 1 and one always dumped.
 
 Two co-simulated controls in one deck
    ngspice's Icarus bridge runs one simulator a process. A second ``d_cosim`` instance
    crashed ngspice, and a second transient after ``reset`` hung. Every deck therefore runs
-   one transient, and benches with several channels put all their controls into one
-   ``tabrel_bank`` module.
+   one transient with one control process, and a deck that needs several channels puts all
+   their controls into one ``tabrel_bank`` module.
 
 Relaxed tolerance
-   With ``reltol=1e-3`` the three-channel function bench stopped at 40.8 us with "timestep
-   too small". The channel stays at ``reltol=1e-4`` with Gear integration.
+   With ``reltol=1e-3`` the three-channel function bench at tt stopped at 40.8 us with
+   "timestep too small". The channel stays at ``reltol=1e-4`` with Gear integration.
 
 Start-up with references ahead of avdd
    With vref present through its 1 kohm while avdd was still at 0, the unpowered macro's
-   junctions pulled the vref pin to 0.87 V, and the bench read 1.3 V of WE excursion that
-   says nothing about the channel. The references and the counter-electrode drive now rise
+   junctions pulled the vref pin to 0.87 V, and the start-up bench at tt read 1.3 V of WE
+   excursion that says nothing about the channel. The references and the counter-electrode drive now rise
    with avdd, and the excursion is taken against the vref pin once avdd is up.
 
 Noise operating point at ff_hot
