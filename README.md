@@ -35,7 +35,7 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), simulated in ngspice at the typical corner (tt, 3.3 V, 1.2 V, 27 C). Where the control acts, it is co-simulated in Icarus, and the power bench runs it as kit cells. The clean-clone `signoff run` gave the same figures and met the measured rows at ss_cold and ff_hot as well (power is judged at tt only). Each names the `signoff sim signoff/tabrel.toml BENCH --corner tt` run that made it. Corners, mismatch, the drawn core and the model are not in these figures yet.
+Every figure below comes from the schematic (transistors with estimated wire loads), simulated in ngspice at the typical corner (tt, 3.3 V, 1.2 V, 27 C). Where the control acts, it is co-simulated in Icarus, and the power bench runs it as kit cells. The clean-clone `signoff run` gave the same figures and met the measured rows at ss_cold and ff_hot as well (power is judged at tt only). Each names the `signoff sim signoff/tabrel.toml BENCH --corner tt` run that made it. Mismatch, the crossings of the corners, the drawn core and the model are not in these figures yet.
 
 | Row | Limit | tt | Run |
 |---|---|---|---|
