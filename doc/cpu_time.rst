@@ -55,4 +55,5 @@ which saves five such runs a sign-off.
 
 A whole ``signoff run signoff/tabrel.toml`` in a clean clone, as ``.ci/run`` calls it, spent
 2550 s in its spec check on the 8-core machine, and the CI script took about 45 minutes in
-all, against the 30 minutes that CI aims at.
+all, against the 30 minutes that CI aims at. A second such run spent 2568 s and failed on
+the shunted bench's 30-minute time-out at ss_cold (see ``doc/failures.rst``).

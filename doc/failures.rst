@@ -43,3 +43,9 @@ Noise operating point at ff_hot
    converged only through ngspice's transient fallback, which can leave a latch unsettled.
    A nodeset at the integrate-phase levels of WE and vout now lets every operating point of
    the bench converge directly, with the same density at all three corners.
+
+Bench time-out under the sign-off load
+   In a clean-clone ``signoff run`` the shunted bench at ss_cold had not finished after the
+   default 30 minutes of wall time, because the trim bench's three processes a corner put
+   up to 14 ngspice runs on the 8 cores. The run failed on that time-out alone. The long
+   channel decks (function, gainmod, shunted) now have 60 minutes, like power and trim.
