@@ -4,98 +4,98 @@
 * The drop across xrn lifts the cascode gate (the iref pin, also vcn of tabrel_bias) above vn.
 * It holds every mirror drain near 0.45 V and leaves the sink 0.6 V of compliance.
 xrn iref vn vss rhigh w=0.5u l=500u b=0 $ 1.36 Meg
-xmnc_ref vn iref nref vss sg13_hv_nmos w=2u l=1u
+xmnc_ref vn iref nref vss sg13_hv_nmos w=2u l=1u $ cascode, holds the mirror drains near 0.45 V
 xmna_ref nref vn vss vss sg13_hv_nmos w=3.68u l=80u $ long L, gm/Id near 6 for noise and matching
 xmnb_ref nref vn vss vss sg13_hv_nmos w=0.32u l=60u $ 16 nA slice, twin of trim bit 5
 
 * PMOS REFERENCE
-xmnc_feed vcp iref nfeed vss sg13_hv_nmos w=2u l=1u
-xmna_feed nfeed vn vss vss sg13_hv_nmos w=3.68u l=80u
-xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.32u l=60u
+xmnc_feed vcp iref nfeed vss sg13_hv_nmos w=2u l=1u $ cascode of the feed branch
+xmna_feed nfeed vn vss vss sg13_hv_nmos w=3.68u l=80u $ copy of the NMOS reference, 200 nA into the PMOS reference
+xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.32u l=60u $ 16 nA slice, as in the reference
 xrp vp vcp vss rhigh w=0.5u l=500u b=0 $ 1.36 Meg
-xmpc_ref vp vcp pref avdd sg13_hv_pmos w=4u l=1u
+xmpc_ref vp vcp pref avdd sg13_hv_pmos w=4u l=1u $ PMOS cascode
 xmpa_ref pref vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ long L, gm/Id near 5
 xmpb_ref pref vp avdd avdd sg13_hv_pmos w=0.32u l=50u $ 16 nA slice, twin of trim bit 5
 
 * +IREF SOURCE
-xmpa_src xp vp avdd avdd sg13_hv_pmos w=3.68u l=40u
-xmpc_src sp vcp xp avdd sg13_hv_pmos w=4u l=1u
+xmpa_src xp vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ copy of xmpa_ref, the +Iref source
+xmpc_src sp vcp xp avdd sg13_hv_pmos w=4u l=1u $ cascode, saturated for we from 1.2 to 1.8 V
 
 * +IREF TRIM
 * bit 5 is a twin of xmpb_ref
-xmpt5 pt5 vp avdd avdd sg13_hv_pmos w=0.32u l=50u
-xmps5 xp tpb5 pt5 avdd sg13_hv_pmos w=0.3u l=0.45u
+xmpt5 pt5 vp avdd avdd sg13_hv_pmos w=0.32u l=50u $ trim bit 5, twin of xmpb_ref
+xmps5 xp tpb5 pt5 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch, minimum size
 * Bits 4 to 0 split a second 16 nA unit over 32 equal legs, which keeps the gate area on vp
 * small so that the mirror settles within the start-up window. Unselected legs dump to vss.
-xmptl ptl vp avdd avdd sg13_hv_pmos w=0.32u l=50u
+xmptl ptl vp avdd avdd sg13_hv_pmos w=0.32u l=50u $ 16 nA unit split by bits 4 to 0
 xmpl4 pg4 vcp ptl avdd sg13_hv_pmos w=16u l=4u ng=16 $ 16 of 32 legs
 xmpl3 pg3 vcp ptl avdd sg13_hv_pmos w=8u l=4u ng=8 $ 8 of 32 legs
 xmpl2 pg2 vcp ptl avdd sg13_hv_pmos w=4u l=4u ng=4 $ 4 of 32 legs
 xmpl1 pg1 vcp ptl avdd sg13_hv_pmos w=2u l=4u ng=2 $ 2 of 32 legs
 xmpl0 pg0 vcp ptl avdd sg13_hv_pmos w=1u l=4u ng=1 $ 1 of 32 legs
 xmpldump vss vcp ptl avdd sg13_hv_pmos w=1u l=4u ng=1 $ always dumped
-xmps4 sp tpb4 pg4 avdd sg13_hv_pmos w=0.3u l=0.45u
-xmpd4 pg4 tpb4 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmps3 sp tpb3 pg3 avdd sg13_hv_pmos w=0.3u l=0.45u
-xmpd3 pg3 tpb3 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmps2 sp tpb2 pg2 avdd sg13_hv_pmos w=0.3u l=0.45u
-xmpd2 pg2 tpb2 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmps1 sp tpb1 pg1 avdd sg13_hv_pmos w=0.3u l=0.45u
-xmpd1 pg1 tpb1 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmps0 sp tpb0 pg0 avdd sg13_hv_pmos w=0.3u l=0.45u
-xmpd0 pg0 tpb0 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmps4 sp tpb4 pg4 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch, minimum size
+xmpd4 pg4 tpb4 vss vss sg13_hv_nmos w=0.3u l=0.45u $ dump switch, minimum size
+xmps3 sp tpb3 pg3 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch
+xmpd3 pg3 tpb3 vss vss sg13_hv_nmos w=0.3u l=0.45u $ dump switch
+xmps2 sp tpb2 pg2 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch
+xmpd2 pg2 tpb2 vss vss sg13_hv_nmos w=0.3u l=0.45u $ dump switch
+xmps1 sp tpb1 pg1 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch
+xmpd1 pg1 tpb1 vss vss sg13_hv_nmos w=0.3u l=0.45u $ dump switch
+xmps0 sp tpb0 pg0 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch
+xmpd0 pg0 tpb0 vss vss sg13_hv_nmos w=0.3u l=0.45u $ dump switch
 
 * trim bit inverters
-xmpi5 tpb5 tp5 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmni5 tpb5 tp5 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmpi4 tpb4 tp4 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmni4 tpb4 tp4 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmpi3 tpb3 tp3 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmni3 tpb3 tp3 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmpi2 tpb2 tp2 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmni2 tpb2 tp2 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmpi1 tpb1 tp1 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmni1 tpb1 tp1 vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmpi0 tpb0 tp0 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmni0 tpb0 tp0 vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmpi5 tpb5 tp5 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ static trim inverter, minimum size
+xmni5 tpb5 tp5 vss vss sg13_hv_nmos w=0.3u l=0.45u $ static trim inverter, minimum size
+xmpi4 tpb4 tp4 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ static trim inverter
+xmni4 tpb4 tp4 vss vss sg13_hv_nmos w=0.3u l=0.45u $ static trim inverter
+xmpi3 tpb3 tp3 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ static trim inverter
+xmni3 tpb3 tp3 vss vss sg13_hv_nmos w=0.3u l=0.45u $ static trim inverter
+xmpi2 tpb2 tp2 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ static trim inverter
+xmni2 tpb2 tp2 vss vss sg13_hv_nmos w=0.3u l=0.45u $ static trim inverter
+xmpi1 tpb1 tp1 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ static trim inverter
+xmni1 tpb1 tp1 vss vss sg13_hv_nmos w=0.3u l=0.45u $ static trim inverter
+xmpi0 tpb0 tp0 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ static trim inverter
+xmni0 tpb0 tp0 vss vss sg13_hv_nmos w=0.3u l=0.45u $ static trim inverter
 
 * -IREF SINK
-xmna_snk xn vn vss vss sg13_hv_nmos w=3.68u l=80u
-xmnc_snk sn iref xn vss sg13_hv_nmos w=2u l=1u
+xmna_snk xn vn vss vss sg13_hv_nmos w=3.68u l=80u $ copy of xmna_ref, the -Iref sink
+xmnc_snk sn iref xn vss sg13_hv_nmos w=2u l=1u $ cascode, saturated for we from 1.2 to 1.8 V
 
 * -IREF TRIM
 * same split as the +Iref trim, unselected legs dump to avdd
-xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.32u l=60u
-xmns5 xn tn5 nt5 vss sg13_hv_nmos w=0.3u l=0.45u
-xmntl ntl vn vss vss sg13_hv_nmos w=0.32u l=60u
+xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.32u l=60u $ trim bit 5, twin of xmnb_ref
+xmns5 xn tn5 nt5 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch, minimum size
+xmntl ntl vn vss vss sg13_hv_nmos w=0.32u l=60u $ 16 nA unit split by bits 4 to 0
 xmnl4 ng4 iref ntl vss sg13_hv_nmos w=16u l=4u ng=16 $ 16 of 32 legs
 xmnl3 ng3 iref ntl vss sg13_hv_nmos w=8u l=4u ng=8 $ 8 of 32 legs
 xmnl2 ng2 iref ntl vss sg13_hv_nmos w=4u l=4u ng=4 $ 4 of 32 legs
 xmnl1 ng1 iref ntl vss sg13_hv_nmos w=2u l=4u ng=2 $ 2 of 32 legs
 xmnl0 ng0 iref ntl vss sg13_hv_nmos w=1u l=4u ng=1 $ 1 of 32 legs
 xmnldump avdd iref ntl vss sg13_hv_nmos w=1u l=4u ng=1 $ always dumped
-xmns4 sn tn4 ng4 vss sg13_hv_nmos w=0.3u l=0.45u
-xmnd4 ng4 tn4 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmns3 sn tn3 ng3 vss sg13_hv_nmos w=0.3u l=0.45u
-xmnd3 ng3 tn3 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmns2 sn tn2 ng2 vss sg13_hv_nmos w=0.3u l=0.45u
-xmnd2 ng2 tn2 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmns1 sn tn1 ng1 vss sg13_hv_nmos w=0.3u l=0.45u
-xmnd1 ng1 tn1 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
-xmns0 sn tn0 ng0 vss sg13_hv_nmos w=0.3u l=0.45u
-xmnd0 ng0 tn0 avdd avdd sg13_hv_pmos w=0.3u l=0.45u
+xmns4 sn tn4 ng4 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch
+xmnd4 ng4 tn4 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ dump switch
+xmns3 sn tn3 ng3 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch
+xmnd3 ng3 tn3 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ dump switch
+xmns2 sn tn2 ng2 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch
+xmnd2 ng2 tn2 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ dump switch
+xmns1 sn tn1 ng1 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch
+xmnd1 ng1 tn1 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ dump switch
+xmns0 sn tn0 ng0 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch
+xmnd0 ng0 tn0 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ dump switch
 
 * STEERING
 xmpu we upb sp avdd sg13_hv_pmos w=0.3u l=0.45u $ minimum size for edge charge on we
-xmpus vref up sp avdd sg13_hv_pmos w=0.3u l=0.45u
+xmpus vref up sp avdd sg13_hv_pmos w=0.3u l=0.45u $ shunt switch, matches xmpu
 xmnd we dn sn vss sg13_hv_nmos w=0.3u l=0.45u $ minimum size for edge charge on we
-xmnds vref dnb sn vss sg13_hv_nmos w=0.3u l=0.45u
+xmnds vref dnb sn vss sg13_hv_nmos w=0.3u l=0.45u $ shunt switch, matches xmnd
 
 * WE RESET
 * The N to P ratio cancels most of the opening charge. The PMOS leaks into we by GIDL
 * while its gate sits at avdd (14 pA at ff_hot), so it is kept no wider than 500 Ohm needs.
 xmnr we rstwe vref vss sg13_hv_nmos w=14u l=0.45u $ 320 Ohm worst case at ss_cold
-xmpr we rstweb vref avdd sg13_hv_pmos w=36u l=0.4u
+xmpr we rstweb vref avdd sg13_hv_pmos w=36u l=0.4u $ N to P ratio cancels the opening charge
 
 * WIRES
 cw_we we vss 10f $ wire
