@@ -30,7 +30,7 @@ vosr0 osr0 0 {dvdd}
 vshunt shunt 0 0
 
 .save v(dvdd) v(ready) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xchannel.xdut.vout) v(we)
++ v(xchannel.xdut.vout) v(we) v(xchannel.vref)
 
 .control
 tran 10n 119.8u
@@ -55,6 +55,16 @@ meas tran code_zero_first find code at=$&at_3
 meas tran code_zero find code at=$&at_4
 meas tran code_plus_first find code at=$&at_5
 meas tran code_plus find code at=$&at_6
+
+* WE AGAINST VREF
+* Largest excursions from the first release on, most of them at conversion boundaries.
+let we_error = v(we) - v(xchannel.vref)
+meas tran we_low min we_error from=5u to=119.8u
+meas tran we_high max we_error from=5u to=119.8u
+let we_dip_mv = -1e3*we_low
+let we_rise_mv = 1e3*we_high
+print we_dip_mv we_rise_mv
+
 echo "minus 1 64 -150 $&code_minus" > codes.txt
 echo "zero 1 64 0 $&code_zero" >> codes.txt
 echo "plus 1 64 150 $&code_plus" >> codes.txt

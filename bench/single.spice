@@ -12,9 +12,10 @@ vclk clk 0 pulse(0 {dvdd} 0 1n 1n 249n 500n)
 xchannel avdd dvdd 0 we vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c tabrel_rig
 
 * ELECTRODE, WITH ITS FARADAIC CURRENT IN THE DECK
-cdl we solution 100p
+.param electrode_cdl=100p electrode_rs=10k
+cdl we solution {electrode_cdl}
 rct we solution 100meg
-rs solution ce 10k
+rs solution ce {electrode_rs}
 
 * CONTROL IN ICARUS, WITH ITS SETTINGS IN THE DECK
 aadc [clk rst_n gain7 gain6 gain5 gain4 gain3 gain2 gain1 gain0 osr7 osr6 osr5 osr4 osr3 osr2 osr1 osr0 shunt d_c]

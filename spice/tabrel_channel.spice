@@ -13,12 +13,12 @@ xclkdrv avdd dvdd vss int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i
 + int intb rstwe rstweb rstp rstpb az azb up upb dn dnb stb stbb tabrel_clkdrv
 
 * INTEGRATOR AND COMPARATOR
-xintegrator avdd vss we vmid vout ibamp az azb rstp rstpb int intb tabrel_integrator
+xintegrator avdd vss we vmid vout ibamp x rstp rstpb int intb tabrel_integrator
 xcomparator avdd dvdd vss vout vmid ibcmp stb stbb d tabrel_comparator
 
 * DAC AND BIAS
 xdac avdd vss iref vn we vref up upb dn dnb rstwe rstweb
-+ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 tabrel_dac
++ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 x vout g az azb tabrel_dac
 * the iref pin is the DAC's cascode gate, so the bias's cascodes take it too
 xbias avdd vss vn ibamp ibcmp iref tabrel_bias
 

@@ -1,33 +1,35 @@
 .subckt tabrel_dac avdd vss iref vn we vref up upb dn dnb rstwe rstweb tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
++ x vout g az azb
 
 * NMOS REFERENCE
 * The drop across xrn lifts the cascode gate (the iref pin, also vcn of tabrel_bias) above vn.
 * It holds every mirror drain near 0.45 V and leaves the sink 0.6 V of compliance.
-xrn iref vn vss rhigh w=0.5u l=500u b=0 $ 1.36 Meg
+xrn iref vn vss rhigh w=0.5u l=500u b=0 $ about 1.48 Meg with the kit's effective width
 xmnc_ref vn iref nref vss sg13_hv_nmos w=2u l=1u $ cascode, holds the mirror drains near 0.45 V
 xmna_ref nref vn vss vss sg13_hv_nmos w=3.68u l=80u $ long L, gm/Id near 6 for noise and matching
-xmnb_ref nref vn vss vss sg13_hv_nmos w=0.32u l=60u $ 16 nA slice, twin of trim bit 5
+xmnb_ref nref vn vss vss sg13_hv_nmos w=0.64u l=130u $ 16 nA slice, twin of trim bit 5
 
 * PMOS REFERENCE
 xmnc_feed vcp iref nfeed vss sg13_hv_nmos w=2u l=1u $ cascode of the feed branch
 xmna_feed nfeed vn vss vss sg13_hv_nmos w=3.68u l=80u $ copy of the NMOS reference, 200 nA into the PMOS reference
-xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.32u l=60u $ 16 nA slice, as in the reference
-xrp vp vcp vss rhigh w=0.5u l=500u b=0 $ 1.36 Meg
+xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.64u l=130u $ 16 nA slice, as in the reference
+xrp vp vcp vss rhigh w=0.5u l=500u b=0 $ as xrn
 xmpc_ref vp vcp pref avdd sg13_hv_pmos w=4u l=1u $ PMOS cascode
 xmpa_ref pref vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ long L, gm/Id near 5
-xmpb_ref pref vp avdd avdd sg13_hv_pmos w=0.32u l=50u $ 16 nA slice, twin of trim bit 5
+xmpb_ref pref vp avdd avdd sg13_hv_pmos w=0.64u l=89u $ 16 nA slice, twin of trim bit 5
 
 * +IREF SOURCE
 xmpa_src xp vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ copy of xmpa_ref, the +Iref source
 xmpc_src sp vcp xp avdd sg13_hv_pmos w=4u l=1u $ cascode, saturated for we from 1.2 to 1.8 V
 
 * +IREF TRIM
-* bit 5 is a twin of xmpb_ref
-xmpt5 pt5 vp avdd avdd sg13_hv_pmos w=0.32u l=50u $ trim bit 5, twin of xmpb_ref
+* Bit 5 and the split unit set the 31 to 32 step where the search lands, so they have
+* four times the area of a plain 16 nA device to keep that step monotonic under mismatch.
+xmpt5 pt5 vp avdd avdd sg13_hv_pmos w=0.64u l=89u $ trim bit 5, twin of xmpb_ref
 xmps5 xp tpb5 pt5 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch, minimum size
 * Bits 4 to 0 split a second 16 nA unit over 32 equal legs, which keeps the gate area on vp
 * small so that the mirror settles within the start-up window. Unselected legs dump to vss.
-xmptl ptl vp avdd avdd sg13_hv_pmos w=0.32u l=50u $ 16 nA unit split by bits 4 to 0
+xmptl ptl vp avdd avdd sg13_hv_pmos w=0.64u l=89u $ 16 nA unit split by bits 4 to 0
 xmpl4 pg4 vcp ptl avdd sg13_hv_pmos w=16u l=4u ng=16 $ 16 of 32 legs
 xmpl3 pg3 vcp ptl avdd sg13_hv_pmos w=8u l=4u ng=8 $ 8 of 32 legs
 xmpl2 pg2 vcp ptl avdd sg13_hv_pmos w=4u l=4u ng=4 $ 4 of 32 legs
@@ -65,9 +67,9 @@ xmnc_snk sn iref xn vss sg13_hv_nmos w=2u l=1u $ cascode, saturated for we from 
 
 * -IREF TRIM
 * same split as the +Iref trim, unselected legs dump to avdd
-xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.32u l=60u $ trim bit 5, twin of xmnb_ref
+xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.64u l=130u $ trim bit 5, twin of xmnb_ref
 xmns5 xn tn5 nt5 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch, minimum size
-xmntl ntl vn vss vss sg13_hv_nmos w=0.32u l=60u $ 16 nA unit split by bits 4 to 0
+xmntl ntl vn vss vss sg13_hv_nmos w=0.64u l=130u $ 16 nA unit split by bits 4 to 0
 xmnl4 ng4 iref ntl vss sg13_hv_nmos w=16u l=4u ng=16 $ 16 of 32 legs
 xmnl3 ng3 iref ntl vss sg13_hv_nmos w=8u l=4u ng=8 $ 8 of 32 legs
 xmnl2 ng2 iref ntl vss sg13_hv_nmos w=4u l=4u ng=4 $ 4 of 32 legs
@@ -97,7 +99,22 @@ xmnds vref dnb sn vss sg13_hv_nmos w=0.3u l=0.45u $ shunt switch, matches xmnd
 xmnr we rstwe vref vss sg13_hv_nmos w=14u l=0.45u $ 320 Ohm worst case at ss_cold
 xmpr we rstweb vref avdd sg13_hv_pmos w=36u l=0.4u $ N to P ratio cancels the opening charge
 
+* AMPLIFIER GATE
+* The input device, C2 and the auto-zero switch are placed here so that the whole gate
+* net g is drawn. Pin g is left open in the channel and serves the benches' DC paths.
+xin x g vss vss sg13_hv_nmos w=88u l=1.5u ng=11 $ weak inversion for gm/Id
+xc2 g we cap_cmim w=25.77u l=25.77u $ 1 pF, bottom plate on we so that no substrate parasitic loads g
+
+* AUTO-ZERO SWITCH
+* A PMOS would be off at the 0.55 V trip point, so the switch is an NMOS with a
+* dummy on the gate side. The dummy is 0.3/0.48 of its width, not half, because more
+* than half of the channel charge goes to the gate side with 1 ns edges. Retune it
+* against the release charge of the block testbench if the az edges change.
+xsaz g az vout vss sg13_hv_nmos w=0.48u l=0.45u ng=1 $ minimum NMOS, the trip point is too low for a PMOS
+xdaz g azb g vss sg13_hv_nmos w=0.31u l=0.45u ng=1 $ dummy sized by the release charge, not half
+
 * WIRES
+cw_g g vss 1f $ wire
 cw_we we vss 10f $ wire
 cw_vref vref vss 10f $ wire
 cw_vn vn vss 20f $ wire

@@ -9,18 +9,90 @@ CASES = Path("tests/cases/trim")
 
 
 # LOG READING
-def test_code_from_a_good_log():
-    assert check_log((CASES / "good.log").read_text(), "zero") == "1.300000e+02"
+def test_figures_from_a_good_log():
+    figures = check_log((CASES / "good.log").read_text(), "zero")
+    assert figures == {"code_measured": 130, "iplus_na": 198.4, "iminus_na": 201.2,
+                       "residue_codes": 0.425, "last_decision": 1}
 
 
 @pytest.mark.parametrize("log, says", [
     ("timestep.log", "Timestep too small"),
     ("failed_measure.log", "code_measured failed"),
     ("no_code.log", "no code_measured"),
+    ("garbled_decision.log", "neither 0 nor 1"),
+    ("garbled_current.log", "iplus_na 'nan' is not a number"),
 ])
 def test_bad_logs_fail(log, says):
     with pytest.raises(BenchError, match=says):
         check_log((CASES / log).read_text(), "zero")
+
+
+# FIGURES
+def conversion(code, residue, decision, iplus=198.4, iminus=201.2):
+    return {"code_measured": code, "iplus_na": iplus, "iminus_na": iminus,
+            "residue_codes": residue, "last_decision": decision}
+
+
+def test_fine_code_takes_off_the_last_decision_and_adds_the_residue():
+    assert trim.fine_code(conversion(130, 0.425, 1)) == pytest.approx(129.425)
+    assert trim.fine_code(conversion(130, -0.25, 0)) == pytest.approx(129.75)
+
+
+def test_report_of_an_ideal_channel():
+    # fine codes of 31.875, 127.5 and 223.125, the ideal codes at -150, 0 and +150 nA
+    figures = {"minus": conversion(32, -0.125, 0), "zero": conversion(128, 0.5, 1), "plus": conversion(223, 0.125, 0)}
+    values = dict(line.split(" = ") for line in trim.report(figures))
+    assert float(values["offset_untrimmed_fine_codes"]) == pytest.approx(0, abs=1e-9)
+    assert float(values["gain_error_untrimmed_fine_pct"]) == pytest.approx(0, abs=1e-9)
+    assert float(values["offset_untrimmed_codes"]) == pytest.approx(0.5)
+    assert values["code_plus"] == "223"
+
+
+def test_report_of_a_gain_error():
+    # a span 1% short of 191.25 codes around 128.125: fine codes 33.45625 and 222.79375
+    figures = {"minus": conversion(33, 0.45625, 0), "zero": conversion(128, 0.125, 0), "plus": conversion(222, 0.79375, 0)}
+    values = dict(line.split(" = ") for line in trim.report(figures))
+    assert float(values["gain_error_untrimmed_fine_pct"]) == pytest.approx(-1, abs=1e-6)
+    assert float(values["offset_untrimmed_fine_codes"]) == pytest.approx(0.625)
+
+
+def test_processes_of_one_sample_must_draw_the_same_devices():
+    same = {"minus": conversion(32, 0, 0), "zero": conversion(128, 0, 0), "plus": conversion(223, 0, 0)}
+    trim.same_draw(same)
+    for first, second in (("minus", "plus"), ("plus", "minus")):
+        figures = dict(same)
+        figures[first] = conversion(32, 0, 0, iplus=198.5)
+        figures[second] = conversion(32, 0, 0, iplus=198.4)
+        with pytest.raises(BenchError, match="iplus_na differs"):
+            trim.same_draw(figures)
+    trim.same_draw({**same, "plus": conversion(223, 0, 0, iplus=198.4 * (1 + 0.5e-4))})
+
+
+@pytest.mark.parametrize("current, code", [(200, 32), (198.4, 35), (201.2, 30), (190, 52), (215.5, 1)])
+def test_trim_code_by_arithmetic(current, code):
+    assert trim.trim_code(current) == code
+
+
+@pytest.mark.parametrize("current, left", [(200, 7.75), (190, 2.75), (212, 2.0), (184.5, 0.0)])
+def test_range_in_hand(current, left):
+    assert trim.range_in_hand_pct(current) == pytest.approx(left)
+
+
+# NETLIST
+def test_shunt_switches_are_found_by_their_nets():
+    probes = trim.shunt_probes((CASES / "netlist.spice").read_text())
+    assert probes == {"plus": "@n.xchannel.xdut.xdac.x7.nsg13_hv_pmos[ids]",
+                      "minus": "@n.xchannel.xdut.xdac.x8.nsg13_hv_nmos[ids]"}
+
+
+def test_two_shunt_switches_fail():
+    with pytest.raises(BenchError, match="2 sg13_hv_pmos devices between vref and sp"):
+        trim.shunt_probes((CASES / "netlist_twice.spice").read_text())
+
+
+def test_netlist_without_the_dac_fails():
+    with pytest.raises(BenchError, match="no subcircuit tabrel_dac"):
+        trim.shunt_probes(".subckt other a b\n.ends\n")
 
 
 # DECK ASSEMBLY
@@ -59,12 +131,6 @@ def test_missing_cosim_image_fails(tmp_path):
 
 
 # SETTINGS
-def test_mismatch_sample_is_refused(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_SEED", "3")
-    assert trim.main(["bench/trim.sp"]) == 1
-    assert "mismatch sample" in capsys.readouterr().err
-
-
 def test_outside_signoff_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_SEED", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
