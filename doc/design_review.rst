@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design by reviewers who saw only the specification and the
 plan, and who worked concrete cases by hand and with a charge-balance recursion of the
-modulator. A second reading of the plan added two cases (R16 and R17). Each finding is kept
-below with the fix we adopted and the test or run that covers it. "Not in place" means the
+modulator. A second reading of the plan added two cases (R16 and R17). The runs of the first
+whole channel added R18 to R29. The drawn-core split and the overload handling were then
+read by one more reviewer, who had no part in them and saw the specification and the changed
+plan, and whose findings are R30 to R38. Each finding is kept below with the fix we adopted
+and the test or run that covers it. "Not in place" means the
 part that would carry the test is not built yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -30,8 +33,9 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - medium
      - C1's plate goes to vmid on the first reset edge. The WE reset path stays under
        500 ohm. Every bench starts from the reset state with its input flowing.
-     - The function bench runs each input on its own channel from the reset state. The
-       carry-over record on the model is not in place.
+     - The function bench converts its inputs in sequence, each from 5 us of reset. The
+       history bench records a conversion after an input step. The carry-over record on
+       the model is not in place.
    * - R3
      - Charge left on the amplifier gate reaches C1 multiplied by about 101, the finite-gain
        step adds more, and an early integrate edge drains charge into vref.
@@ -126,11 +130,151 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - high
      - The trim, function, gainmod and shunted benches run a short conversion first with
        the same input and hold the row to the conversion that follows it directly.
-     - The four benches. The function bench prints both conversions and takes the worst.
+     - The four benches. Each prints the code of the short conversion and holds the row to
+       the second one.
    * - R17
      - The auto-zero switch and its gate wiring were left out of the drawn core, although
        0.3 fF of clock coupling onto the gate gives about 0.8 nA of offset.
      - high
      - The drawn core is to hold the auto-zero switch, its compensation device and the gate
        wiring to C2, so that the shunted bench simulates their extracted coupling.
-     - Not in place (no layout yet).
+     - Closed by the drawn core. The switch, its dummy, C2 and the input device lie in the
+       drawn ``tabrel_dac``, az and azb run as a pair beside the shielded g, and the
+       release charge row of ``signoff/tabrel_dac.toml`` judges the extracted cell.
+   * - R18
+     - One G=1, OSR=256 conversion cost about 11 CPU minutes, and a complete sign-off with
+       mismatch samples, the extracted core, the model and four faults would pass the 120
+       minutes after which CI is refused.
+     - high
+     - ``chgtol=5e-14`` for every deck (1.44 times fewer Newton iterations than the default
+       on a 25 us probe). ``1e-13`` was faster but stopped four mismatch conversions.
+     - Before and after runs of every bench at tt and the CPU times in ``doc/cpu_time.rst``.
+       The 5-minute target is not met and stands in ``signoff/pending``.
+   * - R19
+     - The DAC and bias block testbenches fed iref from a supply through 1 Gohm, the rig
+       returned it to vss, and the two differed by 1.65% of DAC current at tt.
+     - medium
+     - One reference subcircuit (``bench/references.spice``) in every bench. The trim bench
+       reads both DAC currents from the very netlist it converts.
+     - The trim bench prints ``iplus_na`` and ``iminus_na`` from each conversion.
+   * - R20
+     - One code is 0.52% of gain at OSR=256, so trimmed samples can print the same codes.
+     - medium
+     - The trim bench adds the charge left on C1 and Cdl at the last edge to each code
+       (``fine_*``) and prints offset and gain from those figures too.
+     - Known-answer tests in ``tests/test_trim.py``; the trim bench at the samples.
+   * - R21
+     - The trim bench's three processes must draw the same devices.
+     - medium
+     - Each process prints its DAC currents, and the bench fails if one sample's differ
+       by more than one part in 10^4.
+     - ``tests/test_trim.py``; the currents of the five samples agreed to every printed digit.
+   * - R22
+     - Bit 5 and the split unit were single 0.32 um devices, so the 31 to 32 step had a
+       sigma of DNL of 0.5 to 0.7 LSB where the search lands.
+     - medium
+     - Both are four times the area, with lengths set by current (R30).
+     - The DAC block testbench prints the steps 30 to 33 of both arrays at 5 samples.
+   * - R23
+     - The noise bench held vout at the trip point, not near vmid.
+     - low
+     - The stability bench's servo and choke hold vout at vmid, and the bench prints the
+       density with +Iref and with -Iref on WE and takes the worse.
+     - The noise bench prints ``vout_plus``, ``vout_minus`` and both densities.
+   * - R24
+     - Block testbenches drove complementary switch gates with simultaneous ideal edges, and
+       the auto-zero dummy was tuned on edges the channel never has.
+     - medium
+     - The integrator and DAC block testbenches drive their switches through
+       ``tabrel_clkdrv`` with real loads, and the dummy was retuned there.
+     - ``release_fc`` in the integrator block testbench at every corner, and the release
+       row of the drawn cell.
+   * - R25
+     - WE leakage of a few pA is about 2 codes at G=256, OSR=256.
+     - medium
+     - Printed at every corner by a short bench for the model.
+     - ``blk_leakage``.
+   * - R26
+     - Comments gave rhigh as 1.36 Meg and the slices as 16 nA.
+     - low
+     - Comments corrected (about 1.48 Meg with the kit's effective width); R16's covering
+       text now says that the function bench records the second conversion.
+     - Reading.
+   * - R27
+     - The loop lag spreads a DAC pulse over 4 to 5 cycles, so codes move with Rs, Cdl and
+       the previous input.
+     - medium
+     - Bounded, not removed: the model is to carry the lag.
+     - The electrode bench over Rs and Cdl, and the history bench after an input step.
+   * - R28
+     - Beyond full scale Cdl keeps about a picocoulomb that one reset does not clear, and the
+       next conversion reads several codes off with ``ovr`` low.
+     - medium
+     - No change in the circuit. The datasheet states that the conversion after one with
+       ``ovr`` set is to be discarded, and gives the error the history bench measured. A
+       window detector is a later block (R33).
+     - The history bench (+300 nA conversion, then +150 nA).
+   * - R29
+     - WE dips by 100 to 190 mV at each conversion start and rises by 40 to 80 mV entering
+       the reset.
+     - low
+     - The dip comes from the integrate switch closing, when vout moves from the auto-zero
+       level to vmid and draws about 30 fC through C1. The rise comes from the WE reset
+       switch, whose NMOS closes about 0.8 ns before its PMOS. Both are ns pulses across Rs,
+       and the electrode's own potential (across Cdl) moves by under 3 mV.
+     - The boundary bench prints both excursions and the one across Cdl at every corner.
+   * - R30
+     - At four times the area with the same W/L the slices carried 14.3 nA (PMOS) and about
+       17.3 nA (NMOS), because of the narrow-width effect, and the +Iref reach fell to +6.8%.
+     - medium
+     - Lengths set by current (0.64u x 89u and 0.64u x 130u).
+     - The DAC block testbench prints bit 5 and both range ends.
+   * - R31
+     - Device probes inside the drawn core fail once its devices are renamed by extraction.
+     - high
+     - The stability and noise benches read margins from bench-only replicas at the drawn
+       devices' terminal voltages, and the trim bench finds the shunt switches by their nets.
+     - Every bench runs on the extracted core in ``signoff run``.
+   * - R32
+     - The locked configuration (kind models) runs no DRC, LVS or extraction.
+     - high
+     - ``signoff/tabrel_dac.toml``, kind analog, with limits of its own, judges the drawn
+       cell, and ``signoff/tabrel.toml`` simulates its extracted netlist.
+     - ``signoff run`` on both configurations.
+   * - R33
+     - An overload that ends inside a conversion leaves the code away from 0 and OSR-1, so
+       no flag is raised, and the next conversion reads about 5 codes off.
+     - medium
+     - Stated in the datasheet. Detecting it needs a window comparator on vout, planned
+       with the window detector.
+     - Not in place.
+   * - R34
+     - A flag on the conversion after an extreme code would be raised on the measured
+       conversions of the benches, because an OSR=4 conversion reads 3 above +67 nA.
+     - medium
+     - The flag was dropped (R28).
+     - Reading of the benches' sequences.
+   * - R35
+     - A short ``rst_n`` clears no charge on Cdl.
+     - low
+     - Stated in the datasheet with R28.
+     - Not in place.
+   * - R36
+     - The decay bound after an overload ignored the loop time constant for short
+       conversions.
+     - low
+     - The carry-over is to be recorded on the model at OSR 4, 16 and 64.
+     - Not in place (no model yet).
+   * - R37
+     - The auto-zero dummy has source and drain on g, so LVS drops it and a wrong width
+       passes.
+     - low
+     - The layout script takes every size from the schematic, and the release row judges
+       the extracted cell.
+     - The release row of ``signoff/tabrel_dac.toml``.
+   * - R38
+     - The 0.03 fF coupling bound of az and azb into g was not in the charge budget.
+     - low
+     - A 10 fC line for the uncancelled part is added to the untrimmable-offset budget, which
+       still sums to 0.39 nA against 1 nA.
+     - ``offset_untrimmable`` at every corner.

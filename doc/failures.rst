@@ -49,3 +49,24 @@ Bench time-out under the sign-off load
    default 30 minutes of wall time, because the trim bench's three processes a corner put
    up to 14 ngspice runs on the 8 cores. The run failed on that time-out alone. The long
    channel decks (function, gainmod, shunted) now have 60 minutes, like power and trim.
+
+Relaxed tolerance, second try
+   To cut simulation cost we tried ``reltol=2e-4`` with ``chgtol=1e-13`` at tt. The shunted
+   bench stopped at 123 us with "timestep too small", and the function bench's +150 nA
+   code moved from 56 to 57. The relative tolerance stays at 1e-4.
+
+Charge tolerance and mismatch samples
+   ``chgtol=1e-13`` converted every bench at the three corners, but in the first trim run
+   at the tt mismatch samples four of the fifteen conversions stopped with "timestep too
+   small", each a few ns after a clock edge (samples 1 to 4, at 9.8, 31.0, 36.8 and
+   94.8 us). The same four decks, cut short past their failure points, all ran with
+   ``chgtol=5e-14``, while ``method=trap`` with ``chgtol=1e-13`` stopped in sample 4 at
+   42.8 us instead. The channel runs at ``chgtol=5e-14``.
+
+Trim slices at four times the area
+   The first enlargement of trim bit 5 and the split unit kept W/L (0.64u x 100u for the
+   PMOS, 0.64u x 120u for the NMOS). At W = 0.32u the narrow-width effect had made W/L a
+   poor guide to current, so the PMOS slice fell from 16.6 to 14.3 nA and the NMOS one rose
+   to about 17.3 nA, which shrank the +Iref trim reach at ff_hot to +6.8% and left 0.3% of
+   range in hand. The lengths are now set by current (0.64u x 89u and 0.64u x 130u), and the
+   DAC block testbench prints bit 5 and both range ends.

@@ -23,6 +23,8 @@ VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 NEEDED = ("code_measured", "iplus_na", "iminus_na", "residue_codes", "last_decision")
 PROBES = {"plus": ("PLUS_SHUNT_CURRENT", "sg13_hv_pmos", "sp"), "minus": ("MINUS_SHUNT_CURRENT", "sg13_hv_nmos", "sn")}
 DAC_PATH = "xchannel.xdut.xdac"
+RETRY_OPTION = ".option chgtol=1e-14"
+STALLED = re.compile(r"timestep too small", re.I)
 
 
 class BenchError(RuntimeError):
@@ -148,31 +150,45 @@ def range_in_hand_pct(current_na):
     return top - needed if needed >= 0 else bottom + needed
 
 
+def start(place, lines):
+    (place / "run.sp").write_text("\n".join(lines))
+    log = open(place / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log
+
+
 def run_inputs(deck, root, header, netlist, folder, pdk_root):
+    """Runs the three conversions at once. A conversion that stops with "timestep too small"
+    runs once more at the default charge tolerance, with the same draw."""
     netlist_text = Path(netlist).read_text()
     body_lines = inline(deck, root, cell_names(netlist_text))
     title, body = body_lines[0], "\n".join(line for line in body_lines[1:] if line.strip().lower() != ".end")
     for polarity, probe in shunt_probes(netlist_text).items():
         body = body.replace(PROBES[polarity][0], probe)
-    runs = {}
+    decks, runs = {}, {}
     for name, current in INPUTS_NA.items():
         place = Path(folder) / name
         place.mkdir(parents=True, exist_ok=True)
-        text = "\n".join([f"{title} ({name})", f".include {header}", f".include {netlist}",
-                          f".include {Path(pdk_root) / KIT_CELLS}", cosim_links(body, place),
-                          f".param iin={current}n", ".end", ""])
-        (place / "run.sp").write_text(text)
-        log = open(place / "run.log", "w")
-        runs[name] = (subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log)
-    figures = {}
+        decks[name] = [f"{title} ({name})", f".include {header}", f".include {netlist}",
+                       f".include {Path(pdk_root) / KIT_CELLS}", cosim_links(body, place),
+                       f".param iin={current}n", ".end", ""]
+        runs[name] = start(place, decks[name])
+    figures, retries = {}, 0
     for name, (process, log) in runs.items():
         process.wait()
         log.close()
-        text = (Path(folder) / name / "run.log").read_text(errors="replace")
+        place = Path(folder) / name
+        text = (place / "run.log").read_text(errors="replace")
+        if STALLED.search(text):
+            retries += 1
+            (place / "run.log").rename(place / "stalled.log")
+            process, log = start(place, [*decks[name][:2], RETRY_OPTION, *decks[name][2:]])
+            process.wait()
+            log.close()
+            text = (place / "run.log").read_text(errors="replace")
         if process.returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {process.returncode}")
         figures[name] = check_log(text, name)
-    return figures
+    return figures, retries
 
 
 def report(figures):
@@ -209,9 +225,9 @@ def main(argv=None):
         needed = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT")}
         if missing := [name for name, value in needed.items() if not value]:
             raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
-        figures = run_inputs(args.deck, Path.cwd(), needed["SIGNOFF_HEADER"], needed["SIGNOFF_NETLIST"],
-                             needed["SIGNOFF_DIR"], needed["PDK_ROOT"])
-        lines = report(figures)
+        figures, retries = run_inputs(args.deck, Path.cwd(), needed["SIGNOFF_HEADER"], needed["SIGNOFF_NETLIST"],
+                                      needed["SIGNOFF_DIR"], needed["PDK_ROOT"])
+        lines = report(figures) + [f"retried_conversions = {retries}"]
     except (BenchError, RecordError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
