@@ -4,11 +4,11 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/tabrel_control.sv
 
-.PHONY: all build cosim control test unit signoff convert timing clean
+.PHONY: all build cosim control layout test unit signoff convert timing clean
 
 all: build
 
-build: cosim control
+build: cosim control layout
 
 # CO-SIMULATION IMAGES
 cosim: build/cosim/bank1.vvp
@@ -29,6 +29,13 @@ build/control/tabrel_control.json: $(RTL)
 
 build/control/tabrel_control.spice: build/control/tabrel_control.json tabrel/netlist.py
 	$(PYTHON) -m tabrel.netlist $< $(CELLS_SPICE) --top tabrel_control --out $@
+
+# DRAWN CORE
+layout: build/layout/tabrel_dac.gds
+
+build/layout/tabrel_dac.gds: layout/tabrel_dac.py spice/tabrel_dac.spice
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tabrel_dac.py
 
 # CHECKS
 test: unit signoff

@@ -112,12 +112,4 @@ xc2 g we cap_cmim w=25.77u l=25.77u $ 1 pF, bottom plate on we so that no substr
 * against the release charge of the block testbench if the az edges change.
 xsaz g az vout vss sg13_hv_nmos w=0.48u l=0.45u ng=1 $ minimum NMOS, the trip point is too low for a PMOS
 xdaz g azb g vss sg13_hv_nmos w=0.31u l=0.45u ng=1 $ dummy sized by the release charge, not half
-
-* WIRES
-cw_g g vss 1f $ wire
-cw_we we vss 10f $ wire
-cw_vref vref vss 10f $ wire
-cw_vn vn vss 20f $ wire
-cw_vp vp vss 10f $ wire
-cw_iref iref vss 20f $ wire
 .ends tabrel_dac

@@ -1,4 +1,4 @@
-tabrel_clkdrv block bench
+tabrel_clkdrv block testbench
 .include ../../spice/tabrel_clkdrv.spice
 
 * SUPPLIES
@@ -6,20 +6,28 @@ tabrel_clkdrv block bench
 va avdd 0 pwl(0 0 2u {vdd})
 vd dvdd 0 pwl(0 0 6u 0 7u {dvdd})
 vdb dvddbuf 0 pwl(0 0 6u 0 7u {dvdd})
+vlb avddload 0 pwl(0 0 2u {vdd}) $ wells of the PMOS loads, kept out of the avdd reading
 
 * INPUTS
 * All inputs sit in the reset state until 9 us. The end-of-reset edge is at
 * 9 us, the conversion-start edge at 10 us, az closes at 10.25 us and the
 * reset ends again at 10.5 us. stb, up and dn run from 11 us to 13 us.
 .param h={dvdd}
-vint int_s 0 pwl(0 0 9u 0 9.001u {h} 10u {h} 10.001u 0 10.5u 0 10.501u {h})
-vrw rstwe_s 0 pwl(0 0 9u 0 9.001u {h} 10u {h} 10.001u 0 10.5u 0 10.501u {h})
-vrp rstp_s 0 pwl(0 0 9u 0 9.001u {h} 10u {h} 10.001u 0 10.5u 0 10.501u {h})
-vaz az_s 0 pwl(0 0 9u 0 9.001u {h} 10.25u {h} 10.251u 0 10.5u 0 10.501u {h})
-vup up_s 0 pwl(0 0 11u 0 11.001u {h} 11.5u {h} 11.501u 0 12u 0 12.001u {h} 12.5u {h} 12.501u 0)
-vdn dn_s 0 pwl(0 0 11u 0 11.001u {h} 11.5u {h} 11.501u 0 12u 0 12.001u {h} 12.5u {h} 12.501u 0)
-vstb stb_s 0 pwl(0 0 11.25u 0 11.251u {h} 11.5u {h} 11.501u 0 11.75u 0 11.751u {h} 12u {h} 12.001u 0
+vint int_src 0 pwl(0 0 9u 0 9.001u {h} 10u {h} 10.001u 0 10.5u 0 10.501u {h})
+vrw rstwe_src 0 pwl(0 0 9u 0 9.001u {h} 10u {h} 10.001u 0 10.5u 0 10.501u {h})
+vrp rstp_src 0 pwl(0 0 9u 0 9.001u {h} 10u {h} 10.001u 0 10.5u 0 10.501u {h})
+vaz az_src 0 pwl(0 0 9u 0 9.001u {h} 10.25u {h} 10.251u 0 10.5u 0 10.501u {h})
+vup up_src 0 pwl(0 0 11u 0 11.001u {h} 11.5u {h} 11.501u 0 12u 0 12.001u {h} 12.5u {h} 12.501u 0)
+vdn dn_src 0 pwl(0 0 11u 0 11.001u {h} 11.5u {h} 11.501u 0 12u 0 12.001u {h} 12.5u {h} 12.501u 0)
+vstb stb_src 0 pwl(0 0 11.25u 0 11.251u {h} 11.5u {h} 11.501u 0 11.75u 0 11.751u {h} 12u {h} 12.001u 0
 + 12.25u 0 12.251u {h} 12.5u {h} 12.501u 0 12.75u 0 12.751u {h} 13u {h} 13.001u 0)
+rint int_src int_s 100
+rrw rstwe_src rstwe_s 100
+rrp rstp_src rstp_s 100
+raz az_src az_s 100
+rup up_src up_s 100
+rdn dn_src dn_s 100
+rstb stb_src stb_s 100
 xb1 int_i int_s dvddbuf 0 sg13g2_buf_2
 xb2 rstwe_ni rstwe_s dvddbuf 0 sg13g2_buf_2
 xb3 rstp_ni rstp_s dvddbuf 0 sg13g2_buf_2
@@ -30,22 +38,42 @@ xb7 stb_i stb_s dvddbuf 0 sg13g2_buf_2
 
 xdut avdd dvdd 0 int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i int intb rstwe rstweb rstp rstpb az azb up upb dn dnb stb stbb tabrel_clkdrv
 
-* LOAD
-* 30 fF on every output for the switch gates and their wire
-c1 int 0 30f
-c2 intb 0 30f
-c3 rstwe 0 30f
-c4 rstweb 0 30f
-c5 rstp 0 30f
-c6 rstpb 0 30f
-c7 az 0 30f
-c8 azb 0 30f
-c9 up 0 30f
-c10 upb 0 30f
-c11 dn 0 30f
-c12 dnb 0 30f
-c13 stb 0 30f
-c14 stbb 0 30f
+* LOADS
+* Each output drives copies of the switch gates that it drives in the channel, with their
+* channels at the levels of the switched nets (vout and vmid 1.65 V, we and vref 1.5 V,
+* amplifier gate at its 0.55 V trip point).
+vlvmid lvmid 0 1.65
+vlvref lvref 0 1.5
+vlvtrip lvtrip 0 0.55
+
+* integrator plate switches
+xlint lvmid int lvmid 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xlintb lvmid intb lvmid avddload sg13_hv_pmos w=2u l=0.4u ng=1
+xlrp lvmid rstp lvmid 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xlrpb lvmid rstpb lvmid avddload sg13_hv_pmos w=2u l=0.4u ng=1
+
+* WE reset switch
+xlrw lvref rstwe lvref 0 sg13_hv_nmos w=14u l=0.45u
+xlrwb lvref rstweb lvref avddload sg13_hv_pmos w=36u l=0.4u
+
+* auto-zero switch and dummy
+xlaz lvtrip az lvtrip 0 sg13_hv_nmos w=0.48u l=0.45u ng=1
+xlazb lvtrip azb lvtrip 0 sg13_hv_nmos w=0.31u l=0.45u ng=1
+
+* DAC steering switches
+xlupsh lvref up lvref avddload sg13_hv_pmos w=0.3u l=0.45u
+xlupwe lvref upb lvref avddload sg13_hv_pmos w=0.3u l=0.45u
+xldnwe lvref dn lvref 0 sg13_hv_nmos w=0.3u l=0.45u
+xldnsh lvref dnb lvref 0 sg13_hv_nmos w=0.3u l=0.45u
+
+* comparator foot, precharge and latch reset
+xlfoot 0 stb 0 0 sg13_hv_nmos w=1u l=0.45u
+xlpr1 avddload stb avddload avddload sg13_hv_pmos w=0.3u l=0.4u
+xlpr2 avddload stb avddload avddload sg13_hv_pmos w=0.3u l=0.4u
+xlno1 0 stbb 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xlno2 0 stbb 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xlnh1 0 stbb 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xlnh2 0 stbb 0 0 sg13_hv_nmos w=0.3u l=0.45u
 
 .save v(avdd) v(dvdd) v(int_i) v(rstwe_ni) v(rstp_ni) v(az_ni) v(up_i) v(stb_i) v(dn_i)
 + v(int) v(intb) v(rstwe) v(rstweb) v(rstp) v(rstpb) v(az) v(azb) v(up) v(upb) v(dn) v(dnb) v(stb) v(stbb)

@@ -1,62 +1,102 @@
 tabrel_dac block testbench
 .include ../../spice/tabrel_dac.spice
 .include ../../spice/tabrel_bias.spice
+.include ../../spice/tabrel_integrator.spice
+.include ../../spice/tabrel_comparator.spice
+.include ../../spice/tabrel_clkdrv.spice
+.include ../references.spice
 
-* SUPPLIES AND REFERENCES
+* SUPPLIES
+* The loads and the switch drivers have their own avdd so that the DAC and bias current shows alone.
 vdd avdd 0 {vdd}
-* iref has its own supply so that the avdd figure leaves it out
-virs irs 0 {vdd}
-iiref irs iref dc 200n ac 1
-riref irs iref 1G
+vddl avddl 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* REFERENCES
 vrefs vrefs 0 1.5
-rref vrefs vref 1k
-cref vref 0 1n
+vmids vmids 0 1.65
+xref 0 iref vref vmid vrefs vmids tabrel_references
 
 * WE HELD BY AN AMMETER
 vwe we 0 1.5
 hsense nsense 0 vwe 1
 
+* NOISE INPUT
+* The reference source carries no AC value, so the noise runs name this isolated one.
+vnin nin 0 dc 0 ac 1
+rnin nin 0 1k
+
 * SWITCH DRIVES
-vupd upd 0 dc 0 pulse(0 {vdd} 200n 1n 1n 499n 10u)
-vupbd upbd 0 dc {vdd} pulse({vdd} 0 200n 1n 1n 499n 10u)
-vdnd dnd 0 dc 0 pulse(0 {vdd} 1000n 1n 1n 499n 10u)
-vdnbd dnbd 0 dc {vdd} pulse({vdd} 0 1000n 1n 1n 499n 10u)
-vrstd rstd 0 dc 0 pulse({vdd} 0 20n 1n 1n 10u 20u)
-vrstbd rstbd 0 dc {vdd} pulse(0 {vdd} 20n 1n 1n 10u 20u)
-rup upd up 100
-rupb upbd upb 100
-rdn dnd dn 100
-rdnb dnbd dnb 100
-rrst rstd rstwe 100
-rrstb rstbd rstweb 100
+* rstwe_ni high releases the WE reset. az stays closed, so the gate net sits at the trip point.
+vupd upd 0 dc 0 pulse(0 {dvdd} 200n 1n 1n 499n 10u)
+vdnd dnd 0 dc 0 pulse(0 {dvdd} 1000n 1n 1n 499n 10u)
+vrwd rwd 0 dc {dvdd} pulse(0 {dvdd} 20n 1n 1n 10u 20u)
+vlo lo 0 0
+rup upd up_c 100
+rdn dnd dn_c 100
+rrw rwd rstwe_c 100
+rint lo int_c 100
+rrp lo rstp_c 100
+raz lo az_c 100
+rstb lo stb_c 100
+xbup up_i up_c dvdd 0 sg13g2_buf_2
+xbdn dn_i dn_c dvdd 0 sg13g2_buf_2
+xbrw rstwe_ni rstwe_c dvdd 0 sg13g2_buf_2
+xbint int_i int_c dvdd 0 sg13g2_buf_2
+xbrp rstp_ni rstp_c dvdd 0 sg13g2_buf_2
+xbaz az_ni az_c dvdd 0 sg13g2_buf_2
+xbstb stb_i stb_c dvdd 0 sg13g2_buf_2
+xclkdrv avddl dvdd 0 int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i
++ int intb rstwe rstweb rstp rstpb az azb up upb dn dnb stb stbb tabrel_clkdrv
 
 * TRIM CODES, 32 ON BOTH ARRAYS
-vtp0 tp0 0 0
-vtp1 tp1 0 0
-vtp2 tp2 0 0
-vtp3 tp3 0 0
-vtp4 tp4 0 0
-vtp5 tp5 0 {vdd}
-vtn0 tn0 0 0
-vtn1 tn1 0 0
-vtn2 tn2 0 0
-vtn3 tn3 0 0
-vtn4 tn4 0 0
-vtn5 tn5 0 {vdd}
+vtp0 tps0 0 0
+vtp1 tps1 0 0
+vtp2 tps2 0 0
+vtp3 tps3 0 0
+vtp4 tps4 0 0
+vtp5 tps5 0 {vdd}
+vtn0 tns0 0 0
+vtn1 tns1 0 0
+vtn2 tns2 0 0
+vtn3 tns3 0 0
+vtn4 tns4 0 0
+vtn5 tns5 0 {vdd}
+rtp0 tps0 tp0 100
+rtp1 tps1 tp1 100
+rtp2 tps2 tp2 100
+rtp3 tps3 tp3 100
+rtp4 tps4 tp4 100
+rtp5 tps5 tp5 100
+rtn0 tns0 tn0 100
+rtn1 tns1 tn1 100
+rtn2 tns2 tn2 100
+rtn3 tns3 tn3 100
+rtn4 tns4 tn4 100
+rtn5 tns5 tn5 100
 
-* DEVICE UNDER TEST, BIAS AS ITS LOAD ON VN
-xdac avdd 0 iref vn we vref up upb dn dnb rstwe rstweb tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 tabrel_dac
+* DEVICE UNDER TEST
+xdac avdd 0 iref vn we vref up upb dn dnb rstwe rstweb
++ tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5 x vout g az azb tabrel_dac
+
+* LOADS
+* Bias on vn, and the integrator and comparator on the amplifier pins, wired as in the channel.
 xbias avdd 0 vn ibamp ibcmp iref tabrel_bias
-vamp ibamp 0 1.65 $ stands for the integrator bias diode
-vcmp ibcmp 0 1.65 $ stands for the comparator bias diode
+xintegrator avddl 0 we vmid vout ibamp x rstp rstpb int intb tabrel_integrator
+xcomparator avddl dvdd 0 vout vmid ibcmp stb stbb d tabrel_comparator
+cw_vout vout 0 10f $ wire, integrator to comparator
+cw_bias ibamp 0 10f $ wire
 
 .control
 * IDLE, BOTH SOURCES ON THE SHUNT
 op
 let vsup = v(avdd)
+let vdig = v(dvdd)
 set vs = $&vsup
+set vd = $&vdig
 let iavdd_ua = -i(vdd)*1e6
 let pavdd_uw = iavdd_ua*vsup
+let iref_na = 1e9*(@i.xref.iiref[current] - v(iref)/1g)
 let leak_mid = i(vwe)
 set leak_mid = $&leak_mid
 let leak_mid_pa = 1e12*leak_mid
@@ -65,72 +105,91 @@ set iavdd_ua = $&iavdd_ua
 set pavdd_uw = $&pavdd_uw
 let iref_v = v(iref)
 let vn_v = v(vn)
+echo "iref_na = $&iref_na"
 echo "iref_v = $&iref_v"
 echo "vn_v = $&vn_v"
 
-* SOURCE CURRENTS AT CODES 32, 0 AND 63
-alter vupd dc = $vs
-alter vupbd dc = 0
-op
-let iup32 = i(vwe)*1e9
-echo "iup32_na = $&iup32"
-set iup32 = $&iup32
-alter vtp5 dc = 0
-op
-let iup0 = i(vwe)*1e9
-echo "iup0_na = $&iup0"
-set iup0 = $&iup0
-alter vtp0 dc = $vs
-alter vtp1 dc = $vs
-alter vtp2 dc = $vs
-alter vtp3 dc = $vs
-alter vtp4 dc = $vs
-alter vtp5 dc = $vs
-op
-let iup63 = i(vwe)*1e9
-echo "iup63_na = $&iup63"
-set iup63 = $&iup63
+* +IREF AT CODES 0, 30 TO 33 AND 63
+* Each current is kept as its offset from 200 nA, because a saved string holds six digits.
+alter vupd dc = $vd
+foreach code 0 30 31 32 33 63
+  let k = 0
+  while k < 6
+    let level = $vs*(floor($code/2^k) - 2*floor($code/2^(k+1)))
+    alter vtp$&k dc = $&level
+    let k = k + 1
+  end
+  op
+  let current = i(vwe)*1e9 - 200
+  set iup_$code = $&current
+end
 alter vtp0 dc = 0
 alter vtp1 dc = 0
 alter vtp2 dc = 0
 alter vtp3 dc = 0
 alter vtp4 dc = 0
+alter vtp5 dc = $vs
 alter vupd dc = 0
-alter vupbd dc = $vs
+let iup32_na = 200 + ($iup_32)
+let iup0_na = 200 + ($iup_0)
+let iup63_na = 200 + ($iup_63)
+print iup32_na iup0_na iup63_na
 
-alter vdnd dc = $vs
-alter vdnbd dc = 0
-op
-let idn32 = -i(vwe)*1e9
-echo "idn32_na = $&idn32"
-set idn32 = $&idn32
-alter vtn5 dc = 0
-op
-let idn0 = -i(vwe)*1e9
-echo "idn0_na = $&idn0"
-set idn0 = $&idn0
-alter vtn0 dc = $vs
-alter vtn1 dc = $vs
-alter vtn2 dc = $vs
-alter vtn3 dc = $vs
-alter vtn4 dc = $vs
-alter vtn5 dc = $vs
-op
-let idn63 = -i(vwe)*1e9
-echo "idn63_na = $&idn63"
-set idn63 = $&idn63
+* -IREF AT CODES 0, 30 TO 33 AND 63
+alter vdnd dc = $vd
+foreach code 0 30 31 32 33 63
+  let k = 0
+  while k < 6
+    let level = $vs*(floor($code/2^k) - 2*floor($code/2^(k+1)))
+    alter vtn$&k dc = $&level
+    let k = k + 1
+  end
+  op
+  let current = -i(vwe)*1e9 - 200
+  set idn_$code = $&current
+end
 alter vtn0 dc = 0
 alter vtn1 dc = 0
 alter vtn2 dc = 0
 alter vtn3 dc = 0
 alter vtn4 dc = 0
+alter vtn5 dc = $vs
+alter vdnd dc = 0
+let idn32_na = 200 + ($idn_32)
+let idn0_na = 200 + ($idn_0)
+let idn63_na = 200 + ($idn_63)
+print idn32_na idn0_na idn63_na
+
+* TRIM STEPS AROUND CODE 32
+* The LSB is the mean step from code 0 to 63. A step of zero or below is not monotonic.
+let lsb_up_na = (($iup_63) - ($iup_0))/63
+let lsb_dn_na = (($idn_63) - ($idn_0))/63
+let step_up_30_na = ($iup_31) - ($iup_30)
+let step_up_31_na = ($iup_32) - ($iup_31)
+let step_up_32_na = ($iup_33) - ($iup_32)
+let step_dn_30_na = ($idn_31) - ($idn_30)
+let step_dn_31_na = ($idn_32) - ($idn_31)
+let step_dn_32_na = ($idn_33) - ($idn_32)
+let step_up_30_lsb = step_up_30_na/lsb_up_na
+let step_up_31_lsb = step_up_31_na/lsb_up_na
+let step_up_32_lsb = step_up_32_na/lsb_up_na
+let step_dn_30_lsb = step_dn_30_na/lsb_dn_na
+let step_dn_31_lsb = step_dn_31_na/lsb_dn_na
+let step_dn_32_lsb = step_dn_32_na/lsb_dn_na
+let monotonic_up = step_up_30_na gt 0 and step_up_31_na gt 0 and step_up_32_na gt 0
+let monotonic_dn = step_dn_30_na gt 0 and step_dn_31_na gt 0 and step_dn_32_na gt 0
+print lsb_up_na step_up_30_na step_up_31_na step_up_32_na
+print step_up_30_lsb step_up_31_lsb step_up_32_lsb monotonic_up
+print lsb_dn_na step_dn_30_na step_dn_31_na step_dn_32_na
+print step_dn_30_lsb step_dn_31_lsb step_dn_32_lsb monotonic_dn
 
 * IMBALANCE AT CODE 32
-let imbalance_pct = 200*($iup32 - $idn32)/($iup32 + $idn32)
+let imbalance_pct = 200*(($iup_32) - ($idn_32))/(400 + ($iup_32) + ($idn_32))
 echo "imbalance_pct = $&imbalance_pct"
 
 * COMPLIANCE, WE AND SHUNT TOGETHER FROM 1.2 TO 1.8 V
 * dn stays on, so +Iref is on the shunt and -Iref on we
+alter vdnd dc = $vd
 alter vwe dc = 1.2
 alter vrefs dc = 1.2
 op
@@ -144,9 +203,7 @@ let dup_shunt_pct = 100*(i(vrefs) - $up_sh_lo)/$up_sh_lo
 echo "ddn_we_pct = $&ddn_we_pct"
 echo "dup_shunt_pct = $&dup_shunt_pct"
 alter vdnd dc = 0
-alter vdnbd dc = $vs
-alter vupd dc = $vs
-alter vupbd dc = 0
+alter vupd dc = $vd
 op
 set up_we_hi = $&i(vwe)
 set dn_sh_hi = $&i(vrefs)
@@ -158,7 +215,6 @@ let ddn_shunt_pct = 100*($dn_sh_hi - i(vrefs))/i(vrefs)
 echo "dup_we_pct = $&dup_we_pct"
 echo "ddn_shunt_pct = $&ddn_shunt_pct"
 alter vupd dc = 0
-alter vupbd dc = $vs
 
 * OFF LEAKAGE INTO WE, VREF AT 1.5 V
 echo "leak_we_pa = $leak_mid_pa"
@@ -173,8 +229,7 @@ let leak_we_max_pa = 1e12*max(abs($leak_mid), max($leak_lo, leak_hi))
 echo "leak_we_max_pa = $&leak_we_max_pa"
 
 * WE RESET SWITCH, 10 MV ACROSS IT
-alter vrstd dc = $vs
-alter vrstbd dc = 0
+alter vrwd dc = 0
 alter vwe dc = 1.2
 alter vrefs dc = 1.21
 op
@@ -191,20 +246,18 @@ op
 let r_hi = (v(vref) - v(we))/i(vwe)
 let rst_ohm = max($r_lo, max($r_mid, r_hi))
 echo "rst_ohm = $&rst_ohm"
-alter vrstd dc = 0
-alter vrstbd dc = $vs
+alter vrwd dc = $vd
 alter vwe dc = 1.5
 alter vrefs dc = 1.5
 
 * NOISE OF EACH SOURCE ON WE AT 1 KHZ
 * The trim array share is taken from codes 0 and 63, where the main device is the same.
-alter vupd dc = $vs
-alter vupbd dc = 0
-noise v(nsense) iiref lin 1 1k 1k
+alter vupd dc = $vd
+noise v(nsense) vnin lin 1 1k 1k
 let noise_up_pa = 1e12*onoise_spectrum
 echo "noise_up_pa = $&noise_up_pa"
 alter vtp5 dc = 0
-noise v(nsense) iiref lin 1 1k 1k
+noise v(nsense) vnin lin 1 1k 1k
 set noise_lo = $&onoise_spectrum
 alter vtp0 dc = $vs
 alter vtp1 dc = $vs
@@ -212,7 +265,7 @@ alter vtp2 dc = $vs
 alter vtp3 dc = $vs
 alter vtp4 dc = $vs
 alter vtp5 dc = $vs
-noise v(nsense) iiref lin 1 1k 1k
+noise v(nsense) vnin lin 1 1k 1k
 let noise_trim_up_pa = 1e12*sqrt(max(0, onoise_spectrum^2 - $noise_lo^2))
 echo "noise_trim_up_pa = $&noise_trim_up_pa"
 alter vtp0 dc = 0
@@ -221,15 +274,13 @@ alter vtp2 dc = 0
 alter vtp3 dc = 0
 alter vtp4 dc = 0
 alter vupd dc = 0
-alter vupbd dc = $vs
 
-alter vdnd dc = $vs
-alter vdnbd dc = 0
-noise v(nsense) iiref lin 1 1k 1k
+alter vdnd dc = $vd
+noise v(nsense) vnin lin 1 1k 1k
 let noise_dn_pa = 1e12*onoise_spectrum
 echo "noise_dn_pa = $&noise_dn_pa"
 alter vtn5 dc = 0
-noise v(nsense) iiref lin 1 1k 1k
+noise v(nsense) vnin lin 1 1k 1k
 set noise_lo = $&onoise_spectrum
 alter vtn0 dc = $vs
 alter vtn1 dc = $vs
@@ -237,7 +288,7 @@ alter vtn2 dc = $vs
 alter vtn3 dc = $vs
 alter vtn4 dc = $vs
 alter vtn5 dc = $vs
-noise v(nsense) iiref lin 1 1k 1k
+noise v(nsense) vnin lin 1 1k 1k
 let noise_trim_dn_pa = 1e12*sqrt(max(0, onoise_spectrum^2 - $noise_lo^2))
 echo "noise_trim_dn_pa = $&noise_trim_dn_pa"
 alter vtn0 dc = 0
@@ -246,11 +297,10 @@ alter vtn2 dc = 0
 alter vtn3 dc = 0
 alter vtn4 dc = 0
 alter vdnd dc = 0
-alter vdnbd dc = $vs
 
 * SWITCHING CHARGE
-alter vrstd dc = $vs
-alter vrstbd dc = 0
+* The WE reset is closed until 20 ns, up pulses from 200 ns and dn from 1000 ns, each for 500 ns.
+alter vrwd dc = 0
 tran 0.05n 1.7u 0 0.5n
 meas tran q_rst integ i(vwe) from=10n to=180n
 meas tran iup_on avg i(vwe) from=400n to=650n
@@ -270,6 +320,5 @@ echo "q_dn_fc = $&q_dn_fc"
 
 echo "iavdd_ua = $iavdd_ua"
 echo "pavdd_uw = $pavdd_uw"
-
 .endc
 .end
