@@ -45,6 +45,7 @@ unit:
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/tabrel_dac.toml
 
 convert: build
 	signoff sim $(CONFIG) function --corner tt
