@@ -57,3 +57,54 @@ A whole ``signoff run signoff/tabrel.toml`` in a clean clone, as ``.ci/run`` cal
 2550 s in its spec check on the 8-core machine, and the CI script took about 45 minutes in
 all, against the 30 minutes that CI aims at. A second such run spent 2568 s and failed on
 the shunted bench's 30-minute time-out at ss_cold (see ``doc/failures.rst``).
+
+Charge tolerance
+----------------
+
+The cost sits in the few ns after each clock edge (the control's outputs, the level shifters,
+the comparator's strobe and latch), where ngspice takes steps of 5 to 50 ps at about 4 Newton
+iterations a point. We counted Newton iterations on a 25 us probe at tt (reset, then 40
+cycles at G=1 and +150 nA), because CPU seconds moved with the load of the shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options (all with ``method=gear reltol=1e-4``)
+     - Newton iterations
+     - Result
+   * - ``chgtol`` at its default of 1e-14
+     - 79,738
+     - reference
+   * - ``chgtol=5e-14``
+     - 55,281
+     - kept: converted every corner and the four mismatch decks that 1e-13 stopped
+   * - ``chgtol=1e-13``
+     - 48,954
+     - stopped four of fifteen mismatch conversions with "timestep too small"
+   * - ``chgtol=2e-13``
+     - 43,535
+     - not pursued after the 1e-13 failures
+   * - ``chgtol=1e-13``, ``method=trap``
+     - 42,732
+     - stopped mismatch sample 4 at 42.8 us
+   * - ``chgtol=1e-13``, maximum step 50 ns
+     - 45,531
+     - no gain over 1e-13
+   * - ``chgtol=1e-13``, ``vntol=1e-5``
+     - 48,173
+     - no gain
+   * - ``reltol=2e-4``, ``chgtol=1e-13``
+     - not counted
+     - shunted bench stopped at 123 us, a function code moved
+
+With ``chgtol=5e-14`` the benches at tt took, on the schematic while the machine ran up to 28
+ngspice processes at once: shunted 582 s, function 488 s, gainmod 424 s, and the trim bench
+at tt and its five samples 10,219 s in all (1,841 s of wall time). One G=1, OSR=256
+conversion is therefore about 9 CPU minutes under that load, against the 5 minutes targeted,
+and ``simulation_time`` stays in ``signoff/pending``. The power bench at ``chgtol=1e-13``
+took 623 s against 990 s before. A trim conversion that still stops with "timestep too small"
+is run once more at the default tolerance with the same draw, and the bench prints how many
+were.
+
+The clean-clone ``.ci/run`` with the extracted core and the mismatch samples was started but
+had not finished when this record was written, so its time is not recorded here.
