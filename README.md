@@ -24,9 +24,9 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 
 | Block | File | Contents |
 |---|---|---|
-| tabrel_integrator | `spice/tabrel_integrator.spice` | Telescopic-cascode inverting amplifier, C1 and C2 (1 pF cap_cmim each), compensated auto-zero switch, plate switches |
+| tabrel_integrator | `spice/tabrel_integrator.spice` | Telescopic-cascode amplifier less its input device, C1 (1 pF cap_cmim), plate switches |
 | tabrel_comparator | `spice/tabrel_comparator.spice` | Preamplifier, strobed regenerative latch, SR output latch on dvdd |
-| tabrel_dac | `spice/tabrel_dac.spice` | Reference mirrors, ±Iref sources with cascodes, 6-bit trims, steering switches, WE reset switch |
+| tabrel_dac | `spice/tabrel_dac.spice`, `layout/tabrel_dac.py` | Drawn core: reference mirrors, ±Iref sources with cascodes, 6-bit trims, steering switches, WE reset switch, amplifier input device, C2 and the auto-zero switch |
 | tabrel_bias | `spice/tabrel_bias.spice` | Cascode mirrors from vn for the integrator and the comparator |
 | tabrel_clkdrv | `spice/tabrel_clkdrv.spice` | Seven level shifters with true and complement outputs, break-before-make delays, reset state while dvdd is absent |
 | tabrel_control | `rtl/tabrel_control.sv` | Phases, decimator, code, ready and ovr |
@@ -35,33 +35,36 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 
 ## Results
 
-Every figure below comes from the schematic (transistors with estimated wire loads), simulated in ngspice at the typical corner (tt, 3.3 V, 1.2 V, 27 C). Where the control acts, it is co-simulated in Icarus, and the power bench runs it as kit cells. The clean-clone `signoff run` gave the same figures and met the measured rows at ss_cold and ff_hot as well (power is judged at tt only). Each names the `signoff sim signoff/tabrel.toml BENCH --corner tt` run that made it. Mismatch, the crossings of the corners, the drawn core and the model are not in these figures yet.
+The figures below come from `signoff sim signoff/tabrel.toml BENCH --corner C` runs with `chgtol=5e-14`. Function, gain modulation, untrimmable offset and trim were run on the schematic (transistors with estimated wire loads) before the drawn `tabrel_dac` was simulated extracted. Stability and noise at tt were run with `tabrel_dac` extracted (capacitance only). A whole `signoff run` on the extracted core at every corner had not finished when this table was written, so no figure here is from the extracted core at ss_cold or ff_hot.
 
-| Row | Limit | tt | Run |
-|---|---|---|---|
-| function_typical | ±3 codes | 0.875 codes (codes 8, 32 and 56 against 7.875, 31.5 and 55.125) | function |
-| gain_modulation | ±2 codes | 0 codes (56 at G=1 and at G=4) | gainmod |
-| offset_untrimmable | ±1 nA | 0.269 nA | shunted |
-| noise (estimate from .noise) | ≤ 1 pA/√Hz | 0.287 pA/√Hz | noise |
-| noise_stretch (estimate from .noise) | ≤ 0.5 pA/√Hz | 0.287 pA/√Hz | noise |
-| power | ≤ 35 µW | 20.2 µW (15.7 from avdd, 4.4 from dvdd) | power |
-| stability_integrate | ≥ 60° | 114.0°, loop unity gain at 70.4 kHz | stability |
-| stability_autozero | ≥ 60° | 75.6°, amplifier DC gain 92.1 dB at its trip point | stability |
-| startup | ≤ 50 µs | 16.2 µs, WE within 1.4 mV of vref once avdd is up | startup |
-| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built; untrimmed, -0.5 codes and +0.92% (codes 31, 127 and 224) | trim |
-| model_agreement | ±2 codes | not built | |
-| logic_bench, logic_reset | 0 | not built | |
-| flow_setup_slack, flow_hold_slack, flow_drc, flow_antenna | ≥ 0 ns, 0 | not built | |
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| function | ±3 codes | 0.875 | 0.875 | 0.875 | function, schematic |
+| gain_modulation | ±2 codes | 0 | 0 | -1 | gainmod, schematic |
+| offset_untrimmable | ±1 nA | 0.303 nA | 0.252 nA | 0.421 nA | shunted, schematic |
+| noise (estimate from .noise) | ≤ 1 pA/√Hz | 0.284 | | | noise, extracted core |
+| stability_integrate | ≥ 60° | 116.6° | | | stability, extracted core |
+| stability_autozero | ≥ 60° | 74.8° | | | stability, extracted core |
+| power | ≤ 35 µW | 20.0 µW | | | power, schematic, chgtol=1e-13 |
+| startup | ≤ 50 µs | 16.2 µs | | | startup, schematic, chgtol=1e-13 |
+| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built | | | trim, schematic |
+
+Untrimmed at tt (trim bench, schematic, both trims at 32): codes 31, 128 and 225, residue-corrected offset -0.11 codes and gain error +0.57%, +Iref 198.81 nA and -Iref 198.81 nA. Over mismatch samples 1 to 4 at tt the residue-corrected offset spans -0.37 to +0.62 codes, the gain error +0.38 to +0.71% and the imbalance -0.44 to +1.09%, with at least 6.8% of trim range in hand. Sample 5 stopped with "timestep too small" in that run, and the bench now reruns such a conversion at the default tolerance.
+
+The drawn `tabrel_dac` (layout script `layout/tabrel_dac.py`, 61,638 um²) passed signoff's DRC and LVS (75 devices, 29 ports), and its auto-zero release charge was 0.10 fC at tt (`signoff sim signoff/tabrel_dac.toml release --corner tt`).
+
+Other records at tt, schematic: an OSR=64 code at +150 nA moves from 55 to 58 over Rs of 2 to 30 kohm and Cdl of 30 to 300 pF (electrode bench); after an input step from -150 to +150 nA the next code is 1 below the settled one, and after a +300 nA conversion (1.8 pC left on Cdl) the next three read +2, +2 and +1 codes off with `ovr` low (history bench), so the two conversions that follow one with `ovr` set must be discarded. WE dips by up to 169 mV and rises by up to 76 mV across Rs at conversion boundaries, while the potential across Cdl moves by under 3 mV (boundary bench).
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Setting up and running
 
-The project needs, on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, GNU Make and Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs, on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, KLayout with the PDK's PCells, GNU Make and Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 
 ```
 make convert    # one conversion of -150, 0 and +150 nA at the typical corner; prints the codes
-make test       # unit tests, then signoff run on signoff/tabrel.toml, whole
+make layout     # the drawn tabrel_dac, build/layout/tabrel_dac.gds
+make test       # unit tests, then signoff run on signoff/tabrel.toml and signoff/tabrel_dac.toml, whole
 ```
 
 `.ci/run` installs what CI needs and runs `make test`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
