@@ -50,7 +50,9 @@ encascode ncascode 0 xnoise.xdut.xdac.sn 0 1
 encasgate ncasgate 0 xnoise.iref 0 1
 xnsource nsource ngate 0 0 sg13_hv_nmos w=3.68u l=80u
 xncascode ncascode ncasgate nsource 0 sg13_hv_nmos w=2u l=1u
-.nodeset v(we)=1.5 v(xnoise.xdut.vout)=1.65 v(xnoise.xdut.g)=0.55 v(servo)=0.55
+* No nodeset on we: we hangs on 100 Mohm, and a hint there stopped the first operating
+* point at ss_cold (gmin and source stepping failed, the transient fallback lost the servo).
+.nodeset v(xnoise.xdut.vout)=1.65 v(xnoise.xdut.g)=0.55 v(servo)=0.55
 
 .control
 * +IREF ON WE

@@ -70,3 +70,14 @@ Trim slices at four times the area
    to about 17.3 nA, which shrank the +Iref trim reach at ff_hot to +6.8% and left 0.3% of
    range in hand. The lengths are now set by current (0.64u x 89u and 0.64u x 130u), and the
    DAC block testbench prints bit 5 and both range ends.
+
+Noise operating point at ss_cold, with the servo
+   With the vout servo added, the clean-clone sign-off found no noise figure at ss_cold:
+   the first operating point failed gmin and source stepping, and the transient fallback
+   left the choke's DC path open, with the amplifier gate at 1.67 V against the servo's
+   0.3 V and vout at 0.7 mV. A DC sweep of the gate put the trip point at 0.63 V, inside the
+   servo's 0.3 to 0.9 V, and the same deck converged directly once the nodeset on we was
+   dropped (we hangs on the 100 Mohm charge-transfer resistor, and the hint of 1.5 V there
+   was about 140 mV from its first solution). The nodeset now holds vout, the gate and the
+   servo only; every operating point converges without the fallback, at 0.275, 0.284 and
+   0.296 pA/rtHz (ss_cold, tt, ff_hot; ``signoff sim signoff/tabrel.toml noise``).

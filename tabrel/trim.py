@@ -156,37 +156,43 @@ def start(place, lines):
     return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log
 
 
+def convert(place, deck, retry_deck):
+    """Runs one conversion to its end; one that stops with "timestep too small" runs once
+    more at the default charge tolerance, with the same draw. Returns the log and whether
+    it was rerun."""
+    process, log = start(place, deck)
+    process.wait()
+    log.close()
+    text = (place / "run.log").read_text(errors="replace")
+    retried = bool(STALLED.search(text))
+    if retried:
+        (place / "run.log").rename(place / "stalled.log")
+        process, log = start(place, retry_deck)
+        process.wait()
+        log.close()
+        text = (place / "run.log").read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"{place.name}: ngspice exited with {process.returncode}")
+    return text, retried
+
+
 def run_inputs(deck, root, header, netlist, folder, pdk_root):
-    """Runs the three conversions at once. A conversion that stops with "timestep too small"
-    runs once more at the default charge tolerance, with the same draw."""
+    """Runs the three conversions one after another, so that the bench holds one core, as
+    every other bench does."""
     netlist_text = Path(netlist).read_text()
     body_lines = inline(deck, root, cell_names(netlist_text))
     title, body = body_lines[0], "\n".join(line for line in body_lines[1:] if line.strip().lower() != ".end")
     for polarity, probe in shunt_probes(netlist_text).items():
         body = body.replace(PROBES[polarity][0], probe)
-    decks, runs = {}, {}
+    figures, retries = {}, 0
     for name, current in INPUTS_NA.items():
         place = Path(folder) / name
         place.mkdir(parents=True, exist_ok=True)
-        decks[name] = [f"{title} ({name})", f".include {header}", f".include {netlist}",
-                       f".include {Path(pdk_root) / KIT_CELLS}", cosim_links(body, place),
-                       f".param iin={current}n", ".end", ""]
-        runs[name] = start(place, decks[name])
-    figures, retries = {}, 0
-    for name, (process, log) in runs.items():
-        process.wait()
-        log.close()
-        place = Path(folder) / name
-        text = (place / "run.log").read_text(errors="replace")
-        if STALLED.search(text):
-            retries += 1
-            (place / "run.log").rename(place / "stalled.log")
-            process, log = start(place, [*decks[name][:2], RETRY_OPTION, *decks[name][2:]])
-            process.wait()
-            log.close()
-            text = (place / "run.log").read_text(errors="replace")
-        if process.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {process.returncode}")
+        deck_lines = [f"{title} ({name})", f".include {header}", f".include {netlist}",
+                      f".include {Path(pdk_root) / KIT_CELLS}", cosim_links(body, place),
+                      f".param iin={current}n", ".end", ""]
+        text, retried = convert(place, deck_lines, [*deck_lines[:2], RETRY_OPTION, *deck_lines[2:]])
+        retries += retried
         figures[name] = check_log(text, name)
     return figures, retries
 
