@@ -356,7 +356,7 @@ via(c2_x + c2_w / 2, c2_y + c2_l + 1.4, 4, 5)
 riser("we", c2_x + c2_w / 2, c2_y + c2_l + 1.4, low=4)
 
 pair_y = amp_rail - 2.7
-gate_drop = float(os.environ.get("GD","0.33"))
+gate_drop = 0.33  # az and azb gate pads sit this far below the pair, where their lines leave it
 dummy_x = gate_x - 1.0
 switch_x = dummy_x + 1.6
 for name, origin in (("xdaz", dummy_x), ("xsaz", switch_x)):
@@ -368,7 +368,7 @@ for name, origin in (("xdaz", dummy_x), ("xsaz", switch_x)):
     box("Metal1", origin + 0.435, pad_y - 0.18, origin + 0.695, pad_y + 0.18)
     box("Via1", origin + 0.47, pad_y - 0.095, origin + 0.66, pad_y + 0.095)
     box("Metal2", origin + 0.465, pad_y - 0.2, origin + 0.665, pad_y + 0.2)
-bar_y = pair_y + float(os.environ.get("BY","1.25"))
+bar_y = pair_y + 1.25  # the g bar that joins the pair's g terminals
 for strip in (dummy_x + 0.15, dummy_x + 0.98, switch_x + 0.15):
     box("Metal1", strip - 0.08, pair_y, strip + 0.08, bar_y)
 box("Metal1", dummy_x + 0.07, bar_y - 0.15, switch_x + 0.23, bar_y + 0.15)
