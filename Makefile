@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/tabrel_control.sv
 
-.PHONY: all build cosim control layout test unit signoff convert timing clean
+.PHONY: all build cosim control layout plots test unit signoff convert timing clean
 
 all: build
 
@@ -36,6 +36,12 @@ layout: build/layout/tabrel_dac.gds
 build/layout/tabrel_dac.gds: layout/tabrel_dac.py spice/tabrel_dac.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tabrel_dac.py
+
+# LAYOUT PICTURE FOR THE DOCUMENTATION
+plots: doc/tabrel_dac_layout.png
+
+doc/tabrel_dac_layout.png: build/layout/tabrel_dac.gds layout/plot.py
+	klayout -zz -r layout/plot.py
 
 # CHECKS
 test: unit signoff

@@ -5,7 +5,6 @@ import pya
 
 SCHEMATIC = "spice/tabrel_dac.spice"
 GDS = "build/layout/tabrel_dac.gds"
-PNG = "doc/tabrel_dac_layout.png"
 
 
 # SCHEMATIC SIZES
