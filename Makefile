@@ -49,9 +49,11 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whatever the first one's verdict, and either failing fails the target.
 signoff: build
-	signoff run $(CONFIG)
-	signoff run signoff/tabrel_dac.toml
+	signoff run $(CONFIG); channel=$$?; \
+	signoff run signoff/tabrel_dac.toml; core=$$?; \
+	test $$channel -eq 0 -a $$core -eq 0
 
 convert: build
 	signoff sim $(CONFIG) function --corner tt

@@ -22,8 +22,9 @@ shared the machine, the wall time was longer.
      - one channel, 136 us (reset, OSR=4, OSR=256 at G=1)
      - 12 min 2 s
    * - trim
-     - three ngspice processes at once, one an input, each 136 us (reset, OSR=4, OSR=256 at G=1)
-     - 50 min 35 s in all, 18 min 21 s of wall time
+     - three conversions, one an input, each 136 us (reset, OSR=4, OSR=256 at G=1), run one
+       after another
+     - 50 min 35 s in all (measured when the three ran at once)
    * - power
      - one channel with the control as kit cells, 11 us
      - 16 min 30 s
@@ -49,9 +50,12 @@ nothing.
 
 A bench with three channels in one transient took twice the CPU time of the same three
 conversions run in sequence on one channel, so the channel benches convert in sequence. The
-trim bench runs its three OSR=256 conversions as separate processes, so that its wall time
-stays near that of one conversion. It refuses mismatch samples until the trim search exists,
-which saves five such runs a sign-off.
+trim bench first ran its three OSR=256 conversions as separate processes at once, so that its
+wall time stayed near that of one conversion; under the sign-off load that put three ngspice
+runs on one worker, up to 24 on the 8 cores, and in one clean-clone run every trim job passed
+its 60 minutes (see ``doc/failures.rst``). Its three conversions now run one after another,
+each process a separate ngspice run with its own folder, so that the bench holds one core like
+every other bench.
 
 A whole ``signoff run signoff/tabrel.toml`` in a clean clone, as ``.ci/run`` calls it, spent
 2550 s in its spec check on the 8-core machine, and the CI script took about 45 minutes in
@@ -106,5 +110,14 @@ took 623 s against 990 s before. A trim conversion that still stops with "timest
 is run once more at the default tolerance with the same draw, and the bench prints how many
 were.
 
-The clean-clone ``.ci/run`` with the extracted core and the mismatch samples was started but
-had not finished when this record was written, so its time is not recorded here.
+Two clean-clone ``.ci/run`` runs were made with the extracted core and the trim bench at the
+three corners and the five samples (three processes at once). In the first, 5,803 s (97
+minutes) in all, every trim job passed its 60 minutes. The second took 4,524 s (75 minutes)
+in all, of which ``signoff run signoff/tabrel.toml`` spent 4,516 s in its spec check, and the
+trim jobs finished. Both failed on the noise bench at ss_cold (see ``doc/failures.rst``), so make stopped
+before ``signoff run signoff/tabrel_dac.toml``. That configuration, whole, takes 30 s of wall
+time (72 CPU seconds: DRC, LVS, extraction, the release bench at three corners and the planted
+layout fault), from ``signoff run signoff/tabrel_dac.toml -j 3``.
+
+The block benches at the crossings took 46 CPU minutes for 42 runs (``doc/crossings.rst``):
+blk_integrator, blk_dac and blk_comparator take 1 to 4 minutes a run, the others under one.

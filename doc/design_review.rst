@@ -138,9 +138,14 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - high
      - The drawn core is to hold the auto-zero switch, its compensation device and the gate
        wiring to C2, so that the shunted bench simulates their extracted coupling.
-     - Closed by the drawn core. The switch, its dummy, C2 and the input device lie in the
-       drawn ``tabrel_dac``, az and azb run as a pair beside the shielded g, and the
-       release charge row of ``signoff/tabrel_dac.toml`` judges the extracted cell.
+     - Closed by the drawn core (second reading, case 2). The switch, its dummy, C2 and the
+       input device lie in the drawn ``tabrel_dac``, az and azb run as a pair beside the
+       shielded g, and the release charge row of ``signoff/tabrel_dac.toml`` judges the
+       extracted cell: +0.052 to +0.116 fC over tt, ss_cold and ff_hot, against 0.5 fC
+       (``signoff run signoff/tabrel_dac.toml``). ``signoff extract`` gives 0.017 fF from
+       az and 0.029 fF from azb into g. The planted fault ``tests/faults/az_unpaired.patch``
+       (az under the g strap without azb) moves the row to -5.4 to -6.4 fC at the three
+       corners, and the row fails.
    * - R18
      - One G=1, OSR=256 conversion cost about 11 CPU minutes, and a complete sign-off with
        mismatch samples, the extracted core, the model and four faults would pass the 120
@@ -276,5 +281,7 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - The 0.03 fF coupling bound of az and azb into g was not in the charge budget.
      - low
      - A 10 fC line for the uncancelled part is added to the untrimmable-offset budget, which
-       still sums to 0.39 nA against 1 nA.
-     - ``offset_untrimmable`` at every corner.
+       still sums to 0.39 nA against 1 nA. The g bar of the drawn pair sits 2 um above the
+       devices, which took azb's coupling into g from 0.036 to 0.029 fF (az: 0.017 fF), both
+       from ``signoff extract signoff/tabrel_dac.toml tabrel_dac``.
+     - ``offset_untrimmable`` at every corner, and the release row of the drawn cell.

@@ -81,3 +81,11 @@ Noise operating point at ss_cold, with the servo
    was about 140 mV from its first solution). The nodeset now holds vout, the gate and the
    servo only; every operating point converges without the fallback, at 0.275, 0.284 and
    0.296 pA/rtHz (ss_cold, tt, ff_hot; ``signoff sim signoff/tabrel.toml noise``).
+
+Trim bench time-out under the sign-off load
+   In one clean-clone ``signoff run`` (97 minutes in all) the trim bench passed its 60 minutes
+   of wall time at every corner and sample. Each of its eight jobs started its three OSR=256 conversions at once,
+   so the eight workers ran up to 24 ngspice processes on 8 cores, and each conversion of
+   about 9 CPU minutes got a third of a core. The rows it feeds are pending, so the verdict did
+   not change, but the run wasted an hour of the machine. The bench now runs its three
+   conversions one after another, one process at a time.

@@ -182,6 +182,10 @@ print lsb_up_na step_up_30_na step_up_31_na step_up_32_na
 print step_up_30_lsb step_up_31_lsb step_up_32_lsb monotonic_up
 print lsb_dn_na step_dn_30_na step_dn_31_na step_dn_32_na
 print step_dn_30_lsb step_dn_31_lsb step_dn_32_lsb monotonic_dn
+* The smallest of the six is the figure of the monotonicity row.
+compose steps values $&step_up_30_lsb $&step_up_31_lsb $&step_up_32_lsb $&step_dn_30_lsb $&step_dn_31_lsb $&step_dn_32_lsb
+let step_min_lsb = vecmin(steps)
+print step_min_lsb
 
 * IMBALANCE AT CODE 32
 let imbalance_pct = 200*(($iup_32) - ($idn_32))/(400 + ($iup_32) + ($idn_32))

@@ -1,0 +1,195 @@
+Crossings
+=========
+
+Each block's shortest bench was run once, outside CI, at the crossings that the
+specification's ranges allow, beyond the three sign-off corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - avdd
+     - dvdd
+     - Temperature
+     - Resistors, capacitors, bipolars
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 0 C
+     - typical
+   * - fast_hot_low
+     - ff
+     - 3.0 V
+     - 1.08 V
+     - 70 C
+     - bcs
+   * - slow_bcs
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 0 C
+     - bcs
+   * - fast_wcs
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - 70 C
+     - wcs
+   * - avdd_high_dvdd_low
+     - tt
+     - 3.6 V
+     - 1.08 V
+     - 27 C
+     - typical
+   * - avdd_low_dvdd_high
+     - tt
+     - 3.0 V
+     - 1.32 V
+     - 27 C
+     - typical
+
+The run was ``signoff sim bench/crossings.toml blk_integrator blk_dac blk_leakage blk_bias
+blk_comparator blk_clkdrv stability -j 5`` (9 min 25 s of wall time, 46 CPU minutes), with
+``tabrel_dac`` extracted (capacitance only) from the layout as it stood before the g bar was
+raised from 1.25 to 2 um above the auto-zero pair, and the other blocks as schematics. That
+change moved azb's extracted coupling into g by 0.007 fF; the block benches were not rerun
+after it.
+
+No block stopped working at any crossing, and no figure below crosses a limit or a budget
+of the plan, so no row was added and nothing was listed in ``signoff/pending``.
+
+.. list-table:: Figures at the crossings
+   :header-rows: 1
+
+   * - Figure (bench)
+     - slow_cold
+     - fast_hot_low
+     - slow_bcs
+     - fast_wcs
+     - avdd_high_dvdd_low
+     - avdd_low_dvdd_high
+   * - Charge on C1 10 us after the release, zero input, fC (blk_integrator ``release_fc``;
+       budget 20 fC once a conversion)
+     - -13.1
+     - -18.6
+     - -16.9
+     - -9.5
+     - -9.7
+     - -13.4
+   * - Integrator lag, us (blk_integrator ``lag_us``)
+     - 2.27
+     - 2.22
+     - 2.35
+     - 2.43
+     - 2.02
+     - 2.01
+   * - Ramp slope against 20 nA / 1 pF, % (blk_integrator ``slope_error_pct``; C1's
+       capacitor corner, which the modulator cancels)
+     - -1.7
+     - +8.2
+     - +8.8
+     - -10.9
+     - -1.9
+     - -1.9
+   * - Integrator supply current, uA (blk_integrator ``iavdd_ua``)
+     - 3.27
+     - 3.21
+     - 3.27
+     - 3.21
+     - 3.25
+     - 3.25
+   * - +Iref and -Iref at trim code 32, nA (blk_dac)
+     - 198.70, 198.70
+     - 198.98, 198.97
+     - 198.79, 198.79
+     - 198.84, 198.82
+     - 198.80, 198.79
+     - 198.79, 198.79
+   * - PMOS trim steps 30-31, 31-32, 32-33, LSB (blk_dac; LSB 0.46 to 0.47 nA)
+     - 1.005, 0.998, 0.995
+     - 0.998, 1.016, 0.989
+     - 1.005, 0.996, 0.995
+     - 0.997, 1.018, 0.990
+     - 1.004, 0.996, 0.996
+     - 1.005, 0.997, 0.995
+   * - NMOS trim steps 30-31, 31-32, 32-33, LSB (blk_dac; LSB 0.56 to 0.58 nA)
+     - 1.048, 1.034, 0.953
+     - 1.029, 1.044, 0.955
+     - 1.047, 1.026, 0.954
+     - 1.044, 1.093, 0.937
+     - 1.061, 1.046, 0.941
+     - 1.044, 1.027, 0.957
+   * - Trim range at codes 0 and 63, +Iref, nA (blk_dac)
+     - 183.66, 213.26
+     - 184.17, 213.33
+     - 183.75, 213.36
+     - 184.03, 213.17
+     - 183.85, 213.28
+     - 183.84, 213.27
+   * - Trim range at codes 0 and 63, -Iref, nA (blk_dac)
+     - 180.62, 216.19
+     - 180.56, 216.79
+     - 180.70, 216.29
+     - 180.41, 216.60
+     - 180.58, 216.40
+     - 180.58, 216.41
+   * - WE leakage, pA (blk_leakage ``leak_we_pa``; budget 50 pA)
+     - -0.008
+     - 1.66
+     - -0.012
+     - 5.53
+     - -0.061
+     - 0.007
+   * - Amplifier bias, uA, and its settling after power-up, us (blk_bias ``ibamp_0v8_ua``,
+       ``settle_amp_us``)
+     - 0.462, 35.2
+     - 0.455, 36.9
+     - 0.462, 35.0
+     - 0.455, 37.3
+     - 0.459, 34.7
+     - 0.459, 37.3
+   * - Comparator decision errors of 13, and slowest decision, ns (blk_comparator)
+     - 0, 9.62
+     - 0, 8.99
+     - 0, 9.62
+     - 0, 8.63
+     - 0, 8.82
+     - 0, 9.17
+   * - Clock driver: az off before the resets, ns, and int on after az off, ns
+       (blk_clkdrv ``d_az_off_ns``, ``d_int_on_ns``)
+     - 2.15, 12.96
+     - 1.46, 10.92
+     - 2.15, 12.96
+     - 1.04, 8.83
+     - 1.93, 11.73
+     - 1.06, 8.61
+   * - Loop phase margin, integrate and auto-zero, degrees (stability; at least 60)
+     - 118.8, 74.0
+     - 112.6, 75.0
+     - 117.9, 72.8
+     - 114.0, 77.0
+     - 116.6, 74.8
+     - 116.6, 74.8
+   * - Amplifier DC gain, dB, and unity-gain frequency in integrate, kHz (stability)
+     - 92.8, 88.2
+     - 85.4, 66.2
+     - 92.8, 84.5
+     - 83.3, 71.2
+     - 89.3, 80.1
+     - 92.0, 80.0
+   * - Smallest output saturation margin, mV (stability ``sat_margin_high_mv``,
+       ``sat_margin_low_mv``)
+     - 120
+     - 62
+     - 120
+     - 146
+     - 141
+     - 98
+
+Every clock-driver output reached its rail at every crossing (``lvl_*``), and both DAC arrays
+were monotonic over steps 30 to 33 at every crossing (``monotonic_up``, ``monotonic_dn``).
+The smallest output saturation margin, 62 mV at fast_hot_low on the high side of vout, is
+the one figure to watch: it is the stability bench's replica at vout = 2.4 V, the top of the
+integrate-phase range, and it stays positive.
