@@ -179,26 +179,37 @@ part that would carry the test is not built yet, and the item stands in ``signof
        sigma of DNL of 0.5 to 0.7 LSB where the search lands.
      - medium
      - Both are four times the area, with lengths set by current (R30).
-     - The DAC block testbench prints the steps 30 to 33 of both arrays at 5 samples.
+     - The own row ``trim_step_monotonic`` of ``signoff/tabrel.toml`` holds the smallest of
+       the six steps above zero at five samples. Run at tt, ss_cold and ff_hot with five
+       samples each (``signoff sim signoff/tabrel.toml blk_dac --corner tt,ss_cold,ff_hot``,
+       extracted core), the smallest step was 0.443 LSB and the largest of the fifteen
+       smallest steps 0.948 LSB; the 31 to 32 step of the NMOS array spread most (0.25 to
+       0.80 nA against an LSB of 0.56 to 0.58 nA).
    * - R23
      - The noise bench held vout at the trip point, not near vmid.
      - low
      - The stability bench's servo and choke hold vout at vmid, and the bench prints the
        density with +Iref and with -Iref on WE and takes the worse.
-     - The noise bench prints ``vout_plus``, ``vout_minus`` and both densities.
+     - The noise bench prints ``vout_plus``, ``vout_minus`` and both densities. With the
+       extracted core the worse density was 0.275, 0.284 and 0.296 pA/rtHz at ss_cold, tt and
+       ff_hot, vout within 2 mV of vmid (``signoff sim signoff/tabrel.toml noise``).
    * - R24
      - Block testbenches drove complementary switch gates with simultaneous ideal edges, and
        the auto-zero dummy was tuned on edges the channel never has.
      - medium
      - The integrator and DAC block testbenches drive their switches through
        ``tabrel_clkdrv`` with real loads, and the dummy was retuned there.
-     - ``release_fc`` in the integrator block testbench at every corner, and the release
-       row of the drawn cell.
+     - ``release_fc`` in the integrator block testbench at every corner (the charge on C1
+       10 us after the release, every edge of the release included: -10.1, -8.9 and
+       -13.4 fC at tt, ss_cold and ff_hot, against 20 fC once a conversion), and the release
+       row of the drawn cell (the auto-zero switch alone: +0.052 to +0.116 fC).
    * - R25
      - WE leakage of a few pA is about 2 codes at G=256, OSR=256.
      - medium
      - Printed at every corner by a short bench for the model.
-     - ``blk_leakage``.
+     - ``blk_leakage``, extracted core: 0.013 pA at tt, -0.014 pA at ss_cold and 5.50 pA at
+       ff_hot, against 50 pA in the budget; 5.53 pA at the worst crossing
+       (``doc/crossings.rst``).
    * - R26
      - Comments gave rhigh as 1.36 Meg and the slices as 16 nA.
      - low

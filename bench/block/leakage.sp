@@ -1,4 +1,4 @@
-tabrel_dac block testbench
+tabrel_dac block testbench, WE leakage
 .include ../../spice/tabrel_dac.spice
 .include ../../spice/tabrel_bias.spice
 .include ../../spice/tabrel_integrator.spice

@@ -30,8 +30,9 @@ raz az_source az_c 100
 xbaz az_ni az_c dvdd 0 sg13g2_buf_2
 
 * SWITCH DRIVERS
-* The other inputs stay at their reset levels, so the WE reset is closed and
-* both sources are steered to the shunt.
+* The clock driver's schematic is the source of the az and azb edges, as the channel has
+* them; it is not the block under test here. The other inputs stay at their reset levels,
+* so the WE reset is closed and both sources are steered to the shunt.
 xclkdrv avdd dvdd 0 0 0 0 az_ni 0 0 0
 + int intb rstwe rstweb rstp rstpb az azb up upb dn dnb stb stbb tabrel_clkdrv
 

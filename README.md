@@ -33,6 +33,27 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 
 `spice/tabrel_channel.spice` wires the five analog blocks. The phase sequence is in `doc/timing.rst`.
 
+## Pins
+
+| Pin | Direction | Supply | Meaning |
+|---|---|---|---|
+| we | analog | avdd | Working electrode, held at vref by the integrator |
+| vref | in | avdd | Electrode potential, the reset level of WE and the DAC shunt: 1.5 V nominal, 1.2 to 1.8 V |
+| vmid | in | avdd | Reset level of vout and the comparator threshold, 1.65 V |
+| iref | in | avdd | 200 nA reference current, sunk by the macro |
+| trim_p[5:0], trim_n[5:0] | in | avdd | Static trim codes of the +Iref and -Iref arrays; 32 is mid-scale |
+| clk | in | dvdd | 2 MHz clock |
+| rst_n | in | dvdd | Reset, active low |
+| gain[7:0] | in | dvdd | G - 1, so G runs from 1 to 256 |
+| osr[7:0] | in | dvdd | OSR - 1; OSR below 4 gives no code |
+| shunt | in | dvdd | Holds the DAC on the shunt for the whole conversion (untrimmable-offset test) |
+| code[7:0] | out | dvdd | Number of decisions of 1 in the last conversion (a 1 when vout is below vmid) |
+| ready | out | dvdd | One-cycle strobe when code is updated |
+| ovr | out | dvdd | The last code was 0 or OSR - 1 |
+| avdd, dvdd, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, and the one ground of both |
+
+Positive input current flows out of the electrode into `we` and raises the code.
+
 ## Results
 
 The figures below come from `signoff sim signoff/tabrel.toml BENCH --corner C` runs with `chgtol=5e-14`. Function, gain modulation, untrimmable offset and trim were run on the schematic (transistors with estimated wire loads) before the drawn `tabrel_dac` was simulated extracted. Stability and noise at tt were run with `tabrel_dac` extracted (capacitance only). A whole `signoff run` on the extracted core at every corner had not finished when this table was written, so no figure here is from the extracted core at ss_cold or ff_hot.
