@@ -85,6 +85,7 @@ The project needs, on the PATH: `signoff` (the project's sign-off command), ngsp
 ```
 make convert    # one conversion of -150, 0 and +150 nA at the typical corner; prints the codes
 make layout     # the drawn tabrel_dac, build/layout/tabrel_dac.gds
+make plots      # the layout picture doc/tabrel_dac_layout.png, from the built GDS
 make test       # unit tests, then signoff run on signoff/tabrel.toml and signoff/tabrel_dac.toml, whole
 ```
 
@@ -96,8 +97,9 @@ make test       # unit tests, then signoff run on signoff/tabrel.toml and signof
 |---|---|
 | `spice/` | Block subcircuits and the channel |
 | `rtl/` | Conversion control |
+| `layout/` | KLayout scripts that draw `tabrel_dac` with the kit's PCells and picture it |
 | `bench/` | Channel benches, block benches (`bench/block/`), the co-simulation bank and the phase-table bench |
 | `tabrel/` | Ideal-code formula, code reader and the kit-cell netlister |
 | `signoff/` | Sign-off configuration, the locked limits' copy and the pending list |
-| `tests/` | Unit tests and their cases |
-| `doc/` | Design review, design failures, phase timing and CPU time |
+| `tests/` | Unit tests, their cases, and the planted faults (`tests/faults/`) |
+| `doc/` | Design review, design failures, crossings, phase timing, CPU time and the layout picture |
