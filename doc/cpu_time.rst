@@ -121,3 +121,85 @@ layout fault), from ``signoff run signoff/tabrel_dac.toml -j 3``.
 
 The block benches at the crossings took 46 CPU minutes for 42 runs (``doc/crossings.rst``):
 blk_integrator, blk_dac and blk_comparator take 1 to 4 minutes a run, the others under one.
+
+Whole sign-off, extracted core
+------------------------------
+
+The clean-clone ``.ci/run`` of 22 December 2026 took 4,471 s (74.5 minutes) in all, of which
+``signoff run signoff/tabrel.toml`` spent 4,441 s in its spec check and
+``signoff run signoff/tabrel_dac.toml`` about 30 s. Its runs, from the times of each run
+folder's deck and log, with all eight cores busy for most of the run (one ngspice process a
+worker, so wall time is close to CPU time):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - trim, per OSR=256 conversion (minus, zero, plus)
+     - 12.7, 14.6, 14.9 min
+     - 19.7, 21.5 min, then the 60-minute time-out
+     - 12.8, 14.5, 14.9 min
+   * - trim at the five tt samples, per conversion
+     - 12.6 to 14.9 min; a conversion rerun at the default tolerance took 21.5 to 22.0 min
+     -
+     -
+   * - shunted
+     - 14.9 min
+     - 22.6 min
+     - 14.8 min
+   * - function
+     - 12.8 min
+     - 17.3 min
+     - 12.5 min
+   * - gainmod
+     - 11.5 min
+     - 16.1 min
+     - 11.2 min
+   * - power
+     - 13.1 min
+     -
+     -
+   * - startup
+     - 2.5 min
+     - 2.5 min
+     - 2.3 min
+   * - blk_dac, five samples
+     - 1.2 to 1.3 min each
+     -
+     -
+   * - noise, stability
+     - 0.6, 0.5 min
+     - 1.1, 0.7 min
+     - 0.6, 0.5 min
+
+Under that load one OSR=256 conversion takes 13 to 15 minutes at tt and about 20 at ss_cold,
+against 9 to 10 CPU minutes when the machine is shared with fewer runs. The eight trim jobs
+start first and hold all eight workers for 42 to 62 minutes; the 23 other runs follow. Two
+trim jobs passed their 60 minutes in that run (ss_cold, and sample 4, which reran two
+stalled conversions at the default tolerance), so the limit is now 90 minutes.
+
+Projection of the complete sign-off
+-----------------------------------
+
+From the run above, in core-minutes under full load: the trim bench about 390 (eight jobs of
+three conversions, ss_cold and the reruns the longest), the channel decks about 155, the rest
+about 10, and the drawn cell's configuration under 1; 555 in all, which is 69 minutes on 8
+cores, and the tail of the last runs made it 74. The next parts add:
+
+- the model agreement bench, five transistor conversions at OSR=64 at each corner, about
+  22 core-minutes at tt and 30 at ss_cold from the function bench's three, about 75 in all;
+- four planted faults, each rerunning its row at every corner: the layout fault about
+  0.3 (measured); a circuit fault that moves a figure of the model, if it reruns the model
+  agreement row, about 75; a second circuit fault on a short row (stability, noise or a block
+  bench) about 3; the logic fault in Icarus about 1;
+- the trim search itself runs on the model, and the trim bench's three transistor
+  conversions stay as now.
+
+That is about 710 core-minutes, 89 minutes on 8 cores: under 90 but with no margin, and
+above the 60 minutes targeted for the run at the end of this stage (74.5 minutes measured).
+Where the margin is to come from: a circuit fault aimed at a short row rather than at the
+model agreement bench (saves about 70), and any cut of the conversion cost, which acts on
+about 80% of the total. ``simulation_time`` stays in ``signoff/pending`` with these figures.

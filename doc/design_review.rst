@@ -239,6 +239,9 @@ part that would carry the test is not built yet, and the item stands in ``signof
        switch, whose NMOS closes about 0.8 ns before its PMOS. Both are ns pulses across Rs,
        and the electrode's own potential (across Cdl) moves by under 3 mV.
      - The boundary bench prints both excursions and the one across Cdl at every corner.
+       With the extracted core: dips of 119, 104 and 131 mV, rises of 19, 14 and 27 mV, and
+       at most 2.7 mV across Cdl at tt, ss_cold and ff_hot
+       (``signoff sim signoff/tabrel.toml boundary``).
    * - R30
      - At four times the area with the same W/L the slices carried 14.3 nA (PMOS) and about
        17.3 nA (NMOS), because of the narrow-width effect, and the +Iref reach fell to +6.8%.

@@ -89,3 +89,10 @@ Trim bench time-out under the sign-off load
    about 9 CPU minutes got a third of a core. The rows it feeds are pending, so the verdict did
    not change, but the run wasted an hour of the machine. The bench now runs its three
    conversions one after another, one process at a time.
+
+Trim jobs past 60 minutes with the conversions in sequence
+   With its three conversions one after another, the trim bench's job at ss_cold took 19.7
+   and 21.5 minutes for its first two under the full sign-off load and was stopped at 60
+   minutes during the third; the job at sample 4 reran two stalled conversions at the
+   default tolerance and was stopped too. Both printed nothing, so the untrimmed figures at
+   ss_cold and at sample 4 were missing from that run. The trim bench now has 90 minutes.

@@ -56,25 +56,37 @@ Positive input current flows out of the electrode into `we` and raises the code.
 
 ## Results
 
-The figures below come from `signoff sim signoff/tabrel.toml BENCH --corner C` runs with `chgtol=5e-14`. Function, gain modulation, untrimmable offset and trim were run on the schematic (transistors with estimated wire loads) before the drawn `tabrel_dac` was simulated extracted. Stability and noise at tt were run with `tabrel_dac` extracted (capacitance only). A whole `signoff run` on the extracted core at every corner had not finished when this table was written, so no figure here is from the extracted core at ss_cold or ff_hot.
+Every figure in the table comes from the clean-clone `.ci/run` of 22 December 2026 (4,471 s), which ran `signoff run signoff/tabrel.toml` and `signoff run signoff/tabrel_dac.toml` whole. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only); the integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| function | ±3 codes | 0.875 | 0.875 | 0.875 | function, schematic |
-| gain_modulation | ±2 codes | 0 | 0 | -1 | gainmod, schematic |
-| offset_untrimmable | ±1 nA | 0.303 nA | 0.252 nA | 0.421 nA | shunted, schematic |
-| noise (estimate from .noise) | ≤ 1 pA/√Hz | 0.284 | | | noise, extracted core |
-| stability_integrate | ≥ 60° | 116.6° | | | stability, extracted core |
-| stability_autozero | ≥ 60° | 74.8° | | | stability, extracted core |
-| power | ≤ 35 µW | 20.0 µW | | | power, schematic, chgtol=1e-13 |
-| startup | ≤ 50 µs | 16.2 µs | | | startup, schematic, chgtol=1e-13 |
-| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built | | | trim, schematic |
+| function (worst code error of -150, 0, +150 nA, G=1, OSR=64) | ±3 codes | 0.875 | 0.875 | 0.875 | function |
+| gain_modulation | ±2 codes | 0 | 0 | 0 | gainmod |
+| offset_untrimmable | ±1 nA | 0.364 nA | 0.307 nA | 0.476 nA | shunted |
+| noise at 1 kHz, estimate from .noise | ≤ 1 pA/√Hz | 0.284 | 0.275 | 0.296 | noise |
+| stability_integrate | ≥ 60° | 116.6° | 119.7° | 112.6° | stability |
+| stability_autozero | ≥ 60° | 74.8° | 75.1° | 75.0° | stability |
+| power | ≤ 35 µW | 22.6 µW | | | power (typical corner only) |
+| startup, worst of three supply orders | ≤ 50 µs | 26.8 µs | 27.3 µs | 27.1 µs | startup |
+| release_charge of `tabrel_dac` (own row) | ±0.5 fC | 0.088 fC | 0.052 fC | 0.116 fC | release, `signoff/tabrel_dac.toml` |
+| trim_step_monotonic (own row), 5 samples at tt | > 0 LSB | 0.468 to 0.944 LSB | | | blk_dac |
+| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built | | | trim |
 
-Untrimmed at tt (trim bench, schematic, both trims at 32): codes 31, 128 and 225, residue-corrected offset -0.11 codes and gain error +0.57%, +Iref 198.81 nA and -Iref 198.81 nA. Over mismatch samples 1 to 4 at tt the residue-corrected offset spans -0.37 to +0.62 codes, the gain error +0.38 to +0.71% and the imbalance -0.44 to +1.09%, with at least 6.8% of trim range in hand. Sample 5 stopped with "timestep too small" in that run, and the bench now reruns such a conversion at the default tolerance.
+The function codes were 8, 32 and 56 at every corner, and both gain-modulation conversions read 56. Power at tt is 18.0 µW analog and 4.5 µW logic. The amplifier's DC gain was 91.5, 92.8 and 83.3 dB at tt, ss_cold and ff_hot.
 
-The drawn `tabrel_dac` (layout script `layout/tabrel_dac.py`, 61,638 um²) passed signoff's DRC and LVS (75 devices, 29 ports), and its auto-zero release charge was 0.10 fC at tt (`signoff sim signoff/tabrel_dac.toml release --corner tt`).
+Untrimmed, with both trims at 32 (trim bench, same run): at tt the codes were 31, 127 and 225, the offset -0.5 codes (-0.43 residue-corrected) and the gain error +1.44% (+0.54% residue-corrected), with +Iref and -Iref both 198.79 nA. At ff_hot the offset was +0.5 codes (-0.35) and the gain error +0.92% (+0.44%). Over mismatch samples 1, 2, 3 and 5 at tt the residue-corrected offset spanned -0.89 to -0.07 codes, the gain error +0.25 to +0.66% and the source imbalance -0.67 to +0.54%, with at least 6.85% of trim range in hand. In that run the trim jobs at ss_cold and at sample 4 passed their 60 minutes (sample 4 reran two stalled conversions), so they printed nothing; the limit is now 90 minutes.
 
-Other records at tt, schematic: an OSR=64 code at +150 nA moves from 55 to 58 over Rs of 2 to 30 kohm and Cdl of 30 to 300 pF (electrode bench); after an input step from -150 to +150 nA the next code is 1 below the settled one, and after a +300 nA conversion (1.8 pC left on Cdl) the next three read +2, +2 and +1 codes off with `ovr` low (history bench), so the two conversions that follow one with `ovr` set must be discarded. WE dips by up to 169 mV and rises by up to 76 mV across Rs at conversion boundaries, while the potential across Cdl moves by under 3 mV (boundary bench).
+The drawn `tabrel_dac` (layout script `layout/tabrel_dac.py`, 61,638 µm²) passes signoff's DRC and LVS, and the planted layout fault (az routed under the g strap without azb) moves its release charge to -5.4 to -6.4 fC at the three corners, where the row catches it. From `signoff extract`, az couples 0.017 fF and azb 0.029 fF into the amplifier gate.
+
+![tabrel_dac layout](doc/tabrel_dac_layout.png)
+
+Records outside the rows, each from `signoff sim signoff/tabrel.toml BENCH`:
+
+- Electrode (tt, schematic core): an OSR=64 code at +150 nA moves from 55 to 58 over Rs of 2 to 30 kohm and Cdl of 30 to 300 pF.
+- History (tt, schematic core): after an input step from -150 to +150 nA the next code is 1 below the settled one. After a +300 nA conversion (1.8 pC left on Cdl) the next three read +2, +2 and +1 codes off with `ovr` low, so the two conversions that follow one with `ovr` set must be discarded.
+- Boundary (extracted core, G=1, OSR=4 back to back): WE dips by 119, 104 and 131 mV and rises by 19, 14 and 27 mV across Rs at conversion boundaries (tt, ss_cold, ff_hot), while the potential across Cdl moves by at most 2.7 mV.
+- WE leakage (blk_leakage, extracted core): 0.013 pA at tt, -0.014 pA at ss_cold and 5.5 pA at ff_hot, against 50 pA in the charge budget.
+- Crossings of process, supply and temperature beyond the three corners are recorded in `doc/crossings.rst`; no block stopped working there.
 
 Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
