@@ -74,7 +74,16 @@ Every figure in the table comes from the clean-clone `.ci/run` of 22 December 20
 
 The function codes were 8, 32 and 56 at every corner, and both gain-modulation conversions read 56. Power at tt is 18.0 µW analog and 4.5 µW logic. The amplifier's DC gain was 91.5, 92.8 and 83.3 dB at tt, ss_cold and ff_hot.
 
-Untrimmed, with both trims at 32 (trim bench, same run): at tt the codes were 31, 127 and 225, the offset -0.5 codes (-0.43 residue-corrected) and the gain error +1.44% (+0.54% residue-corrected), with +Iref and -Iref both 198.79 nA. At ff_hot the offset was +0.5 codes (-0.35) and the gain error +0.92% (+0.44%). Over mismatch samples 1, 2, 3 and 5 at tt the residue-corrected offset spanned -0.89 to -0.07 codes, the gain error +0.25 to +0.66% and the source imbalance -0.67 to +0.54%, with at least 6.85% of trim range in hand. In that run the trim jobs at ss_cold and at sample 4 passed their 60 minutes (sample 4 reran two stalled conversions), so they printed nothing; the limit is now 90 minutes.
+Untrimmed, with both trims at 32 (trim bench; tt and ff_hot from the run above, ss_cold and sample 4 from `signoff sim signoff/tabrel.toml trim` on the same commit, as in that run those two jobs passed the 60 minutes the bench then had; the limit is now 90):
+
+| Corner or sample | Codes at -150, 0, +150 nA | Offset, codes (residue-corrected) | Gain error (residue-corrected) | +Iref - -Iref | Trim range in hand |
+|---|---|---|---|---|---|
+| tt | 31, 127, 225 | -0.5 (-0.43) | +1.44% (+0.54%) | +0.002% | 7.14% |
+| ss_cold | 31, 127, 225 | -0.5 (-0.45) | +1.44% (+0.64%) | +0.000% | 7.06% |
+| ff_hot | 32, 128, 225 | +0.5 (-0.35) | +0.92% (+0.44%) | +0.019% | 7.24% |
+| tt, samples 1 to 5 | 31 to 32, 127 to 128, 224 to 225 | -0.5 to +0.5 (-0.89 to -0.07) | +0.92 to +1.44% (+0.25 to +0.66%) | -0.67 to +0.54% | at least 6.85% |
+
+The untrimmable parts at the five tt samples, from `signoff sim` runs with those rows given five samples: the shunted offset was 0.350 to 0.376 nA (limit 1 nA), WE leakage -0.13 to +0.11 pA (budget 50 pA), and the comparator's input offset -9.8 to +14.3 mV (`blk_comparator_offset`, 1.5 mV steps). A comparator offset moves the integrator's final level, so it moves the code by the offset times C1 over the 200 fC of one LSB: 0.07 codes at 14 mV.
 
 The drawn `tabrel_dac` (layout script `layout/tabrel_dac.py`, 61,638 µm²) passes signoff's DRC and LVS, and the planted layout fault (az routed under the g strap without azb) moves its release charge to -5.4 to -6.4 fC at the three corners, where the row catches it. From `signoff extract`, az couples 0.017 fF and azb 0.029 fF into the amplifier gate.
 
