@@ -125,6 +125,11 @@ blk_integrator, blk_dac and blk_comparator take 1 to 4 minutes a run, the others
 Whole sign-off, extracted core
 ------------------------------
 
+The last clean-clone ``.ci/run`` of 22 December 2026, with the trim bench at 90 minutes,
+took 4,057 s (67.6 minutes) in all, of which ``signoff run signoff/tabrel.toml`` spent
+4,024 s in its spec check; every trim job finished, the longest (sample 4, two reruns) in
+about 65 minutes. The run before it is broken down below.
+
 The clean-clone ``.ci/run`` of 22 December 2026 took 4,471 s (74.5 minutes) in all, of which
 ``signoff run signoff/tabrel.toml`` spent 4,441 s in its spec check and
 ``signoff run signoff/tabrel_dac.toml`` about 30 s. Its runs, from the times of each run
@@ -199,7 +204,8 @@ cores, and the tail of the last runs made it 74. The next parts add:
   conversions stay as now.
 
 That is about 710 core-minutes, 89 minutes on 8 cores: under 90 but with no margin, and
-above the 60 minutes targeted for the run at the end of this stage (74.5 minutes measured).
+above the 60 minutes targeted for the run at the end of this stage (67.6 and 74.5 minutes
+measured).
 Where the margin is to come from: a circuit fault aimed at a short row rather than at the
 model agreement bench (saves about 70), and any cut of the conversion cost, which acts on
 about 80% of the total. ``simulation_time`` stays in ``signoff/pending`` with these figures.

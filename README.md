@@ -56,7 +56,7 @@ Positive input current flows out of the electrode into `we` and raises the code.
 
 ## Results
 
-Every figure in the table comes from the clean-clone `.ci/run` of 22 December 2026 (4,471 s), which ran `signoff run signoff/tabrel.toml` and `signoff run signoff/tabrel_dac.toml` whole. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only); the integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14`.
+Every figure in the table comes from the last clean-clone `.ci/run` of 22 December 2026 (4,057 s, both configurations SIGNOFF OPEN and PASS as listed in `signoff/pending`), which ran `signoff run signoff/tabrel.toml` and `signoff run signoff/tabrel_dac.toml` whole. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only); the integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Every figure in the table comes from the clean-clone `.ci/run` of 22 December 20
 
 The function codes were 8, 32 and 56 at every corner, and both gain-modulation conversions read 56. Power at tt is 18.0 µW analog and 4.5 µW logic. The amplifier's DC gain was 91.5, 92.8 and 83.3 dB at tt, ss_cold and ff_hot.
 
-Untrimmed, with both trims at 32 (trim bench; tt and ff_hot from the run above, ss_cold and sample 4 from `signoff sim signoff/tabrel.toml trim` on the same commit, as in that run those two jobs passed the 60 minutes the bench then had; the limit is now 90):
+Untrimmed, with both trims at 32 (trim bench, the same run; samples 1 and 4 reran one and two stalled conversions at the default charge tolerance):
 
 | Corner or sample | Codes at -150, 0, +150 nA | Offset, codes (residue-corrected) | Gain error (residue-corrected) | +Iref - -Iref | Trim range in hand |
 |---|---|---|---|---|---|
