@@ -55,7 +55,10 @@ blk_comparator blk_clkdrv stability -j 5`` (9 min 25 s of wall time, 46 CPU minu
 ``tabrel_dac`` extracted (capacitance only) from the layout as it stood before the g bar was
 raised from 1.25 to 2 um above the auto-zero pair, and the other blocks as schematics. That
 change moved azb's extracted coupling into g by 0.007 fF; the block benches were not rerun
-after it.
+after it. The comparator figures also predate the comparator testbench's 1 kohm source for
+vin, which did not move its figures at tt (``signoff sim signoff/tabrel.toml blk_comparator
+--corner tt``: no decision error, slowest decision 8.96 ns); the crossings were not rerun
+with it.
 
 No block stopped working at any crossing, and no figure below crosses a limit or a budget
 of the plan, so no row was added and nothing was listed in ``signoff/pending``.

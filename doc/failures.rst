@@ -101,7 +101,7 @@ Comparator decisions at the mismatch samples
    The comparator block testbench checks 13 decisions at ±0.5 mV about vmid. Run at the
    five tt samples, it gave 5 or 6 wrong decisions at every sample, each stuck to one side:
    the comparator's input offset is larger than 0.5 mV once mismatch is drawn. A ramp bench
-   (``bench/block/comparator_offset.sp``) then put the offset at -9.8 to +14.3 mV over the
-   five samples. Inside the loop this offset only moves the integrator's final level, about
+   (``bench/block/comparator_offset.sp``, vin through 1 kohm) then put the offset at -9.8 to
+   +14.3 mV over the five samples and +0.75 mV, its resolution, at tt without mismatch. Inside the loop this offset only moves the integrator's final level, about
    0.07 codes at 14 mV, so the circuit is unchanged; the model is to take the offset from
    this bench.

@@ -355,7 +355,7 @@ via(c2_x + c2_w / 2, c2_y + c2_l + 1.4, 4, 5)
 riser("we", c2_x + c2_w / 2, c2_y + c2_l + 1.4, low=4)
 
 pair_y = amp_rail - 2.7
-gate_drop = 0.33  # az and azb gate pads sit this far below the pair, where their lines leave it
+gate_drop = 0.33  # az and azb gate pads below the pair; 0.5 and 0.7 um gave the same az and azb coupling into g
 dummy_x = gate_x - 1.0
 switch_x = dummy_x + 1.6
 for name, origin in (("xdaz", dummy_x), ("xsaz", switch_x)):
