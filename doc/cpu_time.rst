@@ -128,7 +128,12 @@ Whole sign-off, extracted core
 The last clean-clone ``.ci/run`` of 22 December 2026, with the trim bench at 90 minutes,
 took 4,057 s (67.6 minutes) in all, of which ``signoff run signoff/tabrel.toml`` spent
 4,024 s in its spec check; every trim job finished, the longest (sample 4, two reruns) in
-about 65 minutes. The run before it is broken down below.
+about 65 minutes. That run was on the commit "Untrimmed figures at every corner and sample";
+the later commits change documents and the comparator testbenches, which no row of CI runs.
+After them a fresh clone with ``../shared`` beside it and an empty HOME ran ``make build``,
+the unit tests, ``signoff run signoff/tabrel_dac.toml`` (SIGNOFF PASS) and
+``signoff run signoff/tabrel.toml --only lock``, in about 35 s; the whole ``.ci/run`` was not
+run again on them. The run before it is broken down below.
 
 The clean-clone ``.ci/run`` of 22 December 2026 took 4,471 s (74.5 minutes) in all, of which
 ``signoff run signoff/tabrel.toml`` spent 4,441 s in its spec check and
