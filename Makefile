@@ -4,11 +4,11 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/tabrel_control.sv
 
-.PHONY: all build cosim control layout plots test unit signoff convert timing clean
+.PHONY: all build cosim control layout model plots test unit signoff convert trim-transistors timing clean
 
 all: build
 
-build: cosim control layout
+build: cosim control layout model
 
 # CO-SIMULATION IMAGES
 cosim: build/cosim/bank1.vvp
@@ -16,6 +16,19 @@ cosim: build/cosim/bank1.vvp
 build/cosim/bank%.vvp: bench/cosim/tabrel_bank.sv $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Ptabrel_bank.CHANNELS=$* -s tabrel_bank -o $@ $^
+
+# CHANNEL MODEL IN ICARUS AND VERILATOR
+MODEL := model/tabrel_channel_model.sv model/tabrel_model_bench.sv
+
+model: build/model/bench.vvp build/model/verilator/tabrel_model
+
+build/model/bench.vvp: $(RTL) $(MODEL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s tabrel_model_bench -o $@ $^
+
+build/model/verilator/tabrel_model: $(RTL) $(MODEL)
+	verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module tabrel_model_bench \
+		--Mdir $(@D) -o $(@F) $^ >build/model/verilator.log
 
 # CONTROL AS KIT CELLS
 control: build/control/tabrel_control.spice
@@ -46,7 +59,7 @@ doc/tabrel_dac_layout.png: build/layout/tabrel_dac.gds layout/plot.py
 # CHECKS
 test: unit signoff
 
-unit:
+unit: model
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run whatever the first one's verdict, and either failing fails the target.
@@ -57,6 +70,11 @@ signoff: build
 
 convert: build
 	signoff sim $(CONFIG) function --corner tt
+
+# RECORDS OUTSIDE CI
+# The trim search on transistors at tt takes many hours; its log is build/signoff/trim_transistors.
+trim-transistors: build
+	signoff sim $(CONFIG) trim_transistors --corner tt --out build/signoff/trim_transistors
 
 clean:
 	rm -rf build

@@ -78,6 +78,12 @@ setplot previous
 let at_1k_plus = frequency[20]
 let density_plus_pa = 1e12*inoise_spectrum[20]
 print at_1k_plus density_plus_pa
+* the spectrum at 100 Hz, 316 Hz, 3.16 kHz and 10 kHz, for the datasheet
+let density_plus_100_pa = 1e12*inoise_spectrum[0]
+let density_plus_316_pa = 1e12*inoise_spectrum[10]
+let density_plus_3k16_pa = 1e12*inoise_spectrum[30]
+let density_plus_10k_pa = 1e12*inoise_spectrum[40]
+print density_plus_100_pa density_plus_316_pa density_plus_3k16_pa density_plus_10k_pa
 set frequency_plus = $&at_1k_plus
 set density_plus = $&density_plus_pa
 setplot op1
@@ -107,6 +113,12 @@ setplot previous
 let at_1k_minus = frequency[20]
 let density_minus_pa = 1e12*inoise_spectrum[20]
 print at_1k_minus density_minus_pa
+* the spectrum at 100 Hz, 316 Hz, 3.16 kHz and 10 kHz, for the datasheet
+let density_minus_100_pa = 1e12*inoise_spectrum[0]
+let density_minus_316_pa = 1e12*inoise_spectrum[10]
+let density_minus_3k16_pa = 1e12*inoise_spectrum[30]
+let density_minus_10k_pa = 1e12*inoise_spectrum[40]
+print density_minus_100_pa density_minus_316_pa density_minus_3k16_pa density_minus_10k_pa
 set frequency_minus = $&at_1k_minus
 set density_minus = $&density_minus_pa
 

@@ -9,7 +9,10 @@ vce ce 0 1.5
 vclk clk 0 pulse(0 {dvdd} 0 1n 1n 249n 500n)
 
 * CHANNEL
+* The trim bench sets both codes after this line.
+.param trim_plus=32 trim_minus=32
 xchannel avdd dvdd 0 we vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c tabrel_rig
++ trimp={trim_plus} trimn={trim_minus}
 
 * ELECTRODE, WITH ITS FARADAIC CURRENT IN THE DECK
 .param electrode_cdl=100p electrode_rs=10k

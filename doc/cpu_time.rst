@@ -37,6 +37,10 @@ shared the machine, the wall time was longer.
    * - stability
      - two AC sweeps with the DAC, bias and comparator as loads
      - 8 s
+   * - flow
+     - the OpenROAD flow on the control with two threads, synthesis to the routed and filled
+       layout, timed at the slow and fast corners (79 s of wall time)
+     - 1 min 28 s
 
 One G=1, OSR=256 conversion of the whole channel, with the control in Icarus, takes about
 11 CPU minutes (the shunted run less its reset and its OSR=4 conversion). The plan budgets

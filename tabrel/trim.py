@@ -1,109 +1,23 @@
 import argparse
-import math
 import os
-import re
-import subprocess
 import sys
+import time
 from pathlib import Path
 
+from tabrel import trimsearch
+from tabrel.characterise import characterise, trim_condition
 from tabrel.codes import ideal_code
 from tabrel.readcodes import RecordError, offset_and_gain, parse
+from tabrel.spice import (FAILED_MEASURE, FAILURE, KIT_CELLS, PROBES, RETRY_OPTION, VALUE, BenchError, cell_names,
+                          convert, cosim_links, inline, number, shunt_probes)
 
 INPUTS_NA = {"minus": -150.0, "zero": 0.0, "plus": 150.0}
 GAIN, OSR = 1, 256
 IREF_NA = 200.0
-TRIM_MID, TRIM_TOP = 32, 63
-TRIM_STEP_NA = 0.5
+TRIM_MID = 32
+TRIM_BLOCKS = ("stability", "leakage", "dac")
 SAME_DRAW = 1e-4
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                     r"no such vector|no such variable|unable to open|is not a valid|could not find", re.I | re.M)
-FAILED_MEASURE = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", re.I | re.M)
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 NEEDED = ("code_measured", "iplus_na", "iminus_na", "residue_codes", "last_decision")
-PROBES = {"plus": ("PLUS_SHUNT_CURRENT", "sg13_hv_pmos", "sp"), "minus": ("MINUS_SHUNT_CURRENT", "sg13_hv_nmos", "sn")}
-DAC_PATH = "xchannel.xdut.xdac"
-RETRY_OPTION = ".option chgtol=1e-14"
-STALLED = re.compile(r"timestep too small", re.I)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def inline(path, root, cells, seen=()):
-    """The deck's lines with project includes read in, $ROOT resolved, and listed cells' files left out,
-    since the sign-off netlist brings those cells."""
-    path = Path(path)
-    if path in seen:
-        return []
-    lines = []
-    for line in path.read_text().replace("$ROOT", str(root)).split("\n"):
-        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
-        if not match:
-            lines.append(line)
-            continue
-        target = (path.parent / match[1]).resolve()
-        if target.stem in cells:
-            continue
-        if not target.exists():
-            raise BenchError(f"{path}: the included file {match[1]} does not exist")
-        lines += inline(target, root, cells, (*seen, path))
-    return lines
-
-
-def cell_names(netlist_text):
-    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
-
-
-def subcircuit(netlist_text, name):
-    """The device lines of one subcircuit, continuation lines joined."""
-    text = re.sub(r"\n\+", " ", netlist_text)
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\b[^\n]*\n(.*?)^\.ends\b", text)
-    if not match:
-        raise BenchError(f"the netlist has no subcircuit {name}")
-    return [line.split() for line in match[1].split("\n") if line.strip() and line.strip()[0] not in "*$"]
-
-
-def shunt_probes(netlist_text):
-    """Current probes of the DAC's two shunt switches, found by their nets, so that renamed
-    extracted devices are found as well as the schematic's."""
-    devices = subcircuit(netlist_text, "tabrel_dac")
-    probes = {}
-    for polarity, (_, model, node) in PROBES.items():
-        found = [words[0] for words in devices
-                 if len(words) >= 6 and words[5].lower() == model and {words[1].lower(), words[3].lower()} == {"vref", node}]
-        if len(found) != 1:
-            raise BenchError(f"tabrel_dac has {len(found)} {model} devices between vref and {node}, not one")
-        probes[polarity] = f"@n.{DAC_PATH}.{found[0].lower()}.n{model}[ids]"
-    return probes
-
-
-def cosim_links(body, folder):
-    """ngspice lowers the case of a sim_args path, so each co-simulation image is linked into the run folder."""
-
-    def link(match):
-        image = Path(match[2])
-        if not image.exists():
-            raise BenchError(f"the co-simulation image {image} is not built (make cosim)")
-        place = folder / image.name.lower()
-        place.unlink(missing_ok=True)
-        place.symlink_to(image)
-        return f'{match[1]}./{place.name}"'
-
-    return re.sub(r'(?im)^(\.model\b.*sim_args\s*=\s*\[\s*")([^"]+)"', link, body)
-
-
-def number(values, key, name):
-    if key not in values:
-        raise BenchError(f"{name}: the log has no {key}")
-    try:
-        value = float(values[key])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise BenchError(f"{name}: {key} '{values[key]}' is not a number")
-    return value
 
 
 def check_log(text, name):
@@ -137,60 +51,21 @@ def same_draw(runs):
             raise BenchError(f"{key} differs between the processes of one sample ({low:.6g} to {high:.6g})")
 
 
-def trim_code(current_na):
-    """The code that brings a source from its current at mid-scale to the nominal Iref."""
-    return TRIM_MID + round((IREF_NA - current_na) / TRIM_STEP_NA)
-
-
-def range_in_hand_pct(current_na):
-    """Trim range left beyond the correction that the source needs, in percent of Iref."""
-    needed = (IREF_NA - current_na) / IREF_NA * 100
-    top = (TRIM_TOP - TRIM_MID) * TRIM_STEP_NA / IREF_NA * 100
-    bottom = TRIM_MID * TRIM_STEP_NA / IREF_NA * 100
-    return top - needed if needed >= 0 else bottom + needed
-
-
-def start(place, lines):
-    (place / "run.sp").write_text("\n".join(lines))
-    log = open(place / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT), log
-
-
-def convert(place, deck, retry_deck):
-    """Runs one conversion to its end; one that stops with "timestep too small" runs once
-    more at the default charge tolerance, with the same draw. Returns the log and whether
-    it was rerun."""
-    process, log = start(place, deck)
-    process.wait()
-    log.close()
-    text = (place / "run.log").read_text(errors="replace")
-    retried = bool(STALLED.search(text))
-    if retried:
-        (place / "run.log").rename(place / "stalled.log")
-        process, log = start(place, retry_deck)
-        process.wait()
-        log.close()
-        text = (place / "run.log").read_text(errors="replace")
-    if process.returncode != 0:
-        raise BenchError(f"{place.name}: ngspice exited with {process.returncode}")
-    return text, retried
-
-
-def run_inputs(deck, root, header, netlist, folder, pdk_root):
-    """Runs the three conversions one after another, so that the bench holds one core, as
-    every other bench does."""
+def run_inputs(deck, root, header, netlist, folder, pdk_root, inputs=INPUTS_NA, extra=()):
+    """Runs one conversion for each input, one after another, so that the bench holds one core,
+    as every other bench does. extra holds lines that follow the deck, such as trim codes."""
     netlist_text = Path(netlist).read_text()
     body_lines = inline(deck, root, cell_names(netlist_text))
     title, body = body_lines[0], "\n".join(line for line in body_lines[1:] if line.strip().lower() != ".end")
     for polarity, probe in shunt_probes(netlist_text).items():
         body = body.replace(PROBES[polarity][0], probe)
     figures, retries = {}, 0
-    for name, current in INPUTS_NA.items():
+    for name, current in inputs.items():
         place = Path(folder) / name
         place.mkdir(parents=True, exist_ok=True)
         deck_lines = [f"{title} ({name})", f".include {header}", f".include {netlist}",
                       f".include {Path(pdk_root) / KIT_CELLS}", cosim_links(body, place),
-                      f".param iin={current}n", ".end", ""]
+                      f".param iin={current}n", *extra, ".end", ""]
         text, retried = convert(place, deck_lines, [*deck_lines[:2], RETRY_OPTION, *deck_lines[2:]])
         retries += retried
         figures[name] = check_log(text, name)
@@ -203,38 +78,104 @@ def report(figures):
     records = parse("".join(f"{name} {GAIN} {OSR} {INPUTS_NA[name]:g} {int(values['code_measured'])}\n"
                             for name, values in figures.items()))
     offset, gain = offset_and_gain(records, "zero", "minus", "plus")
-    fine = {name: fine_code(values) for name, values in figures.items()}
-    ideal = {name: ideal_code(GAIN, OSR, INPUTS_NA[name]) for name in figures}
-    fine_offset = fine["zero"] - ideal["zero"]
-    fine_gain = ((fine["plus"] - fine["minus"]) / (ideal["plus"] - ideal["minus"]) - 1) * 100
+    fine_offset, fine_gain = fine_offset_and_gain({name: fine_code(values) for name, values in figures.items()})
     iplus, iminus = figures["zero"]["iplus_na"], figures["zero"]["iminus_na"]
     lines = [f"code_{name} = {int(values['code_measured'])}" for name, values in figures.items()]
-    lines += [f"fine_{name} = {fine[name]:.4f}" for name in figures]
-    lines += [f"offset_untrimmed_codes = {offset:.4f}",
-              f"gain_error_untrimmed_pct = {gain:.4f}",
-              f"offset_untrimmed_fine_codes = {fine_offset:.4f}",
-              f"gain_error_untrimmed_fine_pct = {fine_gain:.4f}",
+    lines += [f"fine_{name} = {fine_code(values):.4f}" for name, values in figures.items()]
+    lines += [f"offset_codes = {offset:.4f}",
+              f"gain_error_pct = {gain:.4f}",
+              f"offset_fine_codes = {fine_offset:.4f}",
+              f"gain_error_fine_pct = {fine_gain:.4f}",
               f"iplus_na = {iplus:.4f}",
               f"iminus_na = {iminus:.4f}",
-              f"imbalance_pct = {(iplus - iminus) / IREF_NA * 100:.4f}",
-              f"trim_p_arithmetic = {trim_code(iplus)}",
-              f"trim_n_arithmetic = {trim_code(iminus)}",
-              f"trim_range_in_hand_pct = {min(range_in_hand_pct(iplus), range_in_hand_pct(iminus)):.4f}"]
+              f"imbalance_pct = {(iplus - iminus) / IREF_NA * 100:.4f}"]
     return lines
+
+
+def fine_offset_and_gain(fine):
+    """Offset in codes and gain error in percent from fractional codes at -150, 0 and +150 nA."""
+    ideal = {name: ideal_code(GAIN, OSR, INPUTS_NA[name]) for name in INPUTS_NA}
+    offset = fine["zero"] - ideal["zero"]
+    gain = ((fine["plus"] - fine["minus"]) / (ideal["plus"] - ideal["minus"]) - 1) * 100
+    return offset, gain
+
+
+def model_lines(fine, trim_p, trim_n, figures, at_condition):
+    """The model's offset and gain before and after trim, and, where the corner is the trim
+    condition, the model less the transistors after trim."""
+    lines = []
+    for name, codes in (("untrimmed", (TRIM_MID, TRIM_MID)), ("trimmed", (trim_p, trim_n))):
+        offset, gain = fine_offset_and_gain({input_name: fine(*codes, current)
+                                             for input_name, current in INPUTS_NA.items()})
+        lines += [f"model_offset_{name}_codes = {offset:.4f}", f"model_gain_error_{name}_pct = {gain:.4f}"]
+    if at_condition:
+        transistors = fine_offset_and_gain({name: fine_code(values) for name, values in figures.items()})
+        lsb_na = 2 * IREF_NA / (GAIN * (OSR - 1))
+        lines += [f"model_offset_error_na = {(offset - transistors[0]) * lsb_na:.4f}",
+                  f"model_gain_error_difference_pct = {gain - transistors[1]:.4f}"]
+    return lines
+
+
+def bench(deck, root, header, netlist, folder, pdk_root):
+    """Characterises the model at 27 C and 3.3 V with the corner's process and draw, searches the
+    trim on it, and converts on transistors at the corner with the codes found."""
+    header_text = Path(header).read_text()
+    condition = Path(folder) / "trim_condition.spice"
+    condition.write_text(trim_condition(header_text))
+    at_condition = condition.read_text() == header_text
+    parameters, _, _ = characterise(root, condition, netlist, pdk_root, Path(folder) / "characterise", TRIM_BLOCKS)
+    fine = trimsearch.on_model(parameters)
+    trim_p, trim_n, record = trimsearch.trim(fine)
+    figures, retries = run_inputs(deck, root, header, netlist, folder, pdk_root,
+                                  extra=[f".param trim_plus={trim_p} trim_minus={trim_n}"])
+    return (report(figures) + trimsearch.describe(trim_p, trim_n, record)
+            + model_lines(fine, trim_p, trim_n, figures, at_condition) + [f"retried_conversions = {retries}"])
+
+
+def on_transistors(deck, root, header, netlist, folder, pdk_root, log):
+    """A fine_code for the trim search that converts on transistors, one deck a call, each in
+    its own folder and written to log as it ends."""
+
+    done = {}
+
+    def fine(trim_p, trim_n, input_na):
+        if (trim_p, trim_n, input_na) in done:
+            return done[trim_p, trim_n, input_na]
+        name = f"p{trim_p}_n{trim_n}_{'plus' if input_na > 0 else 'minus' if input_na < 0 else 'zero'}"
+        start = time.time()
+        figures, retries = run_inputs(deck, root, header, netlist, folder, pdk_root, {name: input_na},
+                                      [f".param trim_plus={trim_p} trim_minus={trim_n}"])
+        value = fine_code(figures[name])
+        log.write(f"{name} code {int(figures[name]['code_measured'])} fine {value:.4f} "
+                  f"retried {retries} seconds {time.time() - start:.0f}\n")
+        log.flush()
+        done[trim_p, trim_n, input_na] = value
+        return value
+
+    return fine
+
+
+def search_on_transistors(deck, root, header, netlist, folder, pdk_root):
+    """The trim search itself on transistors, at the corner that signoff gives."""
+    with open(Path(folder) / "search.log", "w") as log:
+        trim_p, trim_n, record = trimsearch.trim(on_transistors(deck, root, header, netlist, folder, pdk_root, log))
+    return trimsearch.describe(trim_p, trim_n, record)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tabrel.trim")
     parser.add_argument("deck", help="the deck of one conversion, with .param iin for its input")
+    parser.add_argument("--transistors", action="store_true",
+                        help="search on transistor conversions in place of the model, and convert nothing more")
     args = parser.parse_args(argv)
     try:
         needed = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT")}
         if missing := [name for name, value in needed.items() if not value]:
             raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
-        figures, retries = run_inputs(args.deck, Path.cwd(), needed["SIGNOFF_HEADER"], needed["SIGNOFF_NETLIST"],
-                                      needed["SIGNOFF_DIR"], needed["PDK_ROOT"])
-        lines = report(figures) + [f"retried_conversions = {retries}"]
-    except (BenchError, RecordError, OSError) as error:
+        run = search_on_transistors if args.transistors else bench
+        lines = run(args.deck, Path.cwd(), needed["SIGNOFF_HEADER"], needed["SIGNOFF_NETLIST"],
+                    needed["SIGNOFF_DIR"], needed["PDK_ROOT"])
+    except (BenchError, RecordError, trimsearch.SearchError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

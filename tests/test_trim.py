@@ -42,9 +42,9 @@ def test_report_of_an_ideal_channel():
     # fine codes of 31.875, 127.5 and 223.125, the ideal codes at -150, 0 and +150 nA
     figures = {"minus": conversion(32, -0.125, 0), "zero": conversion(128, 0.5, 1), "plus": conversion(223, 0.125, 0)}
     values = dict(line.split(" = ") for line in trim.report(figures))
-    assert float(values["offset_untrimmed_fine_codes"]) == pytest.approx(0, abs=1e-9)
-    assert float(values["gain_error_untrimmed_fine_pct"]) == pytest.approx(0, abs=1e-9)
-    assert float(values["offset_untrimmed_codes"]) == pytest.approx(0.5)
+    assert float(values["offset_fine_codes"]) == pytest.approx(0, abs=1e-9)
+    assert float(values["gain_error_fine_pct"]) == pytest.approx(0, abs=1e-9)
+    assert float(values["offset_codes"]) == pytest.approx(0.5)
     assert values["code_plus"] == "223"
 
 
@@ -52,8 +52,8 @@ def test_report_of_a_gain_error():
     # a span 1% short of 191.25 codes around 128.125: fine codes 33.45625 and 222.79375
     figures = {"minus": conversion(33, 0.45625, 0), "zero": conversion(128, 0.125, 0), "plus": conversion(222, 0.79375, 0)}
     values = dict(line.split(" = ") for line in trim.report(figures))
-    assert float(values["gain_error_untrimmed_fine_pct"]) == pytest.approx(-1, abs=1e-6)
-    assert float(values["offset_untrimmed_fine_codes"]) == pytest.approx(0.625)
+    assert float(values["gain_error_fine_pct"]) == pytest.approx(-1, abs=1e-6)
+    assert float(values["offset_fine_codes"]) == pytest.approx(0.625)
 
 
 def test_processes_of_one_sample_must_draw_the_same_devices():
@@ -66,16 +66,6 @@ def test_processes_of_one_sample_must_draw_the_same_devices():
         with pytest.raises(BenchError, match="iplus_na differs"):
             trim.same_draw(figures)
     trim.same_draw({**same, "plus": conversion(223, 0, 0, iplus=198.4 * (1 + 0.5e-4))})
-
-
-@pytest.mark.parametrize("current, code", [(200, 32), (198.4, 35), (201.2, 30), (190, 52), (215.5, 1)])
-def test_trim_code_by_arithmetic(current, code):
-    assert trim.trim_code(current) == code
-
-
-@pytest.mark.parametrize("current, left", [(200, 7.75), (190, 2.75), (212, 2.0), (184.5, 0.0)])
-def test_range_in_hand(current, left):
-    assert trim.range_in_hand_pct(current) == pytest.approx(left)
 
 
 # NETLIST

@@ -29,7 +29,7 @@ xload dout d dvdd 0 sg13g2_buf_1
 
 .save v(d) v(stb) v(vin) v(vmid) v(dvdd)
 .control
-tran 0.2n 21u
+tran 0.2n 21u 0 1n
 meas tran vdvdd find v(dvdd) at=1u
 let halfd = vdvdd / 2
 * the first fall of d, and the last strobe rising edge before it

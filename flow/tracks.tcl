@@ -1,0 +1,6 @@
+# The platform's tracks miss the 0.48 x 3.78 site grid, so every routing layer gets the site's pitches.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
+}
+make_tracks TopMetal1
+make_tracks TopMetal2

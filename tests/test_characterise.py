@@ -1,0 +1,126 @@
+import pytest
+
+from tabrel import characterise, model
+from tabrel.characterise import bit_weights, dac_table, gm_for_crossover, loop_gain, trim_condition
+from tabrel.spice import BenchError
+
+HEADER = """* ss_cold
+.lib /kit/cornerMOShv.lib mos_ss
+.option seed=1 method=gear
+.temp 0
+.param vdd=3.0
+.param dvdd=1.08
+"""
+
+TABLE = "\n".join(f"trim {code} iplus_na {190 + 0.5 * code} iminus_na {210 - 0.25 * code}"
+                  for code in characterise.TRIM_CODES)
+
+
+# TRIM CONDITION
+def test_trim_condition_keeps_process_and_draw():
+    text = trim_condition(HEADER)
+    assert ".temp 27" in text and ".param vdd=3.3" in text and ".param dvdd=1.2" in text
+    assert "mos_ss" in text and "seed=1" in text
+    assert ".temp 0" not in text
+
+
+def test_header_without_temperature_is_refused():
+    with pytest.raises(BenchError, match="does not set"):
+        trim_condition(HEADER.replace(".temp 0\n", ""))
+
+
+# DAC CURRENTS
+def test_table_and_bit_weights():
+    table = dac_table(TABLE)
+    middle, weights = bit_weights(table, "plus")
+    assert middle == pytest.approx(206e-9)
+    assert weights == pytest.approx([0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9, 16e-9])
+    middle, weights = bit_weights(table, "minus")
+    assert middle == pytest.approx(202e-9)
+    assert weights[5] == pytest.approx(-8e-9) and weights[0] == pytest.approx(-0.25e-9)
+
+
+def test_missing_code_is_refused():
+    with pytest.raises(BenchError, match=r"no currents at codes \[63\]"):
+        dac_table(TABLE.replace("trim 63", "trim 62"))
+
+
+def test_garbled_current_is_refused():
+    with pytest.raises(BenchError, match="not numbers"):
+        dac_table(TABLE.replace("iplus_na 190.0", "iplus_na 19O.0"))
+
+
+def test_negative_current_is_refused():
+    with pytest.raises(BenchError, match="not positive"):
+        dac_table(TABLE.replace("iplus_na 190.0", "iplus_na -190.0"))
+
+
+# LOOP
+LOOP = dict(dc_gain=3.8e4, c1=1e-12, c2=1e-12, cdl=100e-12, rs=10e3, rct=100e6)
+
+
+def test_gm_gives_unity_loop_gain_at_the_crossover():
+    gm = gm_for_crossover(80e3, **LOOP)
+    assert abs(loop_gain(80e3, gm, **LOOP)) == pytest.approx(1, rel=1e-3)
+    assert 30e-6 < gm < 120e-6
+
+
+def test_gm_scales_with_the_crossover():
+    # where Cdl sets the loop, it integrates, so twice the crossover needs about twice gm
+    ratio = gm_for_crossover(40e3, **LOOP) / gm_for_crossover(20e3, **LOOP)
+    assert 1.7 < ratio < 2.3
+
+
+def test_parameters_from_blocks():
+    blocks = {"dac": {"q_up_fc": 0.01, "q_dn_fc": -0.03, "rst_ohm": 300.0}, "integrator": {"release_fc": -13.0},
+              "comparator": {"offset_mv": 2.25}, "noise": {"density_1k_pa": 0.28}, "leakage": {"leak_we_pa": 5.5}}
+    parameters = characterise.model_parameters(dac_table(TABLE), 1.01e-12, blocks)
+    assert parameters["qrelease"] == pytest.approx(-13e-15)
+    assert parameters["voffset"] == pytest.approx(2.25e-3)
+    assert parameters["noise"] == pytest.approx(0.28e-12)
+    assert parameters["ileak"] == pytest.approx(5.5e-12)
+    assert parameters["c1"] == parameters["c2"] == pytest.approx(1.01e-12)
+    assert "gm" not in parameters
+
+
+# MODEL RUNS
+def test_conversion_lines():
+    text = ("conversion 0 code 2 fine 1.50144 ovr 0 input_na 0.0000\n"
+            "conversion 1 code 32 fine 31.50163 ovr 0 input_na 0.0000\n")
+    runs = model.parse(text)
+    assert runs[1] == {"code": 32, "fine": pytest.approx(31.50163), "ovr": 0, "input_na": 0.0}
+
+
+def test_conversions_out_of_order_are_refused():
+    with pytest.raises(BenchError, match="out of order"):
+        model.parse("conversion 1 code 32 fine 31.5 ovr 0 input_na 0.0000\n")
+
+
+@pytest.mark.parametrize("model_codes, worst", [({"a": 10, "b": 21}, -2), ({"a": 13, "b": 22}, 2)])
+def test_agreement_takes_the_largest_difference_in_both_orders(model_codes, worst):
+    assert model.agreement(model_codes, {"a": 11, "b": 23})[0] == worst
+
+
+def test_plusargs():
+    assert model.plusargs({"trim_p": 34, "gm": 5.8e-05}) == ["+gm=5.8e-05", "+trim_p=34"]
+    with pytest.raises(BenchError, match="not a number"):
+        model.plusargs({"gm": "fast"})
+
+
+def test_model_converts_in_both_simulators():
+    parameters = {"iplus_mid": 200e-9, "iminus_mid": 200e-9}
+    icarus = model.convert(parameters, 1, 64, 150.0, "icarus")
+    verilator = model.convert(parameters, 1, 64, 150.0, "verilator")
+    assert icarus == verilator
+    assert abs(icarus["fine"] - 55.125) < 0.2
+
+
+def test_model_gain_modulation():
+    # G=4 at 37.5 nA and G=1 at 150 nA give the same code
+    parameters = {"iplus_mid": 200e-9, "iminus_mid": 200e-9}
+    assert model.convert(parameters, 4, 64, 37.5)["code"] == model.convert(parameters, 1, 64, 150.0)["code"]
+
+
+def test_model_refuses_a_trim_code_out_of_range():
+    with pytest.raises(BenchError, match="0 of 2 conversions"):
+        model.convert({"trim_p": 64}, 1, 64, 0.0)
