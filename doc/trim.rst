@@ -1,0 +1,62 @@
+Trim
+====
+
+Each DAC source carries a 6-bit binary trim array (0.25% of Iref a step, code 32 at the
+nominal current). The codes are found once, at 27 C, 3.3 V, G=1 and OSR=256, and held over
+supply and temperature. The trim corrects the imbalance of the two sources and the error of
+their sum, which act one cycle in G. Charge that is injected every clock or once a conversion
+is not trimmed, and is held small by design (the untrimmable-offset row).
+
+Search
+------
+
+``tabrel/trimsearch.py`` runs three binary searches on fractional codes, that is the code
+less the last decision plus the charge left on C1 and the double layer at the end of the
+window, so that a step smaller than one count is seen:
+
+1. Offset with the PMOS array at zero input, with the NMOS array at 32.
+2. Gain with the NMOS array, by setting the code at +150 nA to its ideal value of 223.125
+   while the offset is nulled.
+3. Offset with the PMOS array again, since the NMOS step moves it.
+
+Each search bisects for the sign change of its error over codes 0 to 63, then compares the
+two codes around it and their outer neighbours. A neighbour that breaks the expected order
+is reported as a non-monotonic step, and the code with the smallest error is kept (the lower
+one on a tie). An error that keeps one sign over the whole array is refused as out of range.
+
+Setting the code at +150 nA rather than the span from zero to +150 nA makes the third search
+disturb the gain less. In a channel whose sources are 3 nA low and 4 nA high the span
+version leaves 2% of gain error after the third search and this version 0.25%
+(``tests/test_trimsearch.py``).
+
+On the model
+------------
+
+The trim bench (``python3 -m tabrel.trim bench/trim.sp``) characterises the model at the
+trim condition, with the process and mismatch draw of the corner or sample that signoff
+gives, searches on it, and then converts on transistors (extracted core) at the corner with
+the codes found. The ss_cold and ff_hot rows therefore use codes found at 27 C and 3.3 V on
+the slow and fast process.
+
+The trim bench characterises only what moves the fractional code at G=1, OSR=256: both
+DAC currents at eight trim codes from an operating point of the very channel netlist that is
+then converted (``bench/model/dac_currents.sp``), the loop from the stability bench, the
+leakage and the DAC edge charge. The release charge, comparator offset and noise stay at the
+model's typical values. On the model at tt (codes 34 and 34), a release charge of -20 fC in
+place of zero moved the offset at the same codes by 0.10 codes and the PMOS code found by
+one step. A comparator offset of +15 or -10 mV moved the offset by under 0.01 codes and
+0.3 pA/rtHz of noise by 0.014 codes, and neither moved a code.
+
+Where the corner is the trim condition (tt and its mismatch samples), the bench also prints
+the model less the transistors after trim (``model_offset_error_na`` and
+``model_gain_error_difference_pct``), against the 2 nA and 0.5% that the trim needs of the
+model. At ss_cold and ff_hot the trim condition is no corner that the transistors convert at,
+and these two figures are not printed.
+
+On transistors
+--------------
+
+``make trim-transistors`` runs the same search on transistor conversions at tt
+(``python3 -m tabrel.trim bench/trim.sp --transistors``), one OSR=256 conversion for each
+code that the search asks for, and logs each conversion to
+``build/signoff/trim_transistors/spec/trim_transistors/tt/search.log`` as it ends.
