@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/tabrel_control.sv
 
-.PHONY: all build cosim control layout model plots test unit signoff convert trim-transistors timing clean
+.PHONY: all build cosim control layout model plots test unit signoff convert records trim-transistors timing clean
 
 all: build
 
@@ -50,11 +50,19 @@ build/layout/tabrel_dac.gds: layout/tabrel_dac.py spice/tabrel_dac.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tabrel_dac.py
 
-# LAYOUT PICTURE FOR THE DOCUMENTATION
-plots: doc/tabrel_dac_layout.png
+# PICTURES FOR THE DOCUMENTATION
+# The transfer plot also takes the model bench's codes from a signoff run that holds it; point
+# MODEL_SPEC at build/signoff/tabrel.sim.model/spec after a single signoff sim of that bench.
+MODEL_SPEC ?= build/signoff/tabrel/spec
+RECORD_PLOTS := doc/records_transfer.png doc/records_range.png doc/records_electrode.png doc/records_history.png
+
+plots: doc/tabrel_dac_layout.png $(RECORD_PLOTS)
 
 doc/tabrel_dac_layout.png: build/layout/tabrel_dac.gds layout/plot.py
 	klayout -zz -r layout/plot.py
+
+$(RECORD_PLOTS) &: tabrel/plots.py $(wildcard doc/records/*.csv) $(MODEL_SPEC)/model/tt/command.log
+	$(PYTHON) -m tabrel.plots --records doc/records --spec $(MODEL_SPEC) --out doc
 
 # CHECKS
 test: unit signoff
@@ -72,6 +80,11 @@ convert: build
 	signoff sim $(CONFIG) function --corner tt
 
 # RECORDS OUTSIDE CI
+# Block runs at tt for the model (about 6 CPU minutes), then the records on it; the tables are kept.
+records: build
+	signoff sim $(CONFIG) records --corner tt
+	cp build/signoff/tabrel.sim.records/spec/records/tt/*.csv doc/records/
+
 # The trim search on transistors at tt takes many hours; its log is build/signoff/trim_transistors.
 trim-transistors: build
 	signoff sim $(CONFIG) trim_transistors --corner tt --out build/signoff/trim_transistors
