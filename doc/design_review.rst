@@ -6,9 +6,9 @@ plan, and who worked concrete cases by hand and with a charge-balance recursion 
 modulator. A second reading of the plan added two cases (R16 and R17). The runs of the first
 whole channel added R18 to R29. The drawn-core split and the overload handling were then
 read by one more reviewer, who had no part in them and saw the specification and the changed
-plan, and whose findings are R30 to R38. Each finding is kept below with the fix we adopted
-and the test or run that covers it. "Not in place" means the
-part that would carry the test is not built yet, and the item stands in ``signoff/pending``.
+plan, and whose findings are R30 to R38. The model, the trim search and the records on the
+model added R39 to R42. Each finding is kept below with the fix we adopted and the test or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,9 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - medium
      - Budget corrected. The model is to carry the loop and electrode dynamics with gm from
        the stability bench at each corner.
-     - The stability bench prints ``ugf_integrate_khz`` and ``dc_gain_db``. The model
-       agreement row is not in place (no model yet).
+     - The stability bench prints ``ugf_integrate_khz`` and ``dc_gain_db``, and the model takes
+       its transconductance from that crossover at each corner. ``model_agreement`` at
+       every corner, with inputs of -150, -75, 0, +75 and +150 nA.
    * - R2
      - A 500 ns reset cannot clear Cdl through Rs, so up to two thirds of the lag charge
        carries into the next conversion.
@@ -34,8 +35,8 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - C1's plate goes to vmid on the first reset edge. The WE reset path stays under
        500 ohm. Every bench starts from the reset state with its input flowing.
      - The function bench converts its inputs in sequence, each from 5 us of reset. The
-       history bench records a conversion after an input step. The carry-over record on
-       the model is not in place.
+       history bench records a conversion after an input step on transistors, and the
+       history record of ``doc/records.rst`` on the model at OSR 4, 16 and 64.
    * - R3
      - Charge left on the amplifier gate reaches C1 multiplied by about 101, the finite-gain
        step adds more, and an early integrate edge drains charge into vref.
@@ -51,7 +52,7 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - On plus off edges of a DAC switch leave at most 0.5 fC. The model is to count charge
        per switching event.
      - ``gain_modulation`` at every corner; ``q_up_fc`` and ``q_dn_fc`` in the DAC block
-       bench.
+       bench, which the model puts half on each edge of a pulse.
    * - R5
      - The code formula counted OSR decisions instead of OSR-1, a 0.875-code error at
        +150 nA, OSR=64.
@@ -62,7 +63,9 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - 0.45 fC a cycle pins the code at high G.
      - high
      - Leakage 50 pA and per-cycle charge 0.05 fC.
-     - ``offset_untrimmable`` at every corner. The model record at G=256 is not in place.
+     - ``offset_untrimmable`` at every corner. The model bench prints the G=256, OSR=256 offset
+       at zero input with the characterised leakage at every corner, and the range record
+       of ``doc/records.rst`` gives it against G, with the 50 pA budget too.
    * - R7
      - The untrimmable-offset budget summed to 1.29 nA at ff_hot.
      - high
@@ -74,8 +77,10 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - medium
      - Linear swing of vmid +/- 0.75 V, an ``ovr`` output, WE excursion to be recorded at
        G=1 and G=16.
-     - ``ovr`` is in the control. The swing ends are printed by the stability bench. The
-       overload records and the logic bench check of ``ovr`` are not in place.
+     - ``ovr`` is in the control, and the logic bench checks it at both ends of the range. The
+       own rows ``amplifier_swing_low`` and ``amplifier_swing_high`` hold the saturation
+       margins at the swing ends at every corner. The range record on the model is in
+       ``doc/records.rst``; the WE excursion in overload at G=16 was not recorded.
    * - R9
      - With dvdd absent the level shifters hold an arbitrary state, and WE drifts 2 V in
        1 ms.
@@ -84,21 +89,24 @@ part that would carry the test is not built yet, and the item stands in ``signof
        control's state during ``rst_n``.
      - The start-up bench in three supply orders prints ``settle_us`` and
        ``we_excursion_mv``; the clock-driver block bench reads every output with dvdd at 0.
-       The logic bench with ``rst_n`` mid-conversion is not in place.
+       The logic bench asserts ``rst_n`` mid-conversion and checks every switch.
    * - R10
      - G=2, OSR=2 gives the same code for every input within +/-100 nA.
      - low
      - OSR below 4 gives no code and ``ready`` stays low. The code reader refuses such
        records.
-     - ``tests/test_readcodes.py`` and ``tests/test_codes.py``. The logic bench is not in
-       place.
+     - ``tests/test_readcodes.py`` and ``tests/test_codes.py``; the logic bench at (2, 2), (1, 4),
+       (1, 256) and (256, 4), and with OSR of 1 to 3.
    * - R11
      - The trimmed offset inherits the model's own error at the trim condition, which the
        model agreement row does not bound tightly enough.
      - high
      - The model bench is to print model minus transistor offset and gain at the trim
        condition, within 2 nA and 0.5%.
-     - Not in place (no model or trim search yet).
+     - The trim bench prints ``model_offset_error_na`` and ``model_gain_error_difference_pct``
+       at tt and at its five samples, where the corner is the trim condition. At ss_cold and
+       ff_hot the transistors do not convert at the trim condition, and these figures are not
+       printed.
    * - R12
      - In the noise bench WE had no DC return, so the DAC source sat in triode.
      - medium
@@ -115,8 +123,9 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - 6% imbalance plus 2 fC a pulse used up the trim range.
      - medium
      - Edge charge at most 0.5 fC, leaving 1.5% of range in hand.
-     - The DAC block bench prints the trim end points and the edge charge. The trim bench
-       printing its codes is not in place.
+     - The DAC block bench prints the trim end points and the edge charge, and the own row
+       ``dac_imbalance`` holds the imbalance within 6% at every corner. The trim bench prints
+       the codes it found at every corner and sample.
    * - R15
      - The DAC and control power lines were over budget.
      - low
@@ -221,7 +230,8 @@ part that would carry the test is not built yet, and the item stands in ``signof
        the previous input.
      - medium
      - Bounded, not removed: the model is to carry the lag.
-     - The electrode bench over Rs and Cdl, and the history bench after an input step.
+     - The electrode bench over Rs and Cdl, and the history bench after an input step, on
+       transistors; the electrode and history records on the model (``doc/records.rst``).
    * - R28
      - Beyond full scale Cdl keeps about a picocoulomb that one reset does not clear, and the
        next conversion reads several codes off with ``ovr`` low.
@@ -266,7 +276,7 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - medium
      - Stated in the datasheet. Detecting it needs a window comparator on vout, planned
        with the window detector.
-     - Not in place.
+     - Stated in the datasheet under its limits of use.
    * - R34
      - A flag on the conversion after an extreme code would be raised on the measured
        conversions of the benches, because an OSR=4 conversion reads 3 above +67 nA.
@@ -277,13 +287,13 @@ part that would carry the test is not built yet, and the item stands in ``signof
      - A short ``rst_n`` clears no charge on Cdl.
      - low
      - Stated in the datasheet with R28.
-     - Not in place.
+     - Stated in the datasheet under its limits of use.
    * - R36
      - The decay bound after an overload ignored the loop time constant for short
        conversions.
      - low
      - The carry-over is to be recorded on the model at OSR 4, 16 and 64.
-     - Not in place (no model yet).
+     - The history record of ``doc/records.rst`` at OSR 4, 16 and 64 on the model.
    * - R37
      - The auto-zero dummy has source and drain on g, so LVS drops it and a wrong width
        passes.
@@ -299,3 +309,32 @@ part that would carry the test is not built yet, and the item stands in ``signof
        devices, which took azb's coupling into g from 0.036 to 0.029 fF (az: 0.017 fF), both
        from ``signoff extract signoff/tabrel_dac.toml tabrel_dac``.
      - ``offset_untrimmable`` at every corner, and the release row of the drawn cell.
+   * - R39
+     - Setting the gain from the span between zero and +150 nA lets the third search, on the
+       PMOS array, move the sum of the two currents again. With sources 3 nA low and 4 nA
+       high the span version leaves 2% of gain error.
+     - medium
+     - The gain search sets the code at +150 nA while the offset is nulled, which leaves
+       0.25% in that case.
+     - ``tests/test_trimsearch.py``; ``gain_error_trimmed`` at every corner and sample.
+   * - R40
+     - At G from 2 to 32, an input beyond -Iref/G reads code 1 with ``ovr`` low (to -1.26 of
+       full scale at G=8), because with the loop's lag the fixed first DAC pulse yields one
+       decision of 1. An overload of that sign is not flagged.
+     - medium
+     - No change yet. Stated in the datasheet's limits of use. A flag that reads the first
+       decision would need its own review against R34.
+     - The range record of ``doc/records.rst`` on the model; not simulated on transistors.
+   * - R41
+     - The model has no swing limit on vout, so after a +300 nA conversion it reads the next
+       conversions +1, 0 and 0 codes off, where the transistors read +2, +2 and +1.
+     - low
+     - No change. The rule to discard the conversions after one with ``ovr`` set rests on the
+       transistor history bench, and the datasheet says so.
+     - The history record of ``doc/records.rst`` against the history bench.
+   * - R42
+     - At OSR=16 a steady +150 nA (0.75 of full scale) read 13 to 15 over back-to-back
+       conversions on the model, so one conversion set ``ovr`` in range.
+     - low
+     - No change. Stated in the datasheet's limits of use, with R34.
+     - The history record of ``doc/records.rst``.

@@ -39,6 +39,8 @@ module tabrel_channel_model (
     real qrelease    = 0.0;       // charge into we at each release from reset
     real voffset     = 0.0;       // comparator offset, referred to vout
     real noise       = 0.0;       // input-referred current noise density, A/rtHz
+    real swing_high  = 0.89;      // vout above vmid where the amplifier saturates
+    real swing_low   = -0.89;     // vout below vmid where the amplifier saturates
     int  seed        = 1;
 
     localparam real STEP = 10e-9; // divides the 250 ns half cycle, so edges fall between steps
@@ -87,6 +89,8 @@ module tabrel_channel_model (
         qrelease = plusarg("qrelease", qrelease);
         voffset  = plusarg("voffset", voffset);
         noise    = plusarg("noise", noise);
+        swing_high = plusarg("swing_high", swing_high);
+        swing_low  = plusarg("swing_low", swing_low);
         seed     = int'(plusarg("seed", seed));
         if (trim_p < 0 || trim_p > 63 || trim_n < 0 || trim_n > 63)
             $fatal(1, "trim codes %0d and %0d are outside 0 to 63", trim_p, trim_n);
@@ -100,11 +104,15 @@ module tabrel_channel_model (
     localparam int WE = 0, SOLUTION = 1, GATE = 2, OUTPUT = 3, PLATE = 4, NODES = 5;
     real v[NODES];
     real inverse[NODES][NODES];   // (C/STEP + G)^-1 of the present switch state
-    logic [3:0] state, solved_state;
+    logic [4:0] state, solved_state;
+    logic saturated;              // vout held at a swing end
+    real rail;                    // the swing end that holds it
+    localparam real RAIL_CONDUCTANCE = 1e-3;
     real pending_charge;          // edge charge waiting for the next step
 
-    // Nodal matrix of one switch state, inverted by Gauss-Jordan elimination.
-    task automatic invert(input logic [3:0] switches);
+    // Nodal matrix of one switch state, inverted by Gauss-Jordan elimination. A saturated
+    // amplifier gives up its transconductance and holds vout at the rail.
+    task automatic invert(input logic [4:0] switches);
         real a[NODES][2*NODES];
         real g_int, g_zero, g_reset, g_plate, pivot, factor;
         g_int   = switches[3] ? 1.0 / rplate : 0.0;
@@ -135,8 +143,12 @@ module tabrel_channel_model (
         a[SOLUTION][WE] -= 1.0 / rct;
 
         // amplifier
-        a[OUTPUT][GATE] += gm;
-        a[OUTPUT][OUTPUT] += gm / dc_gain;
+        if (switches[4]) begin
+            a[OUTPUT][OUTPUT] += RAIL_CONDUCTANCE;
+        end else begin
+            a[OUTPUT][GATE] += gm;
+            a[OUTPUT][OUTPUT] += gm / dc_gain;
+        end
 
         // switches
         a[OUTPUT][OUTPUT] += g_int + g_zero;
@@ -191,22 +203,33 @@ module tabrel_channel_model (
     // TIME STEP
     // Steps fall 5 ns after the 10 ns grid, so a phase never changes on a step.
     real rhs[NODES];
+    real next[NODES];
     real inode;
+
+    task automatic solve_step();
+        state = {saturated, int_on === 1'b1, az_n !== 1'b1, rstwe_n !== 1'b1, rstp_n !== 1'b1};
+        if (state !== solved_state) begin
+            invert(state);
+            solved_state = state;
+        end
+        for (int row = 0; row < NODES; row++) begin
+            next[row] = 0.0;
+            for (int column = 0; column < NODES; column++)
+                next[row] += inverse[row][column] * (rhs[column] + (column == OUTPUT && saturated ? RAIL_CONDUCTANCE * rail : 0.0));
+        end
+    endtask
+
     initial begin
         pending_charge = 0.0;
         for (int node = 0; node < NODES; node++)
             v[node] = 0.0;
         random_state = 32'h9e3779b9 ^ seed;
-        solved_state = 4'bxxxx;
+        solved_state = 5'bxxxxx;
+        saturated = 1'b0;
+        rail = 0.0;
         d = 1'b0;
         #(STEP * 0.5e9);
         forever begin
-            state = {int_on === 1'b1, az_n !== 1'b1, rstwe_n !== 1'b1, rstp_n !== 1'b1};
-            if (state !== solved_state) begin
-                invert(state);
-                solved_state = state;
-            end
-
             inode = iin + ileak + pending_charge / STEP;
             pending_charge = 0.0;
             if (up === 1'b1)
@@ -221,11 +244,20 @@ module tabrel_channel_model (
             rhs[GATE]     = (c2 * (v[GATE] - v[WE]) + cgate * v[GATE]) / STEP;
             rhs[OUTPUT]   = cout * v[OUTPUT] / STEP;
             rhs[PLATE]    = c1 * (v[PLATE] - v[WE]) / STEP;
-            for (int row = 0; row < NODES; row++) begin
-                v[row] = 0.0;
-                for (int column = 0; column < NODES; column++)
-                    v[row] += inverse[row][column] * rhs[column];
+            solve_step();
+
+            // The amplifier saturates where vout passes a swing end, and comes back once its
+            // own current would pull vout inside again.
+            if (!saturated && (next[OUTPUT] > swing_high || next[OUTPUT] < swing_low)) begin
+                saturated = 1'b1;
+                rail = next[OUTPUT] > swing_high ? swing_high : swing_low;
+                solve_step();
+            end else if (saturated && (rail > 0.0) == (-gm * next[GATE] - gm / dc_gain * next[OUTPUT] < 0.0)) begin
+                saturated = 1'b0;
+                solve_step();
             end
+            for (int node = 0; node < NODES; node++)
+                v[node] = next[node];
             #(STEP * 1e9);
         end
     end

@@ -12,7 +12,8 @@ TRIM_LINE = re.compile(r"^trim (\d+) iplus_na (\S+) iminus_na (\S+)", re.M)
 
 # Block runs and the figures that the model takes from each.
 BLOCKS = {
-    "stability": ("bench/stability.sp", ("ugf_integrate_khz", "dc_gain_db")),
+    "stability": ("bench/stability.sp", ("ugf_integrate_khz", "dc_gain_db", "sat_margin_low_mv",
+                                         "sat_margin_high_mv")),
     "dac": ("bench/block/dac.sp", ("q_up_fc", "q_dn_fc", "rst_ohm")),
     "integrator": ("bench/block/integrator.sp", ("release_fc",)),
     "leakage": ("bench/block/leakage.sp", ("leak_we_pa",)),
@@ -21,6 +22,8 @@ BLOCKS = {
 }
 
 # Electrode of every bench, and the model's estimates of the amplifier's own capacitances.
+# The stability bench takes its saturation margins at vmid +/- 0.75 V.
+SWING_TESTED_V = 0.75
 ELECTRODE = {"cdl": 100e-12, "rs": 10e3, "rct": 100e6}
 CGATE, COUT = 200e-15, 80e-15
 
@@ -139,6 +142,8 @@ def model_parameters(table, c1, blocks):
         parameters["dc_gain"] = dc_gain
         parameters["gm"] = gm_for_crossover(blocks["stability"]["ugf_integrate_khz"] * 1e3, dc_gain, c1, c1,
                                             ELECTRODE["cdl"], ELECTRODE["rs"], ELECTRODE["rct"])
+        parameters["swing_high"] = SWING_TESTED_V + blocks["stability"]["sat_margin_high_mv"] * 1e-3
+        parameters["swing_low"] = -SWING_TESTED_V - blocks["stability"]["sat_margin_low_mv"] * 1e-3
     if "dac" in blocks:
         parameters["qup"] = blocks["dac"]["q_up_fc"] * 1e-15
         parameters["qdn"] = blocks["dac"]["q_dn_fc"] * 1e-15

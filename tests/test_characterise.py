@@ -83,6 +83,15 @@ def test_parameters_from_blocks():
     assert "gm" not in parameters
 
 
+def test_swing_from_the_saturation_margins():
+    blocks = {"stability": {"ugf_integrate_khz": 80.0, "dc_gain_db": 91.5, "sat_margin_low_mv": 141.1,
+                            "sat_margin_high_mv": 120.0}}
+    parameters = characterise.model_parameters(dac_table(TABLE), 1e-12, blocks)
+    assert parameters["swing_high"] == pytest.approx(0.87)
+    assert parameters["swing_low"] == pytest.approx(-0.8911)
+    assert parameters["dc_gain"] == pytest.approx(10 ** (91.5 / 20))
+
+
 # MODEL RUNS
 def test_conversion_lines():
     text = ("conversion 0 code 2 fine 1.50144 ovr 0 input_na 0.0000\n"

@@ -1,0 +1,192 @@
+Tabrel datasheet
+================
+
+Tabrel is one potentiostat channel for an implantable neurochemical-sensing chip, a hard
+macro on IHP SG13G2. It holds the working electrode at the virtual ground of a current
+integrator and converts the redox current, full scale ±200 nA at G=1, with a current-mode
+first-order incremental delta-sigma modulator. The 1-bit switched-current DAC feeds the
+integrating node for one clock cycle in every G and steers to a shunt at vref otherwise, so
+the range is set by duty cycle (gain modulation). A conversion lasts G·OSR cycles of the
+2 MHz clock.
+
+The analog blocks are hand-written SPICE on sg13_hv devices, the control is SystemVerilog on
+sg13g2_stdcell. The drawn core (``tabrel_dac``: DAC sources, trim arrays, every switch on
+the integrating node, the amplifier's input device, C2 and the auto-zero switch) passes DRC
+and LVS, and every result below was simulated with it extracted.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - Pin
+     - Direction
+     - Supply
+     - Meaning
+   * - we
+     - analog
+     - avdd
+     - Working electrode, held at vref by the integrator. Positive current flows out of the
+       electrode into we and raises the code.
+   * - vref
+     - in
+     - avdd
+     - Electrode potential, reset level of we and of the DAC shunt, 1.5 V nominal, 1.2 to
+       1.8 V, decoupled at the chip level
+   * - vmid
+     - in
+     - avdd
+     - Reset level of vout and comparator threshold, 1.65 V
+   * - iref
+     - in
+     - avdd
+     - 200 nA reference current, sunk by the macro
+   * - trim_p[5:0], trim_n[5:0]
+     - in
+     - avdd
+     - Static trim codes of the +Iref and -Iref arrays, 0.25% of Iref a step, 32 at mid-scale
+   * - clk
+     - in
+     - dvdd
+     - 2 MHz clock
+   * - rst_n
+     - in
+     - dvdd
+     - Reset, asserted low; every switch goes to its reset state at once
+   * - gain[7:0]
+     - in
+     - dvdd
+     - G-1, so that G runs from 1 to 256
+   * - osr[7:0]
+     - in
+     - dvdd
+     - OSR-1, so that OSR runs from 1 to 256; OSR below 4 gives no code
+   * - shunt
+     - in
+     - dvdd
+     - Test mode that holds the DAC on the shunt for the whole conversion
+   * - code[7:0]
+     - out
+     - dvdd
+     - Number of decisions of 1 (vout below vmid) in the last conversion
+   * - ready
+     - out
+     - dvdd
+     - One-cycle strobe when code is updated
+   * - ovr
+     - out
+     - dvdd
+     - The last code was 0 or OSR-1
+   * - avdd, dvdd, vss
+     - supply
+     -
+     - Analog and logic supplies and their one ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - avdd
+     - 3.0 to 3.6 V
+   * - dvdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Clock
+     - 2 MHz
+   * - iref
+     - 200 nA
+   * - Electrode as simulated
+     - Randles cell, Rs 10 kohm, Cdl 100 pF, Rct 100 Mohm
+
+The sign-off corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, 0 C, worst-case
+passives) and ff_hot (3.6 V, 1.32 V, 70 C, best-case passives), with five fixed-seed mismatch
+samples at tt where matching matters.
+
+Conversion
+----------
+
+The ideal code is (OSR-1)/2·(1 + G·Iin/Iref), from 0 to OSR-1, so one LSB is
+2·Iref/(G·(OSR-1)): 1.569 nA at G=1 and OSR=256. The first G cycles of each conversion are
+the reset: we goes to vref, C1's plate to vmid, and the amplifier auto-zeroes. Integration
+then runs for G·(OSR-1) cycles, with one comparator decision at the end of each group of G
+cycles and one DAC pulse in the first cycle of the next group. Conversions run back to back
+from the release of ``rst_n``. Settings are taken at the start of a conversion, and ``ready``
+rises for one cycle with each new code. The phases against the clock are in
+``doc/timing.rst``.
+
+The codes are set once by trim at 27 C, 3.3 V, G=1 and OSR=256 (``doc/trim.rst``) and held
+over supply and temperature.
+
+Results
+-------
+
+Each row of the specification and each own row of the project, with its limit, the figure
+at each corner (and the span over the mismatch samples), the worst margin over all of them,
+and the netlist. "extracted core" means ``tabrel_dac`` extracted from its layout (capacitance
+only) with the other analog blocks as schematics with estimated wire loads. The noise is an
+estimate from ``.noise`` in the integrate phase, because ngspice has no periodic noise
+analysis. The logic and flow rows run once, on RTL and on the routed control.
+
+.. results: written by python3 -m tabrel.datasheet
+.. end of results
+
+Trim
+----
+
+Before trim, the offset and gain error are the model's at the trim condition with both codes
+at 32. After trim, they are the transistors' at the corner with the codes that the search
+found on the model, from the codes at -150, 0 and +150 nA (the residue-corrected figures in
+parentheses). The last column is the model less the transistors after trim, where the corner
+is the trim condition.
+
+.. trim results: written by python3 -m tabrel.datasheet
+.. end of trim results
+
+.. image:: trim.png
+
+Noise
+-----
+
+.. image:: noise_density.png
+
+The density rises below a few hundred hertz from the devices' flicker noise and above a few
+kilohertz from the amplifier's voltage noise on the electrode's capacitance.
+
+Transfer, range and history
+---------------------------
+
+These records run on the model, characterised on the extracted core at tt, and are kept in
+``doc/records.rst`` with the run that made them.
+
+.. image:: records_transfer.png
+
+.. image:: records_range.png
+
+.. image:: records_electrode.png
+
+.. image:: records_history.png
+
+Limits of use
+-------------
+
+- The conversion after one with ``ovr`` set must be discarded. After a +300 nA conversion the
+  double layer keeps about 1.8 pC, and the next three conversions on transistors read +2, +2
+  and +1 codes off with ``ovr`` low. The model does not limit the amplifier's swing and does
+  not show this.
+- At G from 2 to 32, an input beyond -Iref/G reads code 1 with ``ovr`` low, down to -1.26 of
+  full scale at G=8, because the loop lag lets the fixed first DAC pulse give one decision of 1.
+  This is seen on the model and was not simulated on transistors.
+- At OSR=16 a steady input of 0.75 of full scale read 13 to 15 over back-to-back conversions on
+  the model, so one read OSR-1 and set ``ovr``.
+- A short ``rst_n`` clears no charge on Cdl.
+- The code moves with the electrode: over Rs of 3 to 30 kohm and Cdl of 30 to 300 pF the model
+  moves an OSR=64 code by up to 3 codes.
+
+.. image:: tabrel_dac_layout.png

@@ -56,58 +56,38 @@ Positive input current flows out of the electrode into `we` and raises the code.
 
 ## Results
 
-Every figure in the table comes from the last clean-clone `.ci/run` of 22 December 2026 (4,057 s, both configurations SIGNOFF OPEN and PASS as listed in `signoff/pending`), which ran `signoff run signoff/tabrel.toml` and `signoff run signoff/tabrel_dac.toml` whole. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only); the integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14`.
+The datasheet, `doc/datasheet.rst`, gives every result with its limit, margin and run, the offset and gain before and after trim, and the main curves. The table below is written from the same run by `python3 -m tabrel.datasheet`, from the spec folders that `signoff run` leaves in `build/signoff/`. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only). The integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| function (worst code error of -150, 0, +150 nA, G=1, OSR=64) | ±3 codes | 0.875 | 0.875 | 0.875 | function |
-| gain_modulation | ±2 codes | 0 | 0 | 0 | gainmod |
-| offset_untrimmable | ±1 nA | 0.364 nA | 0.307 nA | 0.476 nA | shunted |
-| noise at 1 kHz, estimate from .noise | ≤ 1 pA/√Hz | 0.284 | 0.275 | 0.296 | noise |
-| stability_integrate | ≥ 60° | 116.6° | 119.7° | 112.6° | stability |
-| stability_autozero | ≥ 60° | 74.8° | 75.1° | 75.0° | stability |
-| power | ≤ 35 µW | 22.6 µW | | | power (typical corner only) |
-| startup, worst of three supply orders | ≤ 50 µs | 26.8 µs | 27.3 µs | 27.1 µs | startup |
-| release_charge of `tabrel_dac` (own row) | ±0.5 fC | 0.088 fC | 0.052 fC | 0.116 fC | release, `signoff/tabrel_dac.toml` |
-| trim_step_monotonic (own row), 5 samples at tt | > 0 LSB | 0.468 to 0.944 LSB | | | blk_dac |
-| offset_trimmed, gain_error_trimmed | ±4 codes, ±2% | not built | | | trim |
+<!-- results: written by python3 -m tabrel.datasheet -->
+<!-- end of results -->
 
-The function codes were 8, 32 and 56 at every corner, and both gain-modulation conversions read 56. Power at tt is 18.0 µW analog and 4.5 µW logic. The amplifier's DC gain was 91.5, 92.8 and 83.3 dB at tt, ss_cold and ff_hot.
+The planted faults are `[[fault]]` entries of the two configurations, each run by `signoff run` on a patched copy of the project:
 
-Untrimmed, with both trims at 32 (trim bench, the same run; samples 1 and 4 reran one and two stalled conversions at the default charge tolerance):
+| Fault | Patch | Row that catches it |
+|---|---|---|
+| Trim bit 5 of the +Iref array with the 40 um length of the main source (moves the DAC current that the model takes) | `tests/faults/trim_leg_length.patch` | dac_imbalance |
+| Load cascode gate tied to the load's own bias | `tests/faults/cascode_bias.patch` | amplifier_swing_low |
+| ovr compared with the osr pin instead of the latched OSR | `tests/faults/ovr_live_osr.patch` | logic_bench |
+| az routed under the g strap without azb | `tests/faults/az_unpaired.patch` | release_charge (`signoff/tabrel_dac.toml`) |
 
-| Corner or sample | Codes at -150, 0, +150 nA | Offset, codes (residue-corrected) | Gain error (residue-corrected) | +Iref - -Iref | Trim range in hand |
-|---|---|---|---|---|---|
-| tt | 31, 127, 225 | -0.5 (-0.43) | +1.44% (+0.54%) | +0.002% | 7.14% |
-| ss_cold | 31, 127, 225 | -0.5 (-0.45) | +1.44% (+0.64%) | +0.000% | 7.06% |
-| ff_hot | 32, 128, 225 | +0.5 (-0.35) | +0.92% (+0.44%) | +0.019% | 7.24% |
-| tt, samples 1 to 5 | 31 to 32, 127 to 128, 224 to 225 | -0.5 to +0.5 (-0.89 to -0.07) | +0.92 to +1.44% (+0.25 to +0.66%) | -0.67 to +0.54% | at least 6.85% |
-
-The untrimmable parts at the five tt samples, from `signoff sim` runs with those rows given five samples: the shunted offset was 0.350 to 0.376 nA (limit 1 nA), WE leakage -0.13 to +0.11 pA (budget 50 pA), and the comparator's input offset -9.8 to +14.3 mV (`blk_comparator_offset`, 1.5 mV steps). A comparator offset moves the integrator's final level, so it moves the code by the offset times C1 over the 200 fC of one LSB: 0.07 codes at 14 mV.
-
-The drawn `tabrel_dac` (layout script `layout/tabrel_dac.py`, 61,638 µm²) passes signoff's DRC and LVS, and the planted layout fault (az routed under the g strap without azb) moves its release charge to -5.4 to -6.4 fC at the three corners, where the row catches it. From `signoff extract`, az couples 0.017 fF and azb 0.029 fF into the amplifier gate.
+The drawn `tabrel_dac` (layout script `layout/tabrel_dac.py`, 61,638 µm²) passes signoff's DRC and LVS. From `signoff extract`, az couples 0.017 fF and azb 0.029 fF into the amplifier gate.
 
 ![tabrel_dac layout](doc/tabrel_dac_layout.png)
 
-Records outside the rows, each from `signoff sim signoff/tabrel.toml BENCH`:
-
-- Electrode (tt, schematic core): an OSR=64 code at +150 nA moves from 55 to 58 over Rs of 2 to 30 kohm and Cdl of 30 to 300 pF.
-- History (tt, schematic core): after an input step from -150 to +150 nA the next code is 1 below the settled one. After a +300 nA conversion (1.8 pC left on Cdl) the next three read +2, +2 and +1 codes off with `ovr` low, so the two conversions that follow one with `ovr` set must be discarded.
-- Boundary (extracted core, G=1, OSR=4 back to back): WE dips by 119, 104 and 131 mV and rises by 19, 14 and 27 mV across Rs at conversion boundaries (tt, ss_cold, ff_hot), while the potential across Cdl moves by at most 2.7 mV.
-- WE leakage (blk_leakage, extracted core): 0.013 pA at tt, -0.014 pA at ss_cold and 5.5 pA at ff_hot, against 50 pA in the charge budget.
-- Crossings of process, supply and temperature beyond the three corners are recorded in `doc/crossings.rst`; no block stopped working there.
-
-Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
+Records outside CI are kept in `doc/records.rst` (on the model: transfer curve, range against G, electrode and history), `doc/trim.rst` (the trim search, and its run on transistors), `doc/crossings.rst` (block benches beyond the three corners) and `doc/cpu_time.rst`. Rows that are not met, and parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Setting up and running
 
-The project needs, on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Yosys with `read_slang`, KLayout with the PDK's PCells, GNU Make and Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+The project needs, on the PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and its Icarus bridge, Icarus Verilog, Verilator 5, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout with the PDK's PCells, GNU Make and Python 3.11 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `make plots` also needs matplotlib.
 
 ```
 make convert    # one conversion of -150, 0 and +150 nA at the typical corner; prints the codes
 make layout     # the drawn tabrel_dac, build/layout/tabrel_dac.gds
-make plots      # the layout picture doc/tabrel_dac_layout.png, from the built GDS
+make model      # the channel model under the control, in Icarus and in Verilator
 make test       # unit tests, then signoff run on signoff/tabrel.toml and signoff/tabrel_dac.toml, whole
+make records    # records on the model at tt, kept in doc/records/
+make trim-transistors   # the trim search on transistors at tt (many hours)
+make plots      # the layout picture and the records' plots, from the built GDS and a signoff run
 ```
 
 `.ci/run` installs what CI needs and runs `make test`. The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -118,9 +98,11 @@ make test       # unit tests, then signoff run on signoff/tabrel.toml and signof
 |---|---|
 | `spice/` | Block subcircuits and the channel |
 | `rtl/` | Conversion control |
+| `model/` | Real-number model of the channel and the bench that runs it under the control |
+| `flow/` | Configuration and constraints of the OpenROAD flow of the control |
 | `layout/` | KLayout scripts that draw `tabrel_dac` with the kit's PCells and picture it |
-| `bench/` | Channel benches, block benches (`bench/block/`), the co-simulation bank and the phase-table bench |
-| `tabrel/` | Ideal-code formula, code reader and the kit-cell netlister |
+| `bench/` | Channel benches, block benches (`bench/block/`), the model's decks (`bench/model/`), the logic benches (`bench/logic/`) and the co-simulation bank |
+| `tabrel/` | Ideal-code formula, code reader, kit-cell netlister, model characterisation, trim search, command benches (trim, model, logic, flow, records) and the datasheet tables and plots |
 | `signoff/` | Sign-off configuration, the locked limits' copy and the pending list |
 | `tests/` | Unit tests, their cases, and the planted faults (`tests/faults/`) |
-| `doc/` | Design review, design failures, crossings, phase timing, CPU time and the layout picture |
+| `doc/` | Datasheet, design review, design failures, trim, records, crossings, phase timing, CPU time and the plots |
