@@ -326,11 +326,13 @@ run that covers it.
        decision would need its own review against R34.
      - The range record of ``doc/records.rst`` on the model; not simulated on transistors.
    * - R41
-     - The model has no swing limit on vout, so after a +300 nA conversion it reads the next
+     - The model had no swing limit on vout, so after a +300 nA conversion it read the next
        conversions +1, 0 and 0 codes off, where the transistors read +2, +2 and +1.
      - low
-     - No change. The rule to discard the conversions after one with ``ovr`` set rests on the
-       transistor history bench, and the datasheet says so.
+     - The model now holds vout at the swing ends from the stability bench. It then reads
+       the next conversion +7 codes off with ``ovr`` set and the two after it on target,
+       still unlike the transistors. The rule to discard the conversions after one with
+       ``ovr`` set rests on the transistor history bench, and the datasheet says so.
      - The history record of ``doc/records.rst`` against the history bench.
    * - R42
      - At OSR=16 a steady +150 nA (0.75 of full scale) read 13 to 15 over back-to-back

@@ -105,3 +105,27 @@ Comparator decisions at the mismatch samples
    +14.3 mV over the five samples and +0.75 mV, its resolution, at tt without mismatch. Inside the loop this offset only moves the integrator's final level, about
    0.07 codes at 14 mV, so the circuit is unchanged; the model is to take the offset from
    this bench.
+
+Trim gain set from the span
+   The first trim search set the gain with the NMOS array from the span between zero and
+   +150 nA, then nulled the offset again with the PMOS array. That last step moves the sum of
+   the two currents by as much as the offset needed, so a channel with sources 3 nA low and
+   4 nA high kept 2% of gain error after trim, and the model at tt kept -0.53%. The gain step
+   now sets the code at +150 nA while the offset is nulled, which leaves 0.25% in the first
+   case (``tests/test_trimsearch.py``).
+
+Model without a swing limit
+   The first model let vout run as far as the input drove it, so after a +300 nA conversion
+   it read the next ones +1, 0 and 0 codes off where the transistors read +2, +2 and +1. The
+   model now holds vout at the swing ends that the stability bench gives (vmid ± 0.75 V plus
+   its saturation margins) and gives up the amplifier's transconductance while it is held
+   there. It then reads the next conversion +7 codes off, at 63 with ``ovr`` set, and the two
+   after it on target (``make records``, OSR=64). The model's recovery from overload still
+   differs from the transistors', and the datasheet's rule for the conversions after an
+   overload rests on the transistor history bench (design review R41).
+
+Negative overload unflagged
+   On the model, inputs beyond -Iref/G at G from 2 to 32 read code 1 with ``ovr`` low, to -1.26
+   of full scale at G=8. The fixed first DAC pulse comes in the first cycle of its group and
+   the input over all G of them, and with the loop's lag the first decision reads 1. No fix is
+   in place; the datasheet states it (design review R40).

@@ -3,16 +3,16 @@ Records on the channel model
 
 The records that are too long for CI run on the real-number model of the channel
 (``model/tabrel_channel_model.sv`` under ``rtl/tabrel_control.sv``, built with Verilator). The
-model takes its DAC currents, loop, edge charge, leakage, comparator offset and noise from block
-runs at the corner, on the netlist that signoff simulates, with ``tabrel_dac`` extracted from its
+model takes its DAC currents, loop, swing ends, edge charge, leakage, comparator offset and noise
+from block runs at the corner, on the netlist that signoff simulates, with ``tabrel_dac`` extracted from its
 layout (capacitance only) and the other blocks as schematics. Every run starts as the transistor
 benches do, from 5 us of reset with the input flowing, then one OSR=4 conversion, then the
 conversions that are recorded.
 
 Every table and figure below comes from one run of the ``records`` bench,
 ``signoff sim signoff/tabrel.toml records --corner tt`` (``make records``), with the model
-characterised on the extracted core at tt. It took 7 min 20 s on one core, of which 6 min went
-to the block runs and 70 s to 3,250 model conversions. The bench writes its tables as CSV files,
+characterised on the extracted core at tt. It took about 7 minutes on one core, of which 6 min
+went to the block runs and about 70 s to 3,250 model conversions. The bench writes its tables as CSV files,
 and the copies in ``doc/records/`` are the ones plotted here by ``python3 -m tabrel.plots``
 (``make plots``).
 
@@ -257,7 +257,7 @@ eight inputs spread over one LSB is given in parentheses.
    * - +300 nA (overload)
      - 0 (0)
      - 0 (+1.38)
-     - +1 (+1.62)
+     - +7 (+7.25)
 
 .. list-table:: First conversion at 0 nA after the previous input, tt
    :header-rows: 1
@@ -285,13 +285,15 @@ eight inputs spread over one LSB is given in parentheses.
    * - +300 nA (overload)
      - +1 (+0.88)
      - +2 (+1.62)
-     - +2 (+1.62)
+     - +9 (+8.62)
 
 Within full scale the mean change is at most about 1.1 codes at every OSR, and its sign follows
 the previous input. At OSR=64 a step from -150 to +150 nA reads 1 code low, as on transistors
 (history bench, tt, schematic core). After the +300 nA overload the first conversion reads 1.4
-to 1.6 codes high (mean) at OSR 16 and 64, and the second and third are within one count of
-their reference. At OSR=4 a +150 nA input reads 3, the top code, whatever came before.
+to 1.6 codes high (mean) at OSR=16. At OSR=64 the overload drives vout to its swing end, the
+excess charge stays on Cdl, and the first conversion after it reads 7 to 9 codes high (63, the
+top code, with ``ovr`` set, at +150 nA). The second and third are within one count of their
+reference at every OSR. At OSR=4 a +150 nA input reads 3, the top code, whatever came before.
 
 .. image:: records_history.png
 
@@ -307,12 +309,12 @@ Results out of line
   OSR=16 read 15, 14 and 14 after the conversion at +150 nA, so one valid conversion in three
   reads the top code with ``ovr`` set. The OSR=16 column of the history table is taken against
   that reference of 15, which is why it shows -2 at +150 nA.
-- **Overload carry-over below the transistors'.** The model's amplifier output has no swing
-  limit, so its loop never loses WE in overload, and Cdl keeps only the lag charge of a
-  conversion in range. After a +300 nA conversion at
-  OSR=64 the next three conversions at +150 nA read +1, 0 and 0 codes off on the model and +2, +2
-  and +1 on transistors (history bench). The rule that two conversions after one with ``ovr``
-  set are discarded rests on the transistor record, not on this one.
+- **Overload carry-over unlike the transistors'.** The model holds vout at the swing ends that
+  the stability bench gives. After a +300 nA conversion at OSR=64 it reads the next conversion
+  at +150 nA 7 codes high (63, with ``ovr`` set) and the two after it on target, where the
+  transistors read +2, +2 and +1 with ``ovr`` low (history bench). The rule that two
+  conversions after one with ``ovr`` set are discarded rests on the transistor record, not on
+  this one.
 - **Slow electrode.** At 30 kohm and 300 pF the model reads 53, 2 codes below the lowest code
   of the electrode bench on transistors. The transistor code at exactly this point is not in
   the project's records, so the two have not been compared point by point.
