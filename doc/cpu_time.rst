@@ -41,6 +41,19 @@ shared the machine, the wall time was longer.
      - the OpenROAD flow on the control with two threads, synthesis to the routed and filled
        layout, timed at the slow and fast corners (79 s of wall time)
      - 1 min 28 s
+   * - logic
+     - the logic bench and reset test in Icarus, the logic bench built and run in Verilator
+     - 32 to 36 s
+   * - model
+     - block runs for the model (DAC currents at eight trim codes, stability, DAC, integrator,
+       leakage, comparator offset, noise), five OSR=64 conversions, model runs
+     - 33 min of wall time at tt with 9 to 11 processes on the 8 cores
+   * - trim
+     - block runs at the trim condition, the search on the model, three OSR=256 conversions
+     - 51 min of wall time at tt under the same load
+   * - records
+     - block runs for the model (375 s), then 3,250 model conversions in Verilator (about 70 s)
+     - about 7 min
 
 One G=1, OSR=256 conversion of the whole channel, with the control in Icarus, takes about
 11 CPU minutes (the shunted run less its reset and its OSR=4 conversion). The plan budgets
@@ -218,3 +231,13 @@ measured).
 Where the margin is to come from: a circuit fault aimed at a short row rather than at the
 model agreement bench (saves about 70), and any cut of the conversion cost, which acts on
 about 80% of the total. ``simulation_time`` stays in ``signoff/pending`` with these figures.
+
+Comparator offset bench
+-----------------------
+
+``blk_comparator_offset`` ran ``tran 0.2n 21u``, which caps ngspice's step at 0.2 ns for the
+whole ramp, and took about 5.5 minutes. With a maximum step of 5 ns it took 36 s but read
+-3.75 mV at tt against +0.75 mV, and with 1 ns it took 75 s and read +2.25 mV
+(``signoff sim signoff/tabrel.toml blk_comparator_offset --corner tt``). The bench now runs
+with the 1 ns maximum step, because the model bench runs it at every corner. The offset moves
+the code by under 0.01 codes on the model at 15 mV, so 1.5 mV of bench error does not matter.

@@ -60,3 +60,40 @@ On transistors
 (``python3 -m tabrel.trim bench/trim.sp --transistors``), one OSR=256 conversion for each
 code that the search asks for, and logs each conversion to
 ``build/signoff/trim_transistors/spec/trim_transistors/tt/search.log`` as it ends.
+
+One run was started on 22 December 2026 with the rest of the development running beside it,
+and stopped by hand after three conversions, to free the machine for the sign-off run. Each
+conversion took 15 to 18 minutes of wall time, so the whole search, about thirty conversions
+at one a time, would take eight to nine hours. The first search (offset with the PMOS array,
+NMOS array at 32) had these points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim_p
+     - Code at zero input
+     - Fine code
+     - Offset, fine code less 127.5
+     - Wall time
+   * - 0
+     - 123
+     - 122.113
+     - -5.39
+     - 1,105 s
+   * - 63
+     - 132
+     - 131.540
+     - +4.04
+     - 883 s
+   * - 31
+     - 127
+     - 126.920
+     - -0.58
+     - 896 s
+
+A line through the two ends puts the offset's zero near code 36 on transistors. The model at
+the same condition put it at 32 (``search_1_offset_code`` of the trim bench at tt), because
+the model reads the fine offset at mid-scale 0.45 codes (0.7 nA) above the transistors; the
+trim bench prints that difference as ``model_offset_error_na`` (0.69 nA at tt, against the
+2 nA budget). The search on transistors did not finish, so it gave no codes, and it stays in
+``signoff/pending``.
