@@ -91,7 +91,7 @@ NMOS array at 32) had these points:
      - -0.58
      - 896 s
 
-A line through the two ends puts the offset's zero near code 36 on transistors. The model at
+The points put the offset's zero near code 35 or 36 on transistors. The model at
 the same condition put it at 32 (``search_1_offset_code`` of the trim bench at tt), because
 the model reads the fine offset at mid-scale 0.45 codes (0.7 nA) above the transistors; the
 trim bench prints that difference as ``model_offset_error_na`` (0.69 nA at tt, against the
