@@ -151,6 +151,38 @@ is the trim condition.
 
 .. image:: trim.png
 
+Before trim on transistors, with both codes at 32, from the clean-clone sign-off run of
+22 December 2026 on the extracted core (the trim bench of that run converted untrimmed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or sample
+     - Codes at -150, 0, +150 nA
+     - Offset, codes (residue-corrected)
+     - Gain error (residue-corrected)
+     - +Iref less -Iref
+   * - tt
+     - 31, 127, 225
+     - -0.5 (-0.43)
+     - +1.44% (+0.54%)
+     - +0.002%
+   * - ss_cold
+     - 31, 127, 225
+     - -0.5 (-0.45)
+     - +1.44% (+0.64%)
+     - +0.000%
+   * - ff_hot
+     - 32, 128, 225
+     - +0.5 (-0.35)
+     - +0.92% (+0.44%)
+     - +0.019%
+   * - tt, samples 1 to 5
+     - 31 to 32, 127 to 128, 224 to 225
+     - -0.5 to +0.5 (-0.89 to -0.07)
+     - +0.92 to +1.44% (+0.25 to +0.66%)
+     - -0.67 to +0.54%
+
 Noise
 -----
 

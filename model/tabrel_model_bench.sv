@@ -5,7 +5,7 @@ module tabrel_model_bench;
 
     // SETTINGS
     // +gain and +osr are G and OSR; +first_osr is the short conversion that opens the run.
-    // +iin is the input in nA, and +iinK replaces it from the start of conversion K (0 is the
+    // +iin is the input in nA, and +iinK replaces it for conversion K alone (0 is the
     // short one). +conversions is how many conversions are printed.
     int  gain_setting, osr_setting, first_osr, conversions;
     real input_na;

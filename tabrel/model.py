@@ -6,11 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tabrel.characterise import BLOCKS, characterise
+from tabrel.characterise import BLOCKS, characterise, deck_lines, log_values
 from tabrel.codes import ideal_code
 from tabrel.readcodes import RecordError
-from tabrel.spice import BenchError
-from tabrel.trim import run_inputs
+from tabrel.spice import PROBES, BenchError, convert as run_deck, cosim_links, number, shunt_probes
 
 IMAGES = {"verilator": "build/model/verilator/tabrel_model", "icarus": "build/model/bench.vvp"}
 CONVERSION = re.compile(r"^conversion (\d+) code (\d+) fine (\S+) ovr ([01]) input_na (\S+)$", re.M)
@@ -66,24 +65,57 @@ def agreement(model_codes, transistor_codes):
     return worst, differences
 
 
+def back_to_back(parameters, simulator="verilator"):
+    """The model's conversions in the agreement deck's sequence: the short one at the first input,
+    then one at each input, back to back."""
+    inputs = list(AGREEMENT_INPUTS_NA.values())
+    settings = {"gain": AGREEMENT_GAIN, "osr": AGREEMENT_OSR, "conversions": len(inputs) + 1, "iin": inputs[0],
+                **{f"iin{index + 1}": current for index, current in enumerate(inputs)}}
+    runs = run(parameters, settings, simulator)[1:]
+    return dict(zip(AGREEMENT_INPUTS_NA, runs))
+
+
+def transistor_codes(text):
+    """The five codes of the agreement deck's log, in the order of the inputs."""
+    values = log_values(text, "agreement")
+    codes = {}
+    for index, name in enumerate(AGREEMENT_INPUTS_NA, 1):
+        code = number(values, f"code_{index}", "agreement")
+        if code != int(code) or not 0 <= code < AGREEMENT_OSR:
+            raise BenchError(f"agreement: code_{index} {code} is no code of OSR={AGREEMENT_OSR}")
+        codes[name] = int(code)
+    return codes, number(values, "iplus_na", "agreement"), number(values, "iminus_na", "agreement")
+
+
+def run_agreement(root, header, netlist, folder, pdk_root):
+    netlist_text = Path(netlist).read_text()
+    place = Path(folder) / "agreement"
+    place.mkdir(parents=True, exist_ok=True)
+    text = "\n".join(deck_lines(Path(root) / "bench/model/agreement.sp", root, header, netlist, pdk_root))
+    for polarity, probe in shunt_probes(netlist_text).items():
+        text = text.replace(PROBES[polarity][0], probe)
+    log, _ = run_deck(place, cosim_links(text, place).split("\n"), None)
+    return transistor_codes(log)
+
+
 def bench(root, header, netlist, folder, pdk_root):
     parameters, _, _ = characterise(root, header, netlist, pdk_root, folder, tuple(BLOCKS))
-    model_runs = {name: convert(parameters, AGREEMENT_GAIN, AGREEMENT_OSR, current)
-                  for name, current in AGREEMENT_INPUTS_NA.items()}
+    model_runs = back_to_back(parameters)
     record = convert(parameters, RECORD_GAIN, RECORD_OSR, 0.0)
-    transistors, retries = run_inputs(root / "bench/model/agreement.sp", root, header, netlist, folder, pdk_root,
-                                      AGREEMENT_INPUTS_NA)
-    worst, differences = agreement({name: run["code"] for name, run in model_runs.items()},
-                                   {name: int(figures["code_measured"]) for name, figures in transistors.items()})
+    transistors, iplus_na, iminus_na = run_agreement(root, header, netlist, folder, pdk_root)
+    worst, _ = agreement({name: run["code"] for name, run in model_runs.items()}, transistors)
     lines = [f"error_codes = {worst:d}"]
     for name in AGREEMENT_INPUTS_NA:
         lines += [f"code_model_{name} = {model_runs[name]['code']}",
-                  f"code_transistors_{name} = {int(transistors[name]['code_measured'])}",
+                  f"code_transistors_{name} = {transistors[name]}",
                   f"fine_model_{name} = {model_runs[name]['fine']:.4f}",
                   f"ideal_{name} = {ideal_code(AGREEMENT_GAIN, AGREEMENT_OSR, AGREEMENT_INPUTS_NA[name]):.4f}"]
     lines += [f"g256_zero_code = {record['code']}",
               f"g256_zero_offset_codes = {record['fine'] - ideal_code(RECORD_GAIN, RECORD_OSR, 0.0):.4f}",
-              f"retried_conversions = {retries}"]
+              f"iplus_na = {iplus_na:.4f}",
+              f"iminus_na = {iminus_na:.4f}",
+              f"iplus_model_na = {parameters['iplus_mid'] * 1e9:.4f}",
+              f"iminus_model_na = {parameters['iminus_mid'] * 1e9:.4f}"]
     lines += [f"parameter_{name} = {value:.6g}" for name, value in sorted(parameters.items())]
     return lines
 

@@ -15,7 +15,7 @@ INPUTS_NA = {"minus": -150.0, "zero": 0.0, "plus": 150.0}
 GAIN, OSR = 1, 256
 IREF_NA = 200.0
 TRIM_MID = 32
-TRIM_BLOCKS = ("stability", "leakage", "dac")
+TRIM_BLOCKS = ("stability", "leakage")
 SAME_DRAW = 1e-4
 NEEDED = ("code_measured", "iplus_na", "iminus_na", "residue_codes", "last_decision")
 

@@ -133,3 +133,26 @@ def test_model_gain_modulation():
 def test_model_refuses_a_trim_code_out_of_range():
     with pytest.raises(BenchError, match="0 of 2 conversions"):
         model.convert({"trim_p": 64}, 1, 64, 0.0)
+
+
+# AGREEMENT DECK
+AGREEMENT_LOG = ("code_0 = 1\ncode_1 = 8\ncode_2 = 20\ncode_3 = 32\ncode_4 = 44\ncode_5 = 56\n"
+                 "iplus_na = 198.79\niminus_na = 198.78\n")
+
+
+def test_agreement_codes_in_input_order():
+    codes, iplus, iminus = model.transistor_codes(AGREEMENT_LOG)
+    assert codes == {"minus150": 8, "minus75": 20, "zero": 32, "plus75": 44, "plus150": 56}
+    assert (iplus, iminus) == (198.79, 198.78)
+
+
+@pytest.mark.parametrize("replacement, says", [("", "no code_4"), ("code_4 = 44.5\n", "no code of"),
+                                               ("code_4 = 64\n", "no code of")])
+def test_bad_agreement_logs_are_refused(replacement, says):
+    with pytest.raises(BenchError, match=says):
+        model.transistor_codes(AGREEMENT_LOG.replace("code_4 = 44\n", replacement))
+
+
+def test_failed_measure_in_the_agreement_log_is_refused():
+    with pytest.raises(BenchError, match="failed"):
+        model.transistor_codes(AGREEMENT_LOG + "meas tran ready_at when v(ready)=0.6 rise=7 failed!\n")

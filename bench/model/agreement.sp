@@ -1,13 +1,15 @@
-Tabrel conversion for the model agreement, G=1, OSR=64
+Tabrel conversions for the model agreement, G=1, OSR=64, five inputs back to back
 .include ../single.spice
-.param iin=0
 
 * SEQUENCE
-* From 5 us of reset with the input flowing, the channel converts once at OSR=4 and then at
-* OSR=64, which is the conversion that counts.
+* From 5 us of reset with -150 nA flowing, the channel converts once at OSR=4 and then five
+* times at OSR=64, back to back, at -150, -75, 0, +75 and +150 nA. Each input takes over on
+* the clock edge that ends the conversion before it and starts its reset (7.5 us, then every
+* 32 us), as the model bench does.
 vrst rst_n 0 pwl(0 0 5.1u 0 5.101u {dvdd})
 vosr osr_long 0 pwl(0 0 6.5u 0 6.501u {dvdd})
-ifaradaic solution we dc {iin}
+ifaradaic solution we pwl(0 -150n 39.5u -150n 39.51u -75n 71.5u -75n 71.51u 0 103.5u 0 103.51u 75n
++ 135.5u 75n 135.51u 150n)
 
 * SETTINGS
 vgain7 gain7 0 0
@@ -28,29 +30,27 @@ vosr1 osr1 0 {dvdd}
 vosr0 osr0 0 {dvdd}
 vshunt shunt 0 0
 
-* C1 OF THE CORNER
-* A copy of C1's capacitor on a 1 V/us ramp gives its value at the corner's cap section.
-vcalibrate calibrate 0 pwl(0 0 1u 1)
-xcalibrate calibrate 0 cap_cmim w=25.77u l=25.77u
-
 * The DAC's two shunt switches carry +Iref and -Iref while the channel is held in reset.
 * tabrel.trim finds those devices in the netlist and puts their current probes in place of
 * PLUS_SHUNT_CURRENT and MINUS_SHUNT_CURRENT.
 .save v(dvdd) v(ready) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(int_c) v(d_c) v(we) v(solution) v(xchannel.xdut.xintegrator.p) i(vcalibrate)
 + PLUS_SHUNT_CURRENT MINUS_SHUNT_CURRENT
 
 .control
-tran 10n 39.8u
+tran 10n 167.8u
 let threshold = 0.5*v(dvdd)
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
 + +8*(code3 gt threshold)+4*(code2 gt threshold)+2*(code1 gt threshold)+(code0 gt threshold)
-meas tran ready_first when v(ready)=0.6 rise=1
-meas tran ready_measured when v(ready)=0.6 rise=2
-let at_first = ready_first + 100n
-let at_measured = ready_measured + 100n
-meas tran code_first find code at=$&at_first
-meas tran code_measured find code at=$&at_measured
+
+* CODES
+* Conversion 0 is the OSR=4 one; conversions 1 to 5 hold the five inputs.
+foreach conversion 0 1 2 3 4 5
+  let rise = $conversion + 1
+  meas tran ready_at when v(ready)=0.6 rise=$&rise
+  let at = ready_at + 100n
+  meas tran code_now find code at=$&at
+  echo "code_$conversion = $&code_now"
+end
 
 * DAC CURRENTS IN RESET
 meas tran iplus_a find PLUS_SHUNT_CURRENT at=4.9u
@@ -58,26 +58,5 @@ meas tran iminus_a find MINUS_SHUNT_CURRENT at=4.9u
 let iplus_na = 1e9*abs(iplus_a)
 let iminus_na = 1e9*abs(iminus_a)
 print iplus_na iminus_na
-
-* RESIDUE
-* Charge that entered we over the integration window and was not yet balanced by a DAC
-* pulse, on C1 and on the double layer, in codes of 200 fC.
-meas tran release when v(int_c)=0.6 rise=2
-meas tran finish when v(int_c)=0.6 fall=2
-let before = release - 5n
-let last = finish - 5n
-let across_c1 = v(we) - v(xchannel.xdut.xintegrator.p)
-let across_cdl = v(we) - v(solution)
-meas tran c1_start find across_c1 at=$&before
-meas tran c1_end find across_c1 at=$&last
-meas tran cdl_start find across_cdl at=$&before
-meas tran cdl_end find across_cdl at=$&last
-meas tran decision_end find v(d_c) at=$&last
-meas tran calibrate_current avg i(vcalibrate) from=0.2u to=0.8u
-let c1 = -calibrate_current/1e6
-let residue_codes = (c1*(c1_end - c1_start) + 100p*(cdl_end - cdl_start))/200f
-meas tran dvdd_level find v(dvdd) at=4.9u
-let last_decision = decision_end gt 0.5*dvdd_level
-print residue_codes last_decision
 .endc
 .end
