@@ -27,7 +27,8 @@ run that covers it.
        the stability bench at each corner.
      - The stability bench prints ``ugf_integrate_khz`` and ``dc_gain_db``, and the model takes
        its transconductance from that crossover at each corner. ``model_agreement`` at
-       every corner, with inputs of -150, -75, 0, +75 and +150 nA.
+       every corner, with inputs of -150, -75, 0, +75 and +150 nA converted back to back in
+       one transient on transistors and on the model.
    * - R2
      - A 500 ns reset cannot clear Cdl through Rs, so up to two thirds of the lag charge
        carries into the next conversion.
