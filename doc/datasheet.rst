@@ -135,6 +135,237 @@ estimate from ``.noise`` in the integrate phase, because ngspice has no periodic
 analysis. The logic and flow rows run once, on RTL and on the routed control.
 
 .. results: written by python3 -m tabrel.datasheet
+
+Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,150 s, SIGNOFF PASS for both configurations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - 5 samples at tt
+     - Worst margin
+     - Simulated on
+   * - offset_trimmed
+     - ±4 codes
+     - 0.5
+     - 0.5
+     - 0.5
+     - 
+     - 3.5
+     - transistors, extracted core
+   * - offset_trimmed_mismatch
+     - ±4 codes
+     - 
+     - 
+     - 
+     - -0.5 to 0.5
+     - 3.5
+     - transistors, extracted core
+   * - gain_error_trimmed
+     - ±2 %
+     - -0.1307
+     - 0.915
+     - 0.3922
+     - 
+     - 1.085
+     - transistors, extracted core
+   * - gain_error_trimmed_mismatch
+     - ±2 %
+     - 
+     - 
+     - 
+     - 0.3922 to 0.915
+     - 1.085
+     - transistors, extracted core
+   * - offset_untrimmable
+     - ±1 nA
+     - 0.3641
+     - 0.3067
+     - 0.4757
+     - 
+     - 0.5243
+     - transistors, extracted core
+   * - gain_modulation
+     - ±2 codes
+     - 0
+     - 0
+     - 0
+     - 
+     - 2
+     - transistors, extracted core
+   * - noise
+     - ≤ 1 pA/rtHz
+     - 0.2844
+     - 0.2755
+     - 0.2963
+     - 
+     - 0.7037
+     - transistors, extracted core
+   * - noise_stretch (stretch)
+     - ≤ 0.5 pA/rtHz
+     - 0.2844
+     - 0.2755
+     - 0.2963
+     - 
+     - 0.2037
+     - transistors, extracted core
+   * - power
+     - ≤ 35 uW
+     - 22.56
+     - 
+     - 
+     - 
+     - 12.44
+     - transistors, extracted core
+   * - function_typical
+     - ±3 codes
+     - 0.875
+     - 
+     - 
+     - 
+     - 2.125
+     - transistors, extracted core
+   * - function
+     - ±3 codes
+     - 0.875
+     - 0.875
+     - 0.875
+     - 
+     - 2.125
+     - transistors, extracted core
+   * - stability_integrate
+     - ≥ 60 deg
+     - 116.6
+     - 119.7
+     - 112.6
+     - 
+     - 52.6
+     - transistors, extracted core
+   * - stability_autozero
+     - ≥ 60 deg
+     - 74.78
+     - 75.09
+     - 75
+     - 
+     - 14.78
+     - transistors, extracted core
+   * - startup
+     - ≤ 50 us
+     - 26.83
+     - 27.3
+     - 27.08
+     - 
+     - 22.7
+     - transistors, extracted core
+   * - model_agreement
+     - ±2 codes
+     - 0
+     - -1
+     - -1
+     - 
+     - 1
+     - model against transistors, extracted core
+   * - logic_bench
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - RTL and model
+   * - logic_reset
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - RTL
+   * - flow_setup_slack
+     - ≥ 0 ns
+     - 123.3
+     - 
+     - 
+     - 
+     - 123.3
+     - routed control
+   * - flow_hold_slack
+     - ≥ 0 ns
+     - 0.1917
+     - 
+     - 
+     - 
+     - 0.1917
+     - routed control
+   * - flow_drc
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - routed control
+   * - flow_antenna
+     - ≤ 0
+     - 0
+     - 
+     - 
+     - 
+     - 0
+     - routed control
+   * - trim_step_monotonic
+     - ≥ 0 LSB
+     - 
+     - 
+     - 
+     - 0.4678 to 0.9435
+     - 0.4678
+     - DAC block, extracted core
+   * - dac_imbalance
+     - ±6 %
+     - 0.001917
+     - 4.028e-05
+     - 0.02504
+     - 
+     - 5.975
+     - DAC block, extracted core
+   * - amplifier_dc_gain
+     - ≥ 80 dB
+     - 91.54
+     - 92.83
+     - 83.25
+     - 
+     - 3.255
+     - transistors, extracted core
+   * - amplifier_swing_low
+     - ≥ 0 mV
+     - 141.1
+     - 137.4
+     - 146.9
+     - 
+     - 137.4
+     - transistors, extracted core
+   * - amplifier_swing_high
+     - ≥ 0 mV
+     - 140.5
+     - 119.9
+     - 146.3
+     - 
+     - 119.9
+     - transistors, extracted core
+   * - release_charge
+     - ±0.5 fC
+     - 0.08796
+     - 0.05199
+     - 0.1164
+     - 
+     - 0.3836
+     - extracted tabrel_dac alone
+
 .. end of results
 
 Trim
@@ -147,6 +378,76 @@ parentheses). The last column is the model less the transistors after trim, wher
 is the trim condition.
 
 .. trim results: written by python3 -m tabrel.datasheet
+
+Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,150 s, SIGNOFF PASS for both configurations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or sample
+     - Offset before, model (codes)
+     - Gain error before, model
+     - trim_p, trim_n
+     - Offset after, transistors (codes)
+     - Gain error after, transistors
+     - Model less transistors after trim
+   * - tt
+     - +0.02
+     - +0.60%
+     - 34, 34
+     - +0.5 (-0.46)
+     - -0.13% (+0.05%)
+     - +0.67 nA, +0.04%
+   * - ss_cold
+     - -0.01
+     - +0.67%
+     - 34, 34
+     - +0.5 (-0.44)
+     - +0.92% (+0.14%)
+     - 
+   * - ff_hot
+     - +0.01
+     - +0.53%
+     - 34, 34
+     - +0.5 (-0.40)
+     - +0.39% (-0.06%)
+     - 
+   * - tt, sample 1
+     - -0.39
+     - +0.30%
+     - 35, 32
+     - +0.5 (-0.50)
+     - +0.39% (-0.09%)
+     - +0.82 nA, +0.06%
+   * - tt, sample 2
+     - +0.37
+     - +0.31%
+     - 32, 34
+     - -0.5 (-0.35)
+     - +0.39% (+0.03%)
+     - +0.64 nA, +0.04%
+   * - tt, sample 3
+     - +0.04
+     - +0.62%
+     - 34, 34
+     - +0.5 (-0.44)
+     - +0.39% (+0.09%)
+     - +0.64 nA, +0.03%
+   * - tt, sample 4
+     - +0.05
+     - +0.72%
+     - 34, 34
+     - -0.5 (-0.34)
+     - +0.39% (+0.13%)
+     - +0.56 nA, +0.06%
+   * - tt, sample 5
+     - +0.26
+     - +0.71%
+     - 33, 35
+     - -0.5 (-0.51)
+     - +0.92% (+0.16%)
+     - +0.70 nA, +0.03%
+
 .. end of trim results
 
 .. image:: trim.png

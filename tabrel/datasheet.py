@@ -12,6 +12,7 @@ from tabrel.readcodes import RecordError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
+SAMPLE_VALUE = re.compile(r"^tt sample (\d+)$")
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 README_START = "<!-- results: written by python3 -m tabrel.datasheet -->"
 README_END = "<!-- end of results -->"
@@ -19,24 +20,27 @@ SHEET_START = ".. results: written by python3 -m tabrel.datasheet"
 SHEET_END = ".. end of results"
 TRIM_START = ".. trim results: written by python3 -m tabrel.datasheet"
 TRIM_END = ".. end of trim results"
-NETLIST = {"schematic": "schematic", "extracted": "extracted core"}
+# What each figure is simulated on; every other row is the channel on transistors.
+SOURCE = {"model_agreement": "model against transistors, extracted core",
+          "logic_bench": "RTL and model", "logic_reset": "RTL",
+          "flow_setup_slack": "routed control", "flow_hold_slack": "routed control",
+          "flow_drc": "routed control", "flow_antenna": "routed control",
+          "release_charge": "extracted tabrel_dac alone", "dac_imbalance": "DAC block, extracted core",
+          "trim_step_monotonic": "DAC block, extracted core"}
+TRANSISTORS = "transistors, extracted core"
 NOISE_POINTS = (("100", 100.0), ("316", 316.2), ("1k", 1000.0), ("3k16", 3162.3), ("10k", 10000.0))
 
 
 # READING
 def limits(config):
-    """Every [[spec]] row of a configuration and the files it includes, by name."""
-    rows, pending = {}, [Path(config)]
-    while pending:
-        path = pending.pop()
-        try:
-            data = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise RecordError(f"can't read {path}: {error}") from None
-        for row in data.get("spec", []):
-            rows[row["name"]] = row
-        if "include" in data:
-            pending.append(Path(data["include"]))
+    """Every [[spec]] row of a configuration by name, those of an included file first."""
+    try:
+        data = tomllib.loads(Path(config).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"can't read {config}: {error}") from None
+    rows = limits(data["include"]) if "include" in data else {}
+    for row in data.get("spec", []):
+        rows[row["name"]] = row
     return rows
 
 
@@ -111,16 +115,15 @@ def result_rows(rows, found):
             lines.append([name, limit_text(row), "", "", "", "", "not run", ""])
             continue
         corners = [number(where[corner][0]) if corner in where else "" for corner in CORNERS]
-        samples = sorted(value for key, (value, _) in where.items() if SAMPLE.match(key))
+        samples = sorted(value for key, (value, _) in where.items() if SAMPLE_VALUE.match(key))
         span = f"{number(samples[0])} to {number(samples[-1])}" if samples else ""
         worst = min(margin(row, value) for value, _ in where.values())
-        netlists = sorted({NETLIST.get(netlist, netlist) for _, netlist in where.values()})
         note = " (stretch)" if row.get("stretch") else ""
-        lines.append([name + note, limit_text(row), *corners, span, number(worst), ", ".join(netlists)])
+        lines.append([name + note, limit_text(row), *corners, span, number(worst), SOURCE.get(name, TRANSISTORS)])
     return lines
 
 
-HEADINGS = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "5 samples at tt", "Worst margin", "Netlist"]
+HEADINGS = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "5 samples at tt", "Worst margin", "Simulated on"]
 
 
 def rst_table(headings, lines, widths=None):

@@ -16,7 +16,7 @@ def test_values_by_row_and_corner(tmp_path):
     shutil.copy(CASES / "values.csv", tmp_path / "values.csv")
     table = datasheet.values(tmp_path)
     assert table["function"]["ss_cold"] == (-1.5, "schematic")
-    assert set(table["trim_step"]) == {"tt_sample_1", "tt_sample_2"}
+    assert set(table["trim_step"]) == {"tt sample 1", "tt sample 2"}
 
 
 @pytest.mark.parametrize("case, says", [("not_finite.csv", "not finite"), ("garbled.csv", "no numeric value")])
