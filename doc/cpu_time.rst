@@ -241,3 +241,78 @@ whole ramp, and took about 5.5 minutes. With a maximum step of 5 ns it took 36 s
 (``signoff sim signoff/tabrel.toml blk_comparator_offset --corner tt``). The bench now runs
 with the 1 ns maximum step, because the model bench runs it at every corner. The offset moves
 the code by under 0.01 codes on the model at 15 mV, so 1.5 mV of bench error does not matter.
+
+Whole sign-off with the model, the trim search and the logic
+------------------------------------------------------------
+
+The clean-clone ``.ci/run`` of 23 December 2026 on commit c413133 took 6,150 s (102.5
+minutes) in all and ended SIGNOFF PASS for both configurations. ``signoff run
+signoff/tabrel.toml`` spent 5,971 s in its spec check and 118 s on its three planted faults,
+and ``signoff run signoff/tabrel_dac.toml`` about 30 s. Wall time of each run from its run
+folder, with one ngspice process a worker and the eight workers busy for most of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - 5 samples at tt
+   * - trim (block runs, search, three OSR=256 conversions)
+     - 46.9 min
+     - 65.9 min
+     - 47.6 min
+     - 46.4 to 47.1 min each
+   * - model (block runs, five OSR=64 conversions in separate transients)
+     - 24.8 min
+     - 36.7 min
+     - 25.0 min
+     -
+   * - shunted
+     - 13.3 min
+     - 19.6 min
+     - 13.1 min
+     -
+   * - function
+     - 10.4 min
+     - 15.6 min
+     - 11.0 min
+     -
+   * - gainmod
+     - 9.9 min
+     - 14.0 min
+     - 10.1 min
+     -
+   * - power
+     - 11.2 min
+     -
+     -
+     -
+   * - startup, noise, stability
+     - 1.9, 0.6, 0.4 min
+     - 1.9, 1.0, 0.6 min
+     - 1.7, 0.6, 0.3 min
+     -
+   * - blk_dac
+     - 1.1 min
+     - 1.6 min
+     - 0.9 min
+     - 1.0 to 1.2 min each
+   * - flow (two threads), logic
+     - 1.5, 0.6 min
+     -
+     -
+     -
+
+That is about 630 core-minutes, 79 minutes on 8 perfectly packed cores. signoff starts the
+runs in the order of the rows of the locked limits, so the eight trim jobs take every worker
+first, and the model bench, whose row comes after the start-up row, started 63 minutes into
+the run. Its ss_cold job then set the end of the spec check at 99.5 minutes.
+
+After that run the model bench converts its five inputs back to back in one transient, and the
+trim bench no longer runs the DAC block. The model bench at ss_cold then took 34.7 minutes of
+wall time beside the end of the sign-off run (25.8 minutes for its five conversions against
+27.4 in separate transients), so we expect the whole ``.ci/run`` near 100 minutes, under the
+120 minutes after which CI is refused but well above the 60 targeted. The whole ``.ci/run`` was
+not repeated on these two changes.

@@ -134,6 +134,12 @@ only) with the other analog blocks as schematics with estimated wire loads. The 
 estimate from ``.noise`` in the integrate phase, because ngspice has no periodic noise
 analysis. The logic and flow rows run once, on RTL and on the routed control.
 
+In that run the model bench converted each of its five inputs in its own transient. The bench
+now converts them back to back in one transient, on transistors and on the model alike, and
+read -1 codes at ss_cold (``signoff sim signoff/tabrel.toml model --corner ss_cold``: model
+8, 19, 32, 43, 56 against transistors 8, 20, 31, 44, 56). Its runs at tt and ff_hot are
+recorded in ``doc/cpu_time.rst`` where they were made.
+
 .. results: written by python3 -m tabrel.datasheet
 
 Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,150 s, SIGNOFF PASS for both configurations).

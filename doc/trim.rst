@@ -56,6 +56,17 @@ the model less the transistors after trim (``model_offset_error_na`` and
 model. At ss_cold and ff_hot the trim condition is no corner that the transistors convert at,
 and these two figures are not printed.
 
+Results
+-------
+
+In the clean-clone sign-off run of 23 December 2026 (commit c413133, extracted core) the
+search found codes 34 and 34 at tt, ss_cold and ff_hot, and 32 to 35 at the samples. The
+transistors then read an offset of ±0.5 codes everywhere, -0.51 to -0.34 codes
+residue-corrected, and a gain error of -0.13 to +0.92% (-0.09 to +0.16% residue-corrected),
+against ±4 codes and ±2%. The residue-corrected offset after trim is the model's offset error
+at the trim condition, about half a code low on transistors at every corner and sample. Each
+corner and sample, before and after trim, is in the datasheet.
+
 On transistors
 --------------
 
@@ -97,6 +108,7 @@ NMOS array at 32) had these points:
 The points put the offset's zero near code 35 or 36 on transistors. The model at
 the same condition put it at 32 (``search_1_offset_code`` of the trim bench at tt), because
 the model reads the fine offset at mid-scale 0.45 codes (0.7 nA) above the transistors; the
-trim bench prints that difference as ``model_offset_error_na`` (0.69 nA at tt, against the
-2 nA budget). The search on transistors did not finish, so it gave no codes, and it stays in
+trim bench prints that difference as ``model_offset_error_na`` (+0.67 nA at tt and +0.56 to
++0.82 nA at the five samples in the clean-clone run of 23 December 2026, against the 2 nA
+budget). The search on transistors did not finish, so it gave no codes, and it stays in
 ``signoff/pending``.
