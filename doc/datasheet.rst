@@ -134,6 +134,11 @@ only) with the other analog blocks as schematics with estimated wire loads. The 
 estimate from ``.noise`` in the integrate phase, because ngspice has no periodic noise
 analysis. The logic and flow rows run once, on RTL and on the routed control.
 
+Power at tt is 18.0 µW from avdd and 4.5 µW from dvdd, with the control as kit cells from
+Yosys over one conversion. The OpenROAD flow's own report for the routed control gives
+14.7 µW at its fast corner (1.32 V, -40 C), with OpenSTA's default switching activity rather
+than the control's own, so it does not stand for the power row.
+
 In that run the model bench converted each of its five inputs in its own transient. The bench
 now converts them back to back in one transient, on transistors and on the model alike, and
 read -1 codes at ss_cold (``signoff sim signoff/tabrel.toml model --corner ss_cold``: model
