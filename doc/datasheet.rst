@@ -165,14 +165,14 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0.5
      - 0.5
      - 0.5
-     - 
+     -
      - 3.5
      - transistors, extracted core
    * - offset_trimmed_mismatch
      - ±4 codes
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - -0.5 to 0.5
      - 3.5
      - transistors, extracted core
@@ -181,14 +181,14 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - -0.1307
      - 0.915
      - 0.3922
-     - 
+     -
      - 1.085
      - transistors, extracted core
    * - gain_error_trimmed_mismatch
      - ±2 %
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.3922 to 0.915
      - 1.085
      - transistors, extracted core
@@ -197,7 +197,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0.3641
      - 0.3067
      - 0.4757
-     - 
+     -
      - 0.5243
      - transistors, extracted core
    * - gain_modulation
@@ -205,7 +205,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0
      - 0
      - 0
-     - 
+     -
      - 2
      - transistors, extracted core
    * - noise
@@ -213,7 +213,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0.2844
      - 0.2755
      - 0.2963
-     - 
+     -
      - 0.7037
      - transistors, extracted core
    * - noise_stretch (stretch)
@@ -221,23 +221,23 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0.2844
      - 0.2755
      - 0.2963
-     - 
+     -
      - 0.2037
      - transistors, extracted core
    * - power
      - ≤ 35 uW
      - 22.56
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 12.44
      - transistors, extracted core
    * - function_typical
      - ±3 codes
      - 0.875
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 2.125
      - transistors, extracted core
    * - function
@@ -245,7 +245,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0.875
      - 0.875
      - 0.875
-     - 
+     -
      - 2.125
      - transistors, extracted core
    * - stability_integrate
@@ -253,7 +253,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 116.6
      - 119.7
      - 112.6
-     - 
+     -
      - 52.6
      - transistors, extracted core
    * - stability_autozero
@@ -261,7 +261,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 74.78
      - 75.09
      - 75
-     - 
+     -
      - 14.78
      - transistors, extracted core
    * - startup
@@ -269,7 +269,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 26.83
      - 27.3
      - 27.08
-     - 
+     -
      - 22.7
      - transistors, extracted core
    * - model_agreement
@@ -277,62 +277,62 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0
      - -1
      - -1
-     - 
+     -
      - 1
      - model against transistors, extracted core
    * - logic_bench
      - ≤ 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
      - RTL and model
    * - logic_reset
      - ≤ 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
      - RTL
    * - flow_setup_slack
      - ≥ 0 ns
      - 123.3
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 123.3
      - routed control
    * - flow_hold_slack
      - ≥ 0 ns
      - 0.1917
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.1917
      - routed control
    * - flow_drc
      - ≤ 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
      - routed control
    * - flow_antenna
      - ≤ 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
      - routed control
    * - trim_step_monotonic
      - ≥ 0 LSB
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.4678 to 0.9435
      - 0.4678
      - DAC block, extracted core
@@ -341,7 +341,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0.001917
      - 4.028e-05
      - 0.02504
-     - 
+     -
      - 5.975
      - DAC block, extracted core
    * - amplifier_dc_gain
@@ -349,7 +349,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 91.54
      - 92.83
      - 83.25
-     - 
+     -
      - 3.255
      - transistors, extracted core
    * - amplifier_swing_low
@@ -357,7 +357,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 141.1
      - 137.4
      - 146.9
-     - 
+     -
      - 137.4
      - transistors, extracted core
    * - amplifier_swing_high
@@ -365,7 +365,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 140.5
      - 119.9
      - 146.3
-     - 
+     -
      - 119.9
      - transistors, extracted core
    * - release_charge
@@ -373,7 +373,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 0.08796
      - 0.05199
      - 0.1164
-     - 
+     -
      - 0.3836
      - extracted tabrel_dac alone
 
@@ -415,14 +415,14 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,15
      - 34, 34
      - +0.5 (-0.44)
      - +0.92% (+0.14%)
-     - 
+     -
    * - ff_hot
      - +0.01
      - +0.53%
      - 34, 34
      - +0.5 (-0.40)
      - +0.39% (-0.06%)
-     - 
+     -
    * - tt, sample 1
      - -0.39
      - +0.30%

@@ -133,7 +133,7 @@ def rst_table(headings, lines, widths=None):
     out.append("")
     for line in [headings, *lines]:
         out.append(f"   * - {line[0]}")
-        out += [f"     - {cell}" for cell in line[1:]]
+        out += [f"     - {cell}".rstrip() for cell in line[1:]]
     return "\n".join(out)
 
 
