@@ -140,244 +140,11 @@ Yosys over one conversion. The OpenROAD flow's own report for the routed control
 than the control's own, so it does not stand for the power row.
 
 In that run the model bench converted each of its five inputs in its own transient. The bench
-now converts them back to back in one transient, on transistors and on the model alike, and
-read -1 codes at ss_cold (``signoff sim signoff/tabrel.toml model --corner ss_cold``: model
-8, 19, 32, 43, 56 against transistors 8, 20, 31, 44, 56). Its runs at tt and ff_hot are
-recorded in ``doc/cpu_time.rst`` where they were made.
-
-.. results: written by python3 -m tabrel.datasheet
-
-Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,150 s, SIGNOFF PASS for both configurations).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - 5 samples at tt
-     - Worst margin
-     - Simulated on
-   * - offset_trimmed
-     - ±4 codes
-     - 0.5
-     - 0.5
-     - 0.5
-     -
-     - 3.5
-     - transistors, extracted core
-   * - offset_trimmed_mismatch
-     - ±4 codes
-     -
-     -
-     -
-     - -0.5 to 0.5
-     - 3.5
-     - transistors, extracted core
-   * - gain_error_trimmed
-     - ±2 %
-     - -0.1307
-     - 0.915
-     - 0.3922
-     -
-     - 1.085
-     - transistors, extracted core
-   * - gain_error_trimmed_mismatch
-     - ±2 %
-     -
-     -
-     -
-     - 0.3922 to 0.915
-     - 1.085
-     - transistors, extracted core
-   * - offset_untrimmable
-     - ±1 nA
-     - 0.3641
-     - 0.3067
-     - 0.4757
-     -
-     - 0.5243
-     - transistors, extracted core
-   * - gain_modulation
-     - ±2 codes
-     - 0
-     - 0
-     - 0
-     -
-     - 2
-     - transistors, extracted core
-   * - noise
-     - ≤ 1 pA/rtHz
-     - 0.2844
-     - 0.2755
-     - 0.2963
-     -
-     - 0.7037
-     - transistors, extracted core
-   * - noise_stretch (stretch)
-     - ≤ 0.5 pA/rtHz
-     - 0.2844
-     - 0.2755
-     - 0.2963
-     -
-     - 0.2037
-     - transistors, extracted core
-   * - power
-     - ≤ 35 uW
-     - 22.56
-     -
-     -
-     -
-     - 12.44
-     - transistors, extracted core
-   * - function_typical
-     - ±3 codes
-     - 0.875
-     -
-     -
-     -
-     - 2.125
-     - transistors, extracted core
-   * - function
-     - ±3 codes
-     - 0.875
-     - 0.875
-     - 0.875
-     -
-     - 2.125
-     - transistors, extracted core
-   * - stability_integrate
-     - ≥ 60 deg
-     - 116.6
-     - 119.7
-     - 112.6
-     -
-     - 52.6
-     - transistors, extracted core
-   * - stability_autozero
-     - ≥ 60 deg
-     - 74.78
-     - 75.09
-     - 75
-     -
-     - 14.78
-     - transistors, extracted core
-   * - startup
-     - ≤ 50 us
-     - 26.83
-     - 27.3
-     - 27.08
-     -
-     - 22.7
-     - transistors, extracted core
-   * - model_agreement
-     - ±2 codes
-     - 0
-     - -1
-     - -1
-     -
-     - 1
-     - model against transistors, extracted core
-   * - logic_bench
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-     - 0
-     - RTL and model
-   * - logic_reset
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-     - 0
-     - RTL
-   * - flow_setup_slack
-     - ≥ 0 ns
-     - 123.3
-     -
-     -
-     -
-     - 123.3
-     - routed control
-   * - flow_hold_slack
-     - ≥ 0 ns
-     - 0.1917
-     -
-     -
-     -
-     - 0.1917
-     - routed control
-   * - flow_drc
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-     - 0
-     - routed control
-   * - flow_antenna
-     - ≤ 0
-     - 0
-     -
-     -
-     -
-     - 0
-     - routed control
-   * - trim_step_monotonic
-     - ≥ 0 LSB
-     -
-     -
-     -
-     - 0.4678 to 0.9435
-     - 0.4678
-     - DAC block, extracted core
-   * - dac_imbalance
-     - ±6 %
-     - 0.001917
-     - 4.028e-05
-     - 0.02504
-     -
-     - 5.975
-     - DAC block, extracted core
-   * - amplifier_dc_gain
-     - ≥ 80 dB
-     - 91.54
-     - 92.83
-     - 83.25
-     -
-     - 3.255
-     - transistors, extracted core
-   * - amplifier_swing_low
-     - ≥ 0 mV
-     - 141.1
-     - 137.4
-     - 146.9
-     -
-     - 137.4
-     - transistors, extracted core
-   * - amplifier_swing_high
-     - ≥ 0 mV
-     - 140.5
-     - 119.9
-     - 146.3
-     -
-     - 119.9
-     - transistors, extracted core
-   * - release_charge
-     - ±0.5 fC
-     - 0.08796
-     - 0.05199
-     - 0.1164
-     -
-     - 0.3836
-     - extracted tabrel_dac alone
-
-.. end of results
+now converts them back to back in one transient, on transistors and on the model alike. Run
+that way in a fresh clone (``signoff sim signoff/tabrel.toml model --corner CORNER``), it read
++1 code at tt (model 8, 20, 32, 44, 56 against transistors 8, 20, 31, 44, 56) and -1 at
+ss_cold (model 8, 19, 32, 43, 56 against transistors 8, 20, 31, 44, 56). It was not rerun at
+ff_hot.
 
 Trim
 ----
