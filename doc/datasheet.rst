@@ -141,8 +141,8 @@ than the control's own, so it does not stand for the power row.
 
 In that run the model bench converted each of its five inputs in its own transient. The bench
 now converts them back to back in one transient, on transistors and on the model alike. Run
-that way in a fresh clone (``signoff sim signoff/tabrel.toml model --corner CORNER``), it read
-+1 code at tt (model 8, 20, 32, 44, 56 against transistors 8, 20, 31, 44, 56) and -1 at
+that way (``signoff sim signoff/tabrel.toml model --corner CORNER``, at tt in a fresh clone of
+the commit that made the change), it read +1 code at tt (model 8, 20, 32, 44, 56 against transistors 8, 20, 31, 44, 56) and -1 at
 ss_cold (model 8, 19, 32, 43, 56 against transistors 8, 20, 31, 44, 56). It was not rerun at
 ff_hot.
 
