@@ -314,5 +314,8 @@ After that run the model bench converts its five inputs back to back in one tran
 trim bench no longer runs the DAC block. The model bench at ss_cold then took 34.7 minutes of
 wall time beside the end of the sign-off run (25.8 minutes for its five conversions against
 27.4 in separate transients), so we expect the whole ``.ci/run`` near 100 minutes, under the
-120 minutes after which CI is refused but well above the 60 targeted. The whole ``.ci/run`` was
-not repeated on these two changes.
+120 minutes after which CI is refused but well above the 60 targeted. In a fresh clone of the
+commit with both changes, with only the two runs on the machine, the model bench at tt took
+23.9 minutes (+1 code) and the trim bench at tt 42.0 minutes, with the same codes (34, 34) and
+row figures as in the sign-off run and a model offset error of +0.65 nA against +0.67. The whole
+``.ci/run`` was not repeated on these two changes.
