@@ -110,7 +110,8 @@ Trim gain set from the span
    The first trim search set the gain with the NMOS array from the span between zero and
    +150 nA, then nulled the offset again with the PMOS array. That last step moves the sum of
    the two currents by as much as the offset needed, so a channel with sources 3 nA low and
-   4 nA high kept 2% of gain error after trim, and the model at tt kept -0.53%. The gain step
+   4 nA high kept 2% of gain error after trim, and the model characterised at tt by the trim
+   bench (``signoff sim signoff/tabrel.toml trim --corner tt``) kept -0.53%. The gain step
    now sets the code at +150 nA while the offset is nulled, which leaves 0.25% in the first
    case (``tests/test_trimsearch.py``).
 

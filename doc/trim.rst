@@ -45,8 +45,9 @@ and the leakage. The DAC edge charge, release charge, comparator offset and nois
 model's typical values, to keep the eight trim jobs of a sign-off run short (the DAC block run
 alone takes a minute or more). The edge charge is 0.01 to 0.03 fC a pulse (``q_up_fc`` and
 ``q_dn_fc`` of the DAC block bench), at most about 2 fC or 0.01 codes over a conversion at
-OSR=256. On the model at tt (codes 34 and 34), a release charge of -20 fC in
-place of zero moved the offset at the same codes by 0.10 codes and the PMOS code found by
+OSR=256. On the model with the parameters that the trim bench characterised at tt
+(``signoff sim signoff/tabrel.toml trim --corner tt``, extracted core; codes 34 and 34), a
+release charge of -20 fC in place of zero moved the offset at the same codes by 0.10 codes and the PMOS code found by
 one step. A comparator offset of +15 or -10 mV moved the offset by under 0.01 codes and
 0.3 pA/rtHz of noise by 0.014 codes, and neither moved a code.
 

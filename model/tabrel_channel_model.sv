@@ -31,8 +31,8 @@ module tabrel_channel_model (
     real gm          = 70e-6;
     real dc_gain     = 38000.0;
     real rreset      = 300.0;     // WE reset path
-    real rplate      = 1e3;       // C1 plate switches
-    real rzero       = 10e3;      // auto-zero switch
+    real rplate      = 1e3;       // C1 plate gates, 1u/2u at 0.45u, estimate; settles in ns
+    real rzero       = 10e3;      // auto-zero switch, minimum size, estimate; settles in ns
     real ileak       = 0.0;       // leakage into we
     real qup         = 0.0;       // charge into we of one +Iref pulse, both edges
     real qdn         = 0.0;       // charge into we of one -Iref pulse, both edges

@@ -4,8 +4,8 @@ import math
 import re
 from pathlib import Path
 
-from tabrel.spice import (FAILED_MEASURE, FAILURE, KIT_CELLS, PROBES, VALUE, BenchError, cell_names, convert, inline,
-                          number, shunt_probes)
+from tabrel.spice import (KIT_CELLS, PROBES, BenchError, cell_names, convert, inline, log_values, number,
+                          shunt_probes)
 
 TRIM_CODES = (32, 33, 34, 36, 40, 48, 0, 63)
 TRIM_LINE = re.compile(r"^trim (\d+) iplus_na (\S+) iminus_na (\S+)", re.M)
@@ -44,16 +44,6 @@ def deck_lines(deck, root, header, netlist, pdk_root):
     body = inline(deck, root, cell_names(netlist_text))
     return [body[0], f".include {header}", f".include {netlist}", f".include {Path(pdk_root) / KIT_CELLS}",
             *[line for line in body[1:] if line.strip().lower() != ".end"], ".end", ""]
-
-
-def log_values(text, name):
-    """Every "name = value" of a log, the last one kept; errors and failed measures are fatal."""
-    failures = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
-    if failures:
-        raise BenchError(f"{name}: ngspice reported: {failures[0][:160]}")
-    if failed := FAILED_MEASURE.findall(text):
-        raise BenchError(f"{name}: the measure {failed[0]} failed")
-    return dict(VALUE.findall(text))
 
 
 def run_block(name, root, header, netlist, pdk_root, folder):

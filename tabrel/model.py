@@ -6,10 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from tabrel.characterise import BLOCKS, characterise, deck_lines, log_values
+from tabrel.characterise import BLOCKS, characterise, deck_lines
 from tabrel.codes import ideal_code
 from tabrel.readcodes import RecordError
-from tabrel.spice import PROBES, BenchError, convert as run_deck, cosim_links, number, shunt_probes
+from tabrel.spice import PROBES, BenchError, convert as run_deck, cosim_links, log_values, number, shunt_probes
 
 IMAGES = {"verilator": "build/model/verilator/tabrel_model", "icarus": "build/model/bench.vvp"}
 CONVERSION = re.compile(r"^conversion (\d+) code (\d+) fine (\S+) ovr ([01]) input_na (\S+)$", re.M)

@@ -117,3 +117,13 @@ def convert(place, deck, retry_deck):
     if process.returncode != 0:
         raise BenchError(f"{place.name}: ngspice exited with {process.returncode}")
     return text, retried
+
+
+def log_values(text, name):
+    """Every "name = value" of a log, the last one kept; errors and failed measures are fatal."""
+    failures = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
+    if failures:
+        raise BenchError(f"{name}: ngspice reported: {failures[0][:160]}")
+    if failed := FAILED_MEASURE.findall(text):
+        raise BenchError(f"{name}: the measure {failed[0]} failed")
+    return dict(VALUE.findall(text))

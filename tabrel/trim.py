@@ -8,8 +8,8 @@ from tabrel import trimsearch
 from tabrel.characterise import characterise, trim_condition
 from tabrel.codes import ideal_code
 from tabrel.readcodes import RecordError, offset_and_gain, parse
-from tabrel.spice import (FAILED_MEASURE, FAILURE, KIT_CELLS, PROBES, RETRY_OPTION, VALUE, BenchError, cell_names,
-                          convert, cosim_links, inline, number, shunt_probes)
+from tabrel.spice import (KIT_CELLS, PROBES, RETRY_OPTION, BenchError, cell_names, convert, cosim_links, inline,
+                          log_values, number, shunt_probes)
 
 INPUTS_NA = {"minus": -150.0, "zero": 0.0, "plus": 150.0}
 GAIN, OSR = 1, 256
@@ -22,12 +22,7 @@ NEEDED = ("code_measured", "iplus_na", "iminus_na", "residue_codes", "last_decis
 
 def check_log(text, name):
     """The figures of one conversion from its ngspice log; any error or failed measure is fatal."""
-    failures = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
-    if failures:
-        raise BenchError(f"{name}: ngspice reported: {failures[0][:160]}")
-    if failed := FAILED_MEASURE.findall(text):
-        raise BenchError(f"{name}: the measure {failed[0]} failed")
-    values = dict(VALUE.findall(text))
+    values = log_values(text, name)
     figures = {key: number(values, key, name) for key in NEEDED}
     if figures["code_measured"] != int(figures["code_measured"]):
         raise BenchError(f"{name}: code_measured {figures['code_measured']} is not a whole number")
