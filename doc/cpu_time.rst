@@ -319,3 +319,13 @@ commit with both changes, with only the two runs on the machine, the model bench
 23.9 minutes (+1 code) and the trim bench at tt 42.0 minutes, with the same codes (34, 34) and
 row figures as in the sign-off run and a model offset error of +0.65 nA against +0.67. The whole
 ``.ci/run`` was not repeated on these two changes.
+
+The last whole clean-clone ``.ci/run`` is the one above, on commit c413133 (6,150 s, under the
+120 minutes after which CI is refused). The later commits (the two cost cuts, documents, one
+shared log reader in ``tabrel/spice.py`` and comments of the model) were not run through a whole
+``.ci/run``: it takes about 100 minutes. A fresh clone of the commit that shares the log reader,
+with ``../shared`` beside it and an empty HOME, ran the install steps of ``.ci/run``,
+``make clean``, the unit tests (223 passed), ``make build``,
+``signoff run signoff/tabrel.toml --only lock`` (lock passed),
+``signoff run signoff/tabrel_dac.toml`` (SIGNOFF PASS) and the logic and flow benches with
+``signoff sim`` (every row met), in 175 s.

@@ -287,10 +287,10 @@ These records run on the model, characterised on the extracted core at tt, and a
 Limits of use
 -------------
 
-- The conversion after one with ``ovr`` set must be discarded. After a +300 nA conversion the
+- The three conversions after one with ``ovr`` set must be discarded. After a +300 nA conversion the
   double layer keeps about 1.8 pC, and the next three conversions on transistors read +2, +2
-  and +1 codes off with ``ovr`` low (history bench at tt on the schematic core, an earlier run). The model recovers from overload differently (design
-  review R41).
+  and +1 codes off with ``ovr`` low (history bench at tt on the schematic core, an earlier
+  run). The model recovers from overload differently (design review R41).
 - At G from 2 to 32, an input beyond -Iref/G reads code 1 with ``ovr`` low, down to -1.26 of
   full scale at G=8, because the loop lag lets the fixed first DAC pulse give one decision of 1.
   This is seen on the model and was not simulated on transistors.
