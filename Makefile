@@ -4,11 +4,11 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/tabrel_control.sv
 
-.PHONY: all build cosim control layout model plots test unit signoff convert records trim-transistors timing clean
+.PHONY: all build cosim control layout extracted model plots test unit signoff convert records trim-transistors timing clean
 
 all: build
 
-build: cosim control layout model
+build: cosim control layout extracted model
 
 # CO-SIMULATION IMAGES
 cosim: build/cosim/bank1.vvp
@@ -49,6 +49,17 @@ layout: build/layout/tabrel_dac.gds
 build/layout/tabrel_dac.gds: layout/tabrel_dac.py spice/tabrel_dac.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tabrel_dac.py
+
+# EXTRACTED CORE, REDUCED
+# Both configurations simulate the reduced netlist. Every capacitor on the amplifier gate, the
+# electrode, vout and the first-stage drain is kept whatever its size.
+extracted: build/reduced/tabrel_dac.spice
+
+build/extracted/tabrel_dac.spice: build/layout/tabrel_dac.gds spice/tabrel_dac.spice
+	signoff extract signoff/tabrel_dac.toml -D reduced= --out build/signoff/extract tabrel_dac
+
+build/reduced/tabrel_dac.spice: build/extracted/tabrel_dac.spice build/layout/tabrel_dac.gds tabrel/reduce.py
+	$(PYTHON) -m tabrel.reduce $< --layout build/layout/tabrel_dac.gds --keep g we vout x --out $@
 
 # PICTURES FOR THE DOCUMENTATION
 # The transfer plot also takes the model bench's codes from a signoff run that holds it; point
