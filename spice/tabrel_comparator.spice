@@ -34,18 +34,15 @@ xmnh1 h1 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u $ clears the last decision fro
 xmnh2 h2 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches xmnh1
 
 * OUTPUT LATCH ON DVDD
-* Two inverters isolate the latch from the set and reset devices, whose Miller
-* charge would otherwise favour the previous decision.
+* One inverter isolates the latch from the set devices, whose Miller charge would otherwise
+* favour the previous decision. The set devices are PMOS pull-ups from dvdd, so the
+* inverted latch outputs drive them directly and both stay off while the latch is reset.
 xmpu1 u1 o1 avdd avdd sg13_hv_pmos w=0.3u l=0.4u $ isolating inverter, minimum size
 xmnu1 u1 o1 vss vss sg13_hv_nmos w=0.3u l=0.45u $ isolating inverter, minimum size
 xmpu2 u2 o2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u $ matches xmpu1
 xmnu2 u2 o2 vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches xmnu1
-xmpv1 v1 u1 avdd avdd sg13_hv_pmos w=0.3u l=0.4u $ second isolating inverter
-xmnv1 v1 u1 vss vss sg13_hv_nmos w=0.3u l=0.45u $ second isolating inverter
-xmpv2 v2 u2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u $ matches xmpv1
-xmnv2 v2 u2 vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches xmnv1
-xmns qb v1 vss vss sg13_hv_nmos w=0.6u l=0.45u $ set, twice the keeper strength
-xmnr q v2 vss vss sg13_hv_nmos w=0.6u l=0.45u $ reset, matches xmns
+xmps q u1 dvdd dvdd sg13_hv_pmos w=8u l=0.4u $ set, overrides the keeper with 1.08 V of drive at ss_cold
+xmpr qb u2 dvdd dvdd sg13_hv_pmos w=8u l=0.4u $ reset, matches xmps
 xmlp1 q qb dvdd dvdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, overridden by the set and reset devices
 xmln1 q qb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper
 xmlp2 qb q dvdd dvdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper
