@@ -32,6 +32,10 @@ xcontrol clk rst_n
 
 .save i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(ready)
 
+* The control as kit cells stopped with "timestep too small" on the clock net at the sign-off's
+* charge tolerance once the drawn core was reduced, so this deck runs at the tighter one.
+.option chgtol=1e-14
+
 .control
 tran 10n 11u
 * the first whole conversion, 16 periods of 500 ns up to its ready edge

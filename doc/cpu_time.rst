@@ -329,3 +329,52 @@ with ``../shared`` beside it and an empty HOME, ran the install steps of ``.ci/r
 ``signoff run signoff/tabrel.toml --only lock`` (lock passed),
 ``signoff run signoff/tabrel_dac.toml`` (SIGNOFF PASS) and the logic and flow benches with
 ``signoff sim`` (every row met), in 175 s.
+
+Reduced extracted netlist
+-------------------------
+
+Magic's netlist of ``tabrel_dac`` holds every strip of the common-centroid stacks and every
+finger as its own device, every segment of the folded rhigh resistors, and 1,275 wiring
+capacitors down to 0.001 fF. The build now writes a reduced netlist from it
+(``make extracted``, ``tabrel/reduce.py``), and both configurations simulate that one:
+
+- MOS devices with the same nets, model, length and finger width are merged, with widths,
+  fingers and junction areas summed (157 devices to 74, shorted dummies dropped);
+- chains of rhigh segments are merged into one device each (20 to 2), and the capacitance of
+  each inner net goes to the chain's two ends in proportion to its place along the chain;
+- capacitors under 0.1 fF are moved to vss on both their nets, except those that touch g, we,
+  vout or x, which are kept whatever their size (1,275 to 492).
+
+Every net keeps its capacitance to within 0.01%, and the release row and its planted layout
+fault read the same as on Magic's netlist (``signoff run signoff/tabrel_dac.toml``: release
+0.052 to 0.116 fC over the corners, the fault -5.40 to -6.42 fC).
+
+We counted the cost on the 25 us probe at tt (``bench/probe.sp``: 5 us of reset, then 40 cycles
+at G=1 and +150 nA), with the three variants run side by side in one sitting
+(``signoff sim signoff/tabrel.toml probe --corner tt`` with ``--schematic``, with
+``-D reduced=`` for Magic's netlist, and as configured). The time is ngspice's own analysis
+time from ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tabrel_dac as
+     - Newton iterations
+     - Accepted / rejected points
+     - Analysis time
+     - Time per iteration
+   * - schematic
+     - 55,016
+     - 10,917 / 3,458
+     - 71.0 s
+     - 1.29 ms
+   * - Magic's extracted netlist
+     - 53,127
+     - 10,851 / 3,343
+     - 106.0 s
+     - 2.00 ms (+55%)
+   * - reduced extracted netlist
+     - 54,992
+     - 11,115 / 3,471
+     - 75.1 s
+     - 1.37 ms (+6%)

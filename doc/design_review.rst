@@ -7,8 +7,10 @@ modulator. A second reading of the plan added two cases (R16 and R17). The runs 
 whole channel added R18 to R29. The drawn-core split and the overload handling were then
 read by one more reviewer, who had no part in them and saw the specification and the changed
 plan, and whose findings are R30 to R38. The model, the trim search and the records on the
-model added R39 to R42. Each finding is kept below with the fix we adopted and the test or
-run that covers it.
+model added R39 to R42. A review of the landed channel and conversions on transistors outside
+the benches added R43 to R52, and one more reviewer, who had no part in the overload change
+and saw the specification and the changed plan, found R53 to R57. Each finding is kept below
+with the fix we adopted and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -341,3 +343,39 @@ run that covers it.
      - low
      - No change. Stated in the datasheet's limits of use, with R34.
      - The history record of ``doc/records.rst``.
+   * - R51
+     - Magic's netlist of ``tabrel_dac`` has 157 MOS instances, 20 resistor segments and
+       1,275 capacitors for the schematic's 75 devices. On the 25 us probe at tt each Newton
+       iteration of the channel cost 55% more than with the schematic core (2.00 ms against
+       1.29 ms, same iteration count), and every block drawn later would add as much.
+     - high
+     - ``make extracted`` writes a reduced netlist (``tabrel/reduce.py``) that both
+       configurations simulate through ``extracted``: parallel strips of equal finger width
+       merged with widths, fingers and junction areas summed, rhigh segments merged, and
+       capacitors under 0.1 fF moved to vss except on g, we, vout and x. The kit draws
+       threshold and mobility mismatch once a device with sigma over the root of its total
+       gate area (``delvto`` and ``factuo`` of ``sg13_hv_nmos`` and ``sg13_hv_pmos`` in
+       ``sg13g2_moshv_mod_mismatch.lib``: ``agauss(0, sg13g2_hv_nmos_delvto_mm/sqrt(m*l*w*1e12))``),
+       so one draw for the summed width has the statistics of the strips' draws. Its width
+       and length draws (3 nm absolute a device) add up by the root of the strip count in
+       the drawn stacks and are taken once for the merged device, a 0.1% effect on a 1 um
+       strip. A merged rhigh loses the heads of its inner segments (18 of 160 ohm), 0.2% of
+       its 1.48 Mohm. The fixed seed draws other numbers once the instance list changes,
+       so the mismatch rows moved (``trim_step_monotonic`` 0.65 to 1.01 LSB against 0.47
+       to 0.94).
+     - The probe in ``doc/cpu_time.rst`` (1.37 ms an iteration, 6% over the schematic);
+       ``tests/test_reduce.py`` (known answers, a merged and an unmerged pair in ngspice,
+       garbled, empty, stale and already reduced netlists refused); the release row and its
+       planted layout fault, whose build extracts and reduces again; every row of the
+       clean-clone run in ``doc/cpu_time.rst``.
+   * - R52
+     - The comparator's decision passes through the latch, two isolating inverters, NMOS set
+       and reset devices, the dvdd latch and its output inverter, each a separate edge.
+     - low
+     - One isolating inverter, whose outputs drive hv PMOS set devices from dvdd (8 um, to
+       override the keepers with 1.08 V of gate drive at ss_cold). Both are off while the
+       latch is reset, which is what the second inverter gave before. The probe took 54,361
+       iterations against 54,992, 1.1% fewer.
+     - ``blk_comparator`` at tt, ss_cold and ff_hot (no decision error, the ss_cold memory
+       case included, slowest decision 9.5, 10.2 and 9.1 ns); every row of the clean-clone
+       run.

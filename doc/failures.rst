@@ -130,3 +130,17 @@ Negative overload unflagged
    of full scale at G=8. The fixed first DAC pulse comes in the first cycle of its group and
    the input over all G of them, and with the loop's lag the first decision reads 1. No fix is
    in place; the datasheet states it (design review R40).
+
+Planted layout fault on a stale netlist
+   Once the configurations named the reduced netlist through ``extracted``, ``signoff extract``
+   returned that netlist in place of Magic's, so the planted layout fault's build reduced its
+   own stale output again and the release row read the unpatched layout (the fault was not
+   caught). ``make extracted`` now extracts with the reduced netlist unset
+   (``-D reduced=``), and the reduction refuses a netlist that it wrote itself or that is
+   older than its layout. With that, the fault reads -5.40 to -6.42 fC again.
+
+Power bench on the reduced core
+   With the reduced netlist the power bench stopped at 6.26 us with "timestep too small" on
+   the clock net of the control as kit cells (``signoff sim signoff/tabrel.toml power
+   --corner tt``). At a charge tolerance of 1e-14 in that deck it ran through and read
+   22.56 uW, as on Magic's netlist.
