@@ -17,9 +17,12 @@ rs solution ce 10k
 rvref vref_source vref 1k
 cvref vref vss 1n
 rvmid vmid_source vmid 1k
-iiref vss iref dc {200n*iref_steady}
-iiramp vss iref pwl(0 0 {iref_start} 0 {iref_start+10u} {200n*(1-iref_steady)})
-riref iref vss 1g
+* The chip reference is a cascoded PMOS mirror on its own supply. Its output resistance sits
+* across the source, so the macro gets all of Iref plus (vdd - v(iref))/50G, about 40 pA.
+viref_supply iref_supply vss {vdd}
+iiref iref_supply iref dc {200n*iref_steady}
+iiramp iref_supply iref pwl(0 0 {iref_start} 0 {iref_start+10u} {200n*(1-iref_steady)})
+riref iref_supply iref 50g
 
 * FUSE BANK
 vtp0 tps0 vss {vdd*(floor(trimp/1)-2*floor(trimp/2))}

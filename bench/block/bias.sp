@@ -54,7 +54,7 @@ op
 let ibamp_lo_ua = -i(vamp)*1e6
 let ibcmp_lo_ua = -i(vcmp)*1e6
 let iavdd_ua = abs(i(vddb))*1e6
-let iref_na = 1e9*(@i.xref.iiref[current] - v(iref)/1g)
+let iref_na = 1e9*(@i.xref.iiref[current] + (v(xref.iref_supply) - v(iref))/50g)
 echo "ibamp_0v8_ua = $&ibamp_lo_ua"
 echo "ibcmp_0v8_ua = $&ibcmp_lo_ua"
 echo "iavdd_ua = $&iavdd_ua"

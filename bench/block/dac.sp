@@ -96,7 +96,7 @@ set vs = $&vsup
 set vd = $&vdig
 let iavdd_ua = -i(vdd)*1e6
 let pavdd_uw = iavdd_ua*vsup
-let iref_na = 1e9*(@i.xref.iiref[current] - v(iref)/1g)
+let iref_na = 1e9*(@i.xref.iiref[current] + (v(xref.iref_supply) - v(iref))/50g)
 let leak_mid = i(vwe)
 set leak_mid = $&leak_mid
 let leak_mid_pa = 1e12*leak_mid
