@@ -16,7 +16,7 @@ BLOCKS = {
                                          "sat_margin_high_mv")),
     "dac": ("bench/block/dac.sp", ("q_up_fc", "q_dn_fc", "rst_ohm")),
     "integrator": ("bench/block/integrator.sp", ("release_fc",)),
-    "leakage": ("bench/block/leakage.sp", ("leak_we_pa",)),
+    "leakage": ("bench/block/leakage.sp", ("leak_we_1v2_pa", "leak_we_1v5_pa", "leak_we_1v8_pa")),
     "comparator": ("bench/block/comparator_offset.sp", ("offset_mv",)),
     "noise": ("bench/noise.sp", ("density_1k_pa",)),
 }
@@ -26,6 +26,11 @@ BLOCKS = {
 SWING_TESTED_V = 0.75
 ELECTRODE = {"cdl": 100e-12, "rs": 10e3, "rct": 100e6}
 CGATE, COUT = 200e-15, 80e-15
+
+# WE leakage is taken at the vref of the conversion decks (bench/single.spice) from the
+# leakage bench's points across the pin's range.
+VREF_V = 1.5
+LEAKAGE_POINTS_V = {"leak_we_1v2_pa": 1.2, "leak_we_1v5_pa": 1.5, "leak_we_1v8_pa": 1.8}
 
 
 def trim_condition(header_text):
@@ -119,7 +124,26 @@ def gm_for_crossover(ugf_hz, dc_gain, c1, c2, cdl, rs, rct):
     return gm
 
 
-def model_parameters(table, c1, blocks):
+def leakage_at(figures, vref):
+    """WE leakage in pA at vref, interpolated linearly between the leakage bench's points. The
+    leakage at ss_cold is a few fA of either sign, so the points are not taken as logarithms."""
+    points = []
+    for name, volts in LEAKAGE_POINTS_V.items():
+        if name not in figures:
+            raise BenchError(f"leakage: no {name}")
+        value = figures[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"leakage: {name} {value!r} is not a number")
+        points.append((volts, float(value)))
+    points.sort()
+    if not points[0][0] <= vref <= points[-1][0]:
+        raise BenchError(f"leakage: vref {vref} V is outside {points[0][0]} to {points[-1][0]} V")
+    for (low_v, low_pa), (high_v, high_pa) in zip(points, points[1:]):
+        if vref <= high_v:
+            return low_pa + (high_pa - low_pa) * (vref - low_v) / (high_v - low_v)
+
+
+def model_parameters(table, c1, blocks, vref=VREF_V):
     """Plusargs of the model; figures of blocks that were not run keep the model's own defaults."""
     parameters = {"c1": c1, "c2": c1, **ELECTRODE}
     for polarity in ("plus", "minus"):
@@ -141,7 +165,7 @@ def model_parameters(table, c1, blocks):
     if "integrator" in blocks:
         parameters["qrelease"] = blocks["integrator"]["release_fc"] * 1e-15
     if "leakage" in blocks:
-        parameters["ileak"] = blocks["leakage"]["leak_we_pa"] * 1e-12
+        parameters["ileak"] = leakage_at(blocks["leakage"], vref) * 1e-12
     if "comparator" in blocks:
         parameters["voffset"] = blocks["comparator"]["offset_mv"] * 1e-3
     if "noise" in blocks:

@@ -15,7 +15,9 @@ INPUTS_NA = {"minus": -150.0, "zero": 0.0, "plus": 150.0}
 GAIN, OSR = 1, 256
 IREF_NA = 200.0
 TRIM_MID = 32
-TRIM_BLOCKS = ("stability", "leakage")
+# The DAC bench gives the edge charge, the integrator bench the release charge. Noise is left out
+# because the search compares noiseless fractional codes.
+TRIM_BLOCKS = ("stability", "leakage", "dac", "integrator", "comparator")
 SAME_DRAW = 1e-4
 NEEDED = ("code_measured", "iplus_na", "iminus_na", "residue_codes", "last_decision")
 
@@ -124,7 +126,8 @@ def bench(deck, root, header, netlist, folder, pdk_root):
     figures, retries = run_inputs(deck, root, header, netlist, folder, pdk_root,
                                   extra=[f".param trim_plus={trim_p} trim_minus={trim_n}"])
     return (report(figures) + trimsearch.describe(trim_p, trim_n, record)
-            + model_lines(fine, trim_p, trim_n, figures, at_condition) + [f"retried_conversions = {retries}"])
+            + model_lines(fine, trim_p, trim_n, figures, at_condition) + [f"retried_conversions = {retries}"]
+            + [f"parameter_{name} = {value:.6g}" for name, value in sorted(parameters.items())])
 
 
 def on_transistors(deck, root, header, netlist, folder, pdk_root, log):

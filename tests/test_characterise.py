@@ -1,3 +1,7 @@
+import math
+import re
+from pathlib import Path
+
 import pytest
 
 from tabrel import characterise, model
@@ -71,14 +75,58 @@ def test_gm_scales_with_the_crossover():
     assert 1.7 < ratio < 2.3
 
 
+# WE LEAKAGE AGAINST VREF
+# blk_leakage at ff_hot, extracted core
+LEAKAGE = {"leak_we_1v2_pa": 11.06, "leak_we_1v5_pa": 5.50, "leak_we_1v8_pa": 2.80}
+
+
+def test_leakage_at_the_points_and_between():
+    assert characterise.leakage_at(LEAKAGE, 1.5) == pytest.approx(5.50)
+    assert characterise.leakage_at(LEAKAGE, 1.2) == pytest.approx(11.06)
+    assert characterise.leakage_at(LEAKAGE, 1.8) == pytest.approx(2.80)
+    assert characterise.leakage_at(LEAKAGE, 1.35) == pytest.approx(8.28)
+    assert characterise.leakage_at(LEAKAGE, 1.7) == pytest.approx(3.70)
+
+
+def test_leakage_rising_with_vref_and_of_either_sign():
+    rising = {"leak_we_1v2_pa": -0.03, "leak_we_1v5_pa": 0.01, "leak_we_1v8_pa": 0.07}
+    assert characterise.leakage_at(rising, 1.65) == pytest.approx(0.04)
+    assert characterise.leakage_at(rising, 1.3) == pytest.approx(-0.03 + 0.04 / 3)
+
+
+def test_leakage_is_taken_at_the_vref_of_the_conversion_decks():
+    single = Path("bench/single.spice").read_text()
+    assert re.search(r"(?m)^vvref vref_source 0 (\S+)$", single)[1] == f"{characterise.VREF_V:g}"
+    parameters = characterise.model_parameters(dac_table(TABLE), 1e-12, {"leakage": LEAKAGE})
+    assert parameters["ileak"] == pytest.approx(5.50e-12)
+    parameters = characterise.model_parameters(dac_table(TABLE), 1e-12, {"leakage": LEAKAGE}, vref=1.2)
+    assert parameters["ileak"] == pytest.approx(11.06e-12)
+
+
+@pytest.mark.parametrize("figures, says", [
+    ({"leak_we_1v2_pa": 11.06, "leak_we_1v8_pa": 2.80}, "no leak_we_1v5_pa"),
+    ({**LEAKAGE, "leak_we_1v8_pa": math.nan}, "not a number"),
+    ({**LEAKAGE, "leak_we_1v2_pa": "11.06"}, "not a number"),
+])
+def test_missing_or_garbled_leakage_is_refused(figures, says):
+    with pytest.raises(BenchError, match=says):
+        characterise.leakage_at(figures, 1.5)
+
+
+@pytest.mark.parametrize("vref", [1.0, 1.81])
+def test_leakage_outside_the_pin_range_is_refused(vref):
+    with pytest.raises(BenchError, match="outside 1.2 to 1.8 V"):
+        characterise.leakage_at(LEAKAGE, vref)
+
+
 def test_parameters_from_blocks():
     blocks = {"dac": {"q_up_fc": 0.01, "q_dn_fc": -0.03, "rst_ohm": 300.0}, "integrator": {"release_fc": -13.0},
-              "comparator": {"offset_mv": 2.25}, "noise": {"density_1k_pa": 0.28}, "leakage": {"leak_we_pa": 5.5}}
+              "comparator": {"offset_mv": 2.25}, "noise": {"density_1k_pa": 0.28}, "leakage": LEAKAGE}
     parameters = characterise.model_parameters(dac_table(TABLE), 1.01e-12, blocks)
     assert parameters["qrelease"] == pytest.approx(-13e-15)
     assert parameters["voffset"] == pytest.approx(2.25e-3)
     assert parameters["noise"] == pytest.approx(0.28e-12)
-    assert parameters["ileak"] == pytest.approx(5.5e-12)
+    assert parameters["ileak"] == pytest.approx(5.50e-12)
     assert parameters["c1"] == parameters["c2"] == pytest.approx(1.01e-12)
     assert "gm" not in parameters
 

@@ -2,10 +2,29 @@ from pathlib import Path
 
 import pytest
 
-from tabrel import trim
+from tabrel import characterise, trim
 from tabrel.trim import BenchError, check_log, cosim_links, inline
 
 CASES = Path("tests/cases/trim")
+
+
+# BLOCKS OF THE SEARCH MODEL
+def test_search_model_takes_edge_charge_release_charge_and_offset():
+    table = characterise.dac_table("\n".join(f"trim {code} iplus_na {190 + 0.5 * code} iminus_na {210 - 0.25 * code}"
+                                             for code in characterise.TRIM_CODES))
+    blocks = {"stability": {"ugf_integrate_khz": 70.0, "dc_gain_db": 95.0, "sat_margin_low_mv": 140.0,
+                            "sat_margin_high_mv": 120.0},
+              "leakage": {"leak_we_1v2_pa": 0.02, "leak_we_1v5_pa": 0.013, "leak_we_1v8_pa": 0.01},
+              "dac": {"q_up_fc": 0.012, "q_dn_fc": -0.031, "rst_ohm": 310.0},
+              "integrator": {"release_fc": -0.4},
+              "comparator": {"offset_mv": 1.5}}
+    assert set(trim.TRIM_BLOCKS) == set(blocks)
+    parameters = characterise.model_parameters(table, 1e-12, blocks)
+    assert parameters["qup"] == pytest.approx(0.012e-15) and parameters["qdn"] == pytest.approx(-0.031e-15)
+    assert parameters["qrelease"] == pytest.approx(-0.4e-15)
+    assert parameters["voffset"] == pytest.approx(1.5e-3)
+    assert parameters["ileak"] == pytest.approx(0.013e-12)
+    assert "noise" not in parameters
 
 
 # LOG READING

@@ -72,6 +72,24 @@ cw_bias ibamp 0 10f $ wire
 .control
 * With WE held the loop is open, so vout walks to its low end once az opens and drags g
 * through the switch overlap. The current is read after 15 us, once both have settled.
+* WE LEAKAGE AT 1.2 V, 1.8 V AND LAST 1.5 V, THE VREF OF THE CONVERSION DECKS
+alter vrefs dc = 1.2
+tran 1n 20u 0 20n
+meas tran i_early_1v2 avg i(vwe) from=15u to=17.5u
+meas tran i_late_1v2 avg i(vwe) from=17.5u to=20u
+let leak_we_1v2_pa = -0.5e12*(i_early_1v2 + i_late_1v2)
+print leak_we_1v2_pa
+destroy all
+
+alter vrefs dc = 1.8
+tran 1n 20u 0 20n
+meas tran i_early_1v8 avg i(vwe) from=15u to=17.5u
+meas tran i_late_1v8 avg i(vwe) from=17.5u to=20u
+let leak_we_1v8_pa = -0.5e12*(i_early_1v8 + i_late_1v8)
+print leak_we_1v8_pa
+destroy all
+
+alter vrefs dc = 1.5
 tran 1n 20u 0 20n
 meas tran i_early avg i(vwe) from=15u to=17.5u
 meas tran i_late avg i(vwe) from=17.5u to=20u
@@ -80,8 +98,9 @@ meas tran g_late find v(g) at=20u
 meas tran vout_end find v(vout) at=20u
 * positive into WE, the sign of an input current
 let leak_we_pa = -0.5e12*(i_early + i_late)
+let leak_we_1v5_pa = leak_we_pa
 let leak_we_change_pa = -1e12*(i_late - i_early)
 let g_drift_uv = 1e6*(g_late - g_early)
-print leak_we_pa leak_we_change_pa g_drift_uv vout_end
+print leak_we_pa leak_we_1v5_pa leak_we_change_pa g_drift_uv vout_end
 .endc
 .end
