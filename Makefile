@@ -71,7 +71,14 @@ unit: model
 	$(PYTHON) -m pytest -q tests
 
 # Both configurations run whatever the first one's verdict, and either failing fails the target.
+# The commit comes first in build/signoff/commit.txt, then any uncommitted change to the design,
+# so that tabrel.datasheet can refuse figures of another commit.
+DESIGN := bench tabrel model spice rtl layout
+
 signoff: build
+	@mkdir -p build/signoff
+	git rev-parse HEAD > build/signoff/commit.txt
+	git status --porcelain -- $(DESIGN) >> build/signoff/commit.txt
 	signoff run $(CONFIG); channel=$$?; \
 	signoff run signoff/tabrel_dac.toml; core=$$?; \
 	test $$channel -eq 0 -a $$core -eq 0

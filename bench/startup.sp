@@ -37,44 +37,66 @@ xlogic avdd_logic dvdd_logic 0 we_logic vref_logic vmid_logic reset_phase reset_
 xelectrode_logic we_logic ce_logic randles iin=0
 
 .save v(avdd_together) v(dvdd_together) v(avdd_analog) v(dvdd_analog) v(avdd_logic) v(dvdd_logic)
++ v(we_together) v(we_analog) v(we_logic) v(xtogether.vref) v(xanalog.vref) v(xlogic.vref)
 + v(xtogether.xdut.vout) v(xanalog.xdut.vout) v(xlogic.xdut.vout)
 + v(xtogether.xdut.vn) v(xanalog.xdut.vn) v(xlogic.xdut.vn)
-+ v(we_together) v(we_analog) v(we_logic) v(xtogether.vref) v(xanalog.vref) v(xlogic.vref)
++ v(xtogether.xdut.xdac.vp) v(xanalog.xdut.xdac.vp) v(xlogic.xdut.xdac.vp)
++ v(xtogether.xdut.xdac.vcp) v(xanalog.xdut.xdac.vcp) v(xlogic.xdut.xdac.vcp)
++ v(xtogether.iref) v(xanalog.iref) v(xlogic.iref)
++ v(xtogether.xdut.ibamp) v(xanalog.xdut.ibamp) v(xlogic.xdut.ibamp)
++ v(xtogether.xdut.ibcmp) v(xanalog.xdut.ibcmp) v(xlogic.xdut.ibcmp)
 
 .control
 tran 20n 110u uic
-let vout_together = v(xtogether.xdut.vout)
-let vout_analog = v(xanalog.xdut.vout)
-let vout_logic = v(xlogic.xdut.vout)
-let vn_together = v(xtogether.xdut.vn)
-let vn_analog = v(xanalog.xdut.vn)
-let vn_logic = v(xlogic.xdut.vn)
-let vref_pin_together = v(xtogether.vref)
-let vref_pin_analog = v(xanalog.vref)
-let vref_pin_logic = v(xlogic.vref)
-* settled: vout within 5 mV and vn within 1 mV of their final values, after both supplies are up
-* WE excursion: from the vref pin, once avdd is up
+
+* BIAS NODES AND VOUT
+* vcn is the iref pin. ibamp and ibcmp are the gates of the integrator's load replica and
+* of the comparator's tail mirror.
 foreach order together analog logic
-  meas tran avdd_final find v(avdd_$order) at=108u
-  meas tran dvdd_final find v(dvdd_$order) at=108u
-  let avdd_level = 0.999*avdd_final
-  let dvdd_level = 0.999*dvdd_final
-  meas tran avdd_top when v(avdd_$order)=$&avdd_level rise=1
-  meas tran dvdd_top when v(dvdd_$order)=$&dvdd_level rise=1
-  let top = avdd_top + (dvdd_top - avdd_top)*(dvdd_top gt avdd_top)
-  meas tran vout_final find vout_$order at=108u
-  meas tran vn_final find vn_$order at=108u
-  let vout_error = abs(vout_$order - vout_final)
-  let vn_error = abs(vn_$order - vn_final)
-  meas tran vout_last when vout_error=5m fall=LAST
-  meas tran vn_last when vn_error=1m fall=LAST
-  let vout_after = (vout_last - top)*(vout_last gt top)
-  let vn_after = (vn_last - top)*(vn_last gt top)
-  let settle_us = 1e6*(vout_after + (vn_after - vout_after)*(vn_after gt vout_after))
-  let we_error = abs(v(we_$order) - vref_pin_$order)
-  meas tran we_excursion max we_error from=$&avdd_top to=110u
-  let we_excursion_mv = 1e3*we_excursion
+  let vout_$order = v(x{$order}.xdut.vout)
+  let vn_$order = v(x{$order}.xdut.vn)
+  let vp_$order = v(x{$order}.xdut.xdac.vp)
+  let vcp_$order = v(x{$order}.xdut.xdac.vcp)
+  let vcn_$order = v(x{$order}.iref)
+  let ibamp_$order = v(x{$order}.xdut.ibamp)
+  let ibcmp_$order = v(x{$order}.xdut.ibcmp)
+  let vref_pin_$order = v(x{$order}.vref)
+end
+
+* SETTLING AND WE EXCURSION
+* Settled: vout within 5 mV and every bias node within 1 mV of its final value, after both
+* supplies are up. settle_us is the latest of them. Every measure has a name of its own,
+* because a failed measure keeps the value of the one before.
+let band_vout = 5m
+let band_vn = 1m
+let band_vp = 1m
+let band_vcp = 1m
+let band_vcn = 1m
+let band_ibamp = 1m
+let band_ibcmp = 1m
+foreach order together analog logic
+  meas tran avdd_final_$order find v(avdd_$order) at=108u
+  meas tran dvdd_final_$order find v(dvdd_$order) at=108u
+  let avdd_level = 0.999*avdd_final_$order
+  let dvdd_level = 0.999*dvdd_final_$order
+  meas tran avdd_top_$order when v(avdd_$order)=$&avdd_level rise=1
+  meas tran dvdd_top_$order when v(dvdd_$order)=$&dvdd_level rise=1
+  let top = avdd_top_$order + (dvdd_top_$order - avdd_top_$order)*(dvdd_top_$order gt avdd_top_$order)
+  let settle = 0
   echo "order $order"
+  foreach node vout vn vp vcp vcn ibamp ibcmp
+    meas tran final_{$node}_$order find {$node}_$order at=108u
+    let error = abs({$node}_$order - final_{$node}_$order)/band_$node
+    meas tran last_{$node}_$order when error=1 fall=LAST
+    let after = 1e6*(last_{$node}_$order - top)*(last_{$node}_$order gt top)
+    let settle = settle + (after - settle)*(after gt settle)
+    let settle_{$node}_us = after
+    print settle_{$node}_us
+  end
+  let settle_us = settle
+  let we_error = abs(v(we_$order) - vref_pin_$order)
+  meas tran we_excursion_$order max we_error from=$&avdd_top_$order to=110u
+  let we_excursion_mv = 1e3*we_excursion_$order
   print settle_us we_excursion_mv
 end
 .endc

@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -28,6 +29,10 @@ SOURCE = {"model_agreement": "model against transistors, extracted core",
           "release_charge": "extracted tabrel_dac alone", "dac_imbalance": "DAC block, extracted core",
           "trim_step_monotonic": "DAC block, extracted core"}
 TRANSISTORS = "transistors, extracted core"
+# Folders whose content makes the figures. A run made on a commit where any of them differs
+# from the head does not describe the head, and its tables are refused.
+DESIGN = ("bench", "tabrel", "model", "spice", "rtl", "layout")
+COMMIT = re.compile(r"^[0-9a-f]{40}$")
 NOISE_POINTS = (("100", 100.0), ("316", 316.2), ("1k", 1000.0), ("3k16", 3162.3), ("10k", 10000.0))
 
 
@@ -78,6 +83,53 @@ def printed(log):
         except ValueError:
             continue
     return figures
+
+
+def run_commit(path):
+    """The commit that a sign-off run was made on, from the file that make signoff writes before
+    it starts: the commit on the first line, then one line for each file of DESIGN that differed
+    from it in the working tree. A run with such a file, or a file that is not of this form, is
+    refused."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise RecordError(f"can't read {path}: {error.strerror}; the run's commit is not known") from None
+    if not lines or not COMMIT.match(lines[0].strip()):
+        raise RecordError(f"{path}: the first line is no commit")
+    if changed := [line.strip() for line in lines[1:] if line.strip()]:
+        raise RecordError(f"{path}: the run was made with {len(changed)} uncommitted change(s), "
+                          f"first {changed[0]}")
+    return lines[0].strip()
+
+
+def git(root, *arguments):
+    result = subprocess.run(["git", "-C", str(root), *arguments], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RecordError(f"git {' '.join(arguments)}: {result.stderr.strip() or 'failed'}")
+    return result.stdout
+
+
+def check_commit(commit, root="."):
+    """Refuses a run whose commit differs from HEAD in any folder of DESIGN, or whose commit the
+    repository does not hold. Returns HEAD's commit."""
+    head = git(root, "rev-parse", "HEAD").strip()
+    git(root, "cat-file", "-e", f"{commit}^{{commit}}")
+    if changed := git(root, "diff", "--name-only", commit, head, "--", *DESIGN).split():
+        raise RecordError(f"the run was made on {commit[:7]}, whose {changed[0]} and {len(changed) - 1} more "
+                          f"file(s) of {', '.join(DESIGN)} differ from HEAD {head[:7]}")
+    return head
+
+
+def check_run_text(text, commit):
+    """The documents name the run in words; a commit named there must be the run's own."""
+    for word in re.findall(r"\b[0-9a-f]{7,40}\b", text):
+        if not commit.startswith(word):
+            raise RecordError(f"--run names commit {word}, but the run was made on {commit[:7]}")
+
+
+def run_sentence(text, commit):
+    named = any(commit.startswith(word) for word in re.findall(r"\b[0-9a-f]{7,40}\b", text))
+    return f"Figures from {text}." if named else f"Figures from {text}, on commit {commit[:7]}."
 
 
 # TABLES
@@ -234,23 +286,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tabrel.datasheet")
     parser.add_argument("--run", required=True, help="the run that made the figures, as the documents name it")
     parser.add_argument("--spec", default="build/signoff/tabrel/spec")
+    parser.add_argument("--commit-file", default="build/signoff/commit.txt",
+                        help="the run's commit, as make signoff writes it")
     parser.add_argument("--core-spec", default="build/signoff/tabrel_dac/spec")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--readme", default="README.md")
     parser.add_argument("--no-plots", action="store_true")
     args = parser.parse_args(argv)
     try:
+        commit = run_commit(args.commit_file)
+        check_commit(commit)
+        check_run_text(args.run, commit)
+        sentence = run_sentence(args.run, commit)
         channel = result_rows(limits("signoff/tabrel.toml"), values(args.spec))
         core = result_rows(limits("signoff/tabrel_dac.toml"), values(args.core_spec))
         trim = trim_rows(args.spec)
         out = Path(args.out)
         sheet = out / "datasheet.rst"
         text = replace_between(sheet.read_text(), SHEET_START, SHEET_END,
-                               f"\nFigures from {args.run}.\n\n{rst_table(HEADINGS, channel + core)}\n")
+                               f"\n{sentence}\n\n{rst_table(HEADINGS, channel + core)}\n")
         sheet.write_text(replace_between(text, TRIM_START, TRIM_END,
-                                         f"\nFigures from {args.run}.\n\n{rst_table(TRIM_HEADINGS, trim)}\n"))
+                                         f"\n{sentence}\n\n{rst_table(TRIM_HEADINGS, trim)}\n"))
         readme = Path(args.readme)
-        body = (f"Figures from {args.run}.\n\n{markdown_table(HEADINGS, channel + core)}\n\n"
+        body = (f"{sentence}\n\n{markdown_table(HEADINGS, channel + core)}\n\n"
                 f"Offset and gain before and after trim:\n\n{markdown_table(TRIM_HEADINGS, trim)}")
         readme.write_text(replace_between(readme.read_text(), README_START, README_END, body))
         if not args.no_plots:
