@@ -88,14 +88,16 @@ foreach order together analog logic
     meas tran final_{$node}_$order find {$node}_$order at=108u
     let error = abs({$node}_$order - final_{$node}_$order)/band_$node
     meas tran last_{$node}_$order when error=1 fall=LAST
-    let after = 1e6*(last_{$node}_$order - top)*(last_{$node}_$order gt top)
+    let late = 1e6*(last_{$node}_$order - top)
+    let after = 0.5*(late + abs(late))
     let settle = settle + (after - settle)*(after gt settle)
     let settle_{$node}_us = after
     print settle_{$node}_us
   end
   let settle_us = settle
   let we_error = abs(v(we_$order) - vref_pin_$order)
-  meas tran we_excursion_$order max we_error from=$&avdd_top_$order to=110u
+  let avdd_top = avdd_top_$order
+  meas tran we_excursion_$order max we_error from=$&avdd_top to=110u
   let we_excursion_mv = 1e3*we_excursion_$order
   print settle_us we_excursion_mv
 end
