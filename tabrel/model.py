@@ -99,7 +99,7 @@ def run_agreement(root, header, netlist, folder, pdk_root):
 
 
 def bench(root, header, netlist, folder, pdk_root):
-    parameters, _, _ = characterise(root, header, netlist, pdk_root, folder, tuple(BLOCKS))
+    parameters, _, blocks = characterise(root, header, netlist, pdk_root, folder, tuple(BLOCKS))
     model_runs = back_to_back(parameters)
     record = convert(parameters, RECORD_GAIN, RECORD_OSR, 0.0)
     transistors, iplus_na, iminus_na = run_agreement(root, header, netlist, folder, pdk_root)
@@ -116,6 +116,7 @@ def bench(root, header, netlist, folder, pdk_root):
               f"iminus_na = {iminus_na:.4f}",
               f"iplus_model_na = {parameters['iplus_mid'] * 1e9:.4f}",
               f"iminus_model_na = {parameters['iminus_mid'] * 1e9:.4f}"]
+    lines += [f"{name} = {value:.4f}" for name, value in blocks["leakage"].items()]
     lines += [f"parameter_{name} = {value:.6g}" for name, value in sorted(parameters.items())]
     return lines
 
