@@ -54,12 +54,12 @@ xdac avdd 0 iref vn we vref up upb dn dnb rstwe rstweb
 * capacitance, not the switch overlap multiplied by the open-loop gain.
 iprobe 0 g pwl(0 0 400n 0 400.1n 10u 401n 10u 401.1n 0)
 
-.save v(g) v(vout) v(x) v(az) v(azb)
+.save v(g) v(vout) v(az) v(azb)
 
 .control
 * Once az opens the amplifier runs open loop and vout leaves the trip point, so the gate
-* is read 20 ns after the edge, before the plate switches would move in the channel. The
-* trip point is the gate's level at the end of auto-zero, where g and vout agree.
+* is read 20 ns after the edge, while vout is still within about 20 mV of it. The trip
+* point is the gate's level at the end of auto-zero, where g and vout agree.
 tran 0.1n 500n 0 0.2n
 meas tran v_trip find v(g) at=295n
 meas tran vout_trip find v(vout) at=295n
