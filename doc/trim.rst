@@ -38,18 +38,14 @@ gives, searches on it, and then converts on transistors (extracted core) at the 
 the codes found. The ss_cold and ff_hot rows therefore use codes found at 27 C and 3.3 V on
 the slow and fast process.
 
-The trim bench characterises only what moves the fractional code at G=1, OSR=256: both
-DAC currents at eight trim codes from an operating point of the very channel netlist that is
-then converted (``bench/model/dac_currents.sp``), the loop and swing from the stability bench,
-and the leakage. The DAC edge charge, release charge, comparator offset and noise stay at the
-model's typical values, to keep the eight trim jobs of a sign-off run short (the DAC block run
-alone takes a minute or more). The edge charge is 0.01 to 0.03 fC a pulse (``q_up_fc`` and
-``q_dn_fc`` of the DAC block bench), at most about 2 fC or 0.01 codes over a conversion at
-OSR=256. On the model with the parameters that the trim bench characterised at tt
-(``signoff sim signoff/tabrel.toml trim --corner tt``, extracted core; codes 34 and 34), a
-release charge of -20 fC in place of zero moved the offset at the same codes by 0.10 codes and the PMOS code found by
-one step. A comparator offset of +15 or -10 mV moved the offset by under 0.01 codes and
-0.3 pA/rtHz of noise by 0.014 codes, and neither moved a code.
+The trim bench characterises what moves the fractional code at G=1, OSR=256, at the trim
+condition: both DAC currents at eight trim codes from an operating point of the very channel
+netlist that is then converted (``bench/model/dac_currents.sp``), the loop and swing from the
+stability bench, the WE leakage at the conversion decks' vref of 1.5 V (interpolated between
+the leakage bench's points at 1.2, 1.5 and 1.8 V), the DAC edge charge (``q_up_fc`` and
+``q_dn_fc``), the release charge of the integrator bench and the comparator offset. Noise stays
+out, because the search compares noiseless fractional codes. The three runs of edge charge,
+release charge and offset add about 4 minutes to each trim job.
 
 Where the corner is the trim condition (tt and its mismatch samples), the bench also prints
 the model less the transistors after trim (``model_offset_error_na`` and
@@ -67,6 +63,17 @@ residue-corrected, and a gain error of -0.13 to +0.92% (-0.09 to +0.16% residue-
 against ±4 codes and ±2%. The residue-corrected offset after trim is the model's offset error
 at the trim condition, about half a code low on transistors at every corner and sample. Each
 corner and sample, before and after trim, is in the datasheet.
+
+The bench iref source of that run lost 1.2 nA (0.6%) to vss through its 1 Gohm, and the
+model's untrimmed gain error there (+0.53 to +0.72%) was mostly that loss. With the source's
+50 Gohm placed across it, one run of the trim bench at tt on commit be4320f
+(``signoff sim signoff/tabrel.toml trim --corner tt``, extracted core, stopped at its first
+mismatch sample) characterised both DAC currents at 200.05 nA, a model offset of -0.03 codes
+and gain error of -0.04% before trim, and found codes 32 and 32. A search outside the bench
+on the same parameters with the edge charge, release charge and comparator offset at zero
+found the same codes, with the offset at +0.003 codes. The transistors then read codes 32, 128 and 224, an
+offset of +0.5 codes (-0.42 residue-corrected) and a gain error of +0.39% (-0.07%
+residue-corrected). The model less the transistors was +0.61 nA and +0.03%.
 
 On transistors
 --------------
