@@ -343,6 +343,58 @@ with the fix we adopted and the test or run that covers it.
      - low
      - No change. Stated in the datasheet's limits of use, with R34.
      - The history record of ``doc/records.rst``.
+   * - R45
+     - The README and datasheet tables named a run of an earlier commit, while the model,
+       trim and agreement scripts had changed after it.
+     - medium
+     - ``make signoff`` writes the commit and any uncommitted change of the design folders
+       beside the run, and ``tabrel.datasheet`` refuses a run with uncommitted design
+       changes, an unknown commit, a commit whose ``bench/``, ``tabrel/``, ``model/``,
+       ``spice/``, ``rtl/`` or ``layout/`` differ from HEAD, or a run text that names another
+       commit.
+     - ``tests/test_datasheet.py``; the tables of the closing clean-clone run.
+   * - R46
+     - The trim bench's model ran with zero edge charge, release charge and comparator
+       offset.
+     - low
+     - The trim bench characterises the DAC, integrator and comparator blocks at the trim
+       condition as the model bench does. At tt the search found 32/32 with and without them
+       (the model's offset moved by 0.04 codes); the change from the earlier 34/34 comes from
+       R47.
+     - ``signoff sim signoff/tabrel.toml trim --corner tt``; the trim rows at every corner.
+   * - R47
+     - The rig put 1 Gohm from iref to vss, which took about 1.2 nA (0.6%) from both DAC
+       sources. That was most of the untrimmed gain error of the datasheet, and the trim codes
+       34/34 corrected the bench, not the design.
+     - medium
+     - The reference current comes from its own supply with 50 Gohm across the source, the
+       low end of a cascoded PMOS mirror's output resistance, so no current is lost to vss.
+       The untrimmed gain error left is about -0.05% (mirror ratio and loop residue).
+     - ``blk_dac`` at tt (both sources 200.05 nA); the trim bench at tt (32/32, untrimmed
+       model gain -0.04%).
+   * - R48
+     - The start-up row watched vn and vout only; vp reached its level 31.2 us after the
+       supplies against 26.8 us for vn.
+     - low
+     - Every bias node is watched (vn, vp, vcp, the iref pin, ibamp, ibcmp within 1 mV, vout
+       within 5 mV), and ``settle_us`` is the latest. vcp is the last.
+     - ``startup`` at every corner: 33.6, 34.6 and 33.4 us at tt, ss_cold and ff_hot.
+   * - R49
+     - The release bench held vout and x with ideal sources through 100 ohm, and the
+       auto-zero dummy had been tuned on that load.
+     - low
+     - vout and x come from the integrator's own amplifier and bias, with the comparator and
+       wire loads on vout. The figure moved by at most 0.13 fC and stays inside 0.5 fC, so
+       the dummy is unchanged.
+     - The release row at every corner (+0.068, +0.132 and -0.013 fC at tt, ss_cold and
+       ff_hot) and its planted layout fault (-5.3 to -6.3 fC).
+   * - R50
+     - WE leakage was taken at vref 1.5 V only; at ff_hot it is 11.06 pA at 1.2 V, 5.50 pA at
+       1.5 V and 2.80 pA at 1.8 V.
+     - low
+     - ``blk_leakage`` prints the leakage at 1.2, 1.5 and 1.8 V, and the model interpolates it
+       at the vref of the deck it is compared with. The datasheet gives the three points.
+     - ``tests/test_characterise.py``; ``blk_leakage`` at every corner in the model bench.
    * - R51
      - Magic's netlist of ``tabrel_dac`` has 157 MOS instances, 20 resistor segments and
        1,275 capacitors for the schematic's 75 devices. On the 25 us probe at tt each Newton

@@ -144,3 +144,11 @@ Power bench on the reduced core
    the clock net of the control as kit cells (``signoff sim signoff/tabrel.toml power
    --corner tt``). At a charge tolerance of 1e-14 in that deck it ran through and read
    22.56 uW, as on Magic's netlist.
+
+Reference current lost in the rig
+   The rig's 1 Gohm from iref to vss took about 1.2 nA (0.6%) of the 200 nA reference, so
+   both DAC sources were 0.6% low. That was most of the untrimmed gain error the datasheet
+   gave, and the trim codes 34/34 corrected the bench rather than the design. The reference
+   now comes from its own supply with 50 Gohm across the source. ``blk_dac`` at tt reads
+   200.05 nA on both sources, and the trim search at tt finds 32/32
+   (``signoff sim signoff/tabrel.toml trim --corner tt``).
