@@ -274,14 +274,15 @@ ref_n = units("xmna_ref", 4)
 feed_n = units("xmna_feed", 4)
 sink_n = units("xmna_snk", 4)
 slice_n = [units(name, 1) for name in ("xmnb_ref", "xmnt5", "xmntl", "xmnb_feed")]
+n_reach = slice_n[0][2]  # the slices are the longest strips, so the risers and the switch row follow them
 dummy_n = ("dummy",) + ref_n[1:]
 a, b, c = ref_n + (0.72,), feed_n + (0.72,), sink_n + (0.72,)
-n_rows = [("tap", 132.0, 1.0)]
+n_rows = [("tap", n_reach + 2.0, 1.0)]
 n_rows += [slice_n[0] + (1.0,), slice_n[1] + (1.0,), slice_n[2] + (1.0,), slice_n[3] + (1.5,)]
-n_rows += [dummy_n + (0.72, 1), a, b, c, c, b, a, a, b, c, c, b, a, dummy_n + (2.0, -1), ("tap", 132.0, 0)]
+n_rows += [dummy_n + (0.72, 1), a, b, c, c, b, a, a, b, c, c, b, a, dummy_n + (2.0, -1), ("tap", n_reach + 2.0, 0)]
 n_risers = {("nref", ref_n[2]): 82.0, ("nfeed", feed_n[2]): 83.0, ("xn", sink_n[2]): 84.0,
-            ("nref", slice_n[0][2]): 132.0, ("nt5", slice_n[1][2]): 133.0,
-            ("ntl", slice_n[2][2]): 134.0, ("nfeed", slice_n[3][2]): 135.0}
+            ("nref", slice_n[0][2]): n_reach + 2.0, ("nt5", slice_n[1][2]): n_reach + 3.0,
+            ("ntl", slice_n[2][2]): n_reach + 4.0, ("nfeed", slice_n[3][2]): n_reach + 5.0}
 n_placed, n_gates = stack("nmosHV", n_rows, 0.0, -1.2, False, "vss", "vn", n_risers)
 riser("vss", -0.4, n_placed[-1][1] + 0.3)
 n_split = n_placed[-6][1]
@@ -308,7 +309,7 @@ box("Metal1", p_row_start - 0.2, p_rail, p_row_start + 0.2, p_rail + 0.5)
 
 n_row_y = -1.8
 n_rail = n_row_y - 9.6
-n_row_start = 140.0
+n_row_start = n_reach + 10.0
 n_row_end = row(n_row, n_row_start, n_row_y, True, n_rail - 0.3)
 pcell("ptap1", {"w": "%.2fu" % (n_row_end - n_row_start + 2.0), "l": "0.6u"}, n_row_start - 1.0, n_rail - 0.6)
 riser("vss", n_row_start, n_rail - 0.3)
@@ -323,7 +324,7 @@ for layer, margin in (("NWell", 0.8), ("ThickGateOx", 0.5)):
     box(layer, p_tap_left - margin, p_row_y - 1.2, p_tap_right + margin, p_rail + 1.0 + margin)
 box("pSD", -0.18, p_placed[1][1] - 0.4, 89.86, p_top - 2.6)
 n_bottom = n_placed[0][1]
-box("ThickGateOx", -1.4, n_bottom - 0.5, 133.5, -0.8)
+box("ThickGateOx", -1.4, n_bottom - 0.5, n_reach + 3.5, -0.8)
 box("ThickGateOx", n_tap_left - 0.5, n_rail - 1.1, n_tap_right + 0.5, n_row_y + 1.2)
 
 

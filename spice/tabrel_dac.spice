@@ -4,19 +4,23 @@
 * NMOS REFERENCE
 * The drop across xrn lifts the cascode gate (the iref pin, also vcn of tabrel_bias) above vn.
 * It holds every mirror drain near 0.45 V and leaves the sink 0.6 V of compliance.
+* Each mirror pairs a main device, drawn as four 0.92 um strips, with slices of 8.3% of Iref
+* (trim bit 5, the split unit and their twins). The slices are sized by current against
+* the strips, which carry less current per width than one 3.68 um device in this netlist,
+* so a schematic run reads other trim steps than the extracted core.
 xrn iref vn vss rhigh w=0.5u l=500u b=0 $ about 1.48 Meg with the kit's effective width
 xmnc_ref vn iref nref vss sg13_hv_nmos w=2u l=1u $ cascode, holds the mirror drains near 0.45 V
 xmna_ref nref vn vss vss sg13_hv_nmos w=3.68u l=80u $ long L, gm/Id near 6 for noise and matching
-xmnb_ref nref vn vss vss sg13_hv_nmos w=0.64u l=130u $ 16 nA slice, twin of trim bit 5
+xmnb_ref nref vn vss vss sg13_hv_nmos w=0.6u l=134u $ 16.6 nA slice, twin of trim bit 5
 
 * PMOS REFERENCE
 xmnc_feed vcp iref nfeed vss sg13_hv_nmos w=2u l=1u $ cascode of the feed branch
 xmna_feed nfeed vn vss vss sg13_hv_nmos w=3.68u l=80u $ copy of the NMOS reference, 200 nA into the PMOS reference
-xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.64u l=130u $ 16 nA slice, as in the reference
+xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.6u l=134u $ 16.6 nA slice, as in the reference
 xrp vp vcp vss rhigh w=0.5u l=500u b=0 $ as xrn
 xmpc_ref vp vcp pref avdd sg13_hv_pmos w=4u l=1u $ PMOS cascode
 xmpa_ref pref vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ long L, gm/Id near 5
-xmpb_ref pref vp avdd avdd sg13_hv_pmos w=0.64u l=89u $ 16 nA slice, twin of trim bit 5
+xmpb_ref pref vp avdd avdd sg13_hv_pmos w=0.68u l=84u $ 16.6 nA slice, twin of trim bit 5
 
 * +IREF SOURCE
 xmpa_src xp vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ copy of xmpa_ref, the +Iref source
@@ -25,11 +29,11 @@ xmpc_src sp vcp xp avdd sg13_hv_pmos w=4u l=1u $ cascode, saturated for we from 
 * +IREF TRIM
 * Bit 5 and the split unit set the 31 to 32 step where the search lands, so they have
 * four times the area of a plain 16 nA device to keep that step monotonic under mismatch.
-xmpt5 pt5 vp avdd avdd sg13_hv_pmos w=0.64u l=89u $ trim bit 5, twin of xmpb_ref
+xmpt5 pt5 vp avdd avdd sg13_hv_pmos w=0.68u l=84u $ trim bit 5, twin of xmpb_ref
 xmps5 xp tpb5 pt5 avdd sg13_hv_pmos w=0.3u l=0.45u $ bit switch, minimum size
-* Bits 4 to 0 split a second 16 nA unit over 32 equal legs, which keeps the gate area on vp
+* Bits 4 to 0 split a second slice over 32 equal legs, which keeps the gate area on vp
 * small so that the mirror settles within the start-up window. Unselected legs dump to vss.
-xmptl ptl vp avdd avdd sg13_hv_pmos w=0.64u l=89u $ 16 nA unit split by bits 4 to 0
+xmptl ptl vp avdd avdd sg13_hv_pmos w=0.68u l=84u $ 16.6 nA unit split by bits 4 to 0
 xmpl4 pg4 vcp ptl avdd sg13_hv_pmos w=16u l=4u ng=16 $ 16 of 32 legs
 xmpl3 pg3 vcp ptl avdd sg13_hv_pmos w=8u l=4u ng=8 $ 8 of 32 legs
 xmpl2 pg2 vcp ptl avdd sg13_hv_pmos w=4u l=4u ng=4 $ 4 of 32 legs
@@ -67,9 +71,9 @@ xmnc_snk sn iref xn vss sg13_hv_nmos w=2u l=1u $ cascode, saturated for we from 
 
 * -IREF TRIM
 * same split as the +Iref trim, unselected legs dump to avdd
-xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.64u l=130u $ trim bit 5, twin of xmnb_ref
+xmnt5 nt5 vn vss vss sg13_hv_nmos w=0.6u l=134u $ trim bit 5, twin of xmnb_ref
 xmns5 xn tn5 nt5 vss sg13_hv_nmos w=0.3u l=0.45u $ bit switch, minimum size
-xmntl ntl vn vss vss sg13_hv_nmos w=0.64u l=130u $ 16 nA unit split by bits 4 to 0
+xmntl ntl vn vss vss sg13_hv_nmos w=0.6u l=134u $ 16.6 nA unit split by bits 4 to 0
 xmnl4 ng4 iref ntl vss sg13_hv_nmos w=16u l=4u ng=16 $ 16 of 32 legs
 xmnl3 ng3 iref ntl vss sg13_hv_nmos w=8u l=4u ng=8 $ 8 of 32 legs
 xmnl2 ng2 iref ntl vss sg13_hv_nmos w=4u l=4u ng=4 $ 4 of 32 legs

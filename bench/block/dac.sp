@@ -191,6 +191,32 @@ print step_min_lsb
 let imbalance_pct = 200*(($iup_32) - ($idn_32))/(400 + ($iup_32) + ($idn_32))
 echo "imbalance_pct = $&imbalance_pct"
 
+* TRIM REACH AND MEAN STEP
+* Both are in percent of the array's own current at code 32.
+let iup32 = 200 + ($iup_32)
+let idn32 = 200 + ($idn_32)
+let reach_p_low_pct = 100*(($iup_0) - ($iup_32))/iup32
+let reach_p_high_pct = 100*(($iup_63) - ($iup_32))/iup32
+let reach_n_low_pct = 100*(($idn_0) - ($idn_32))/idn32
+let reach_n_high_pct = 100*(($idn_63) - ($idn_32))/idn32
+let step_p_mean_pct = 100*lsb_up_na/iup32
+let step_n_mean_pct = 100*lsb_dn_na/idn32
+echo "reach_p_low_pct = $&reach_p_low_pct"
+echo "reach_p_high_pct = $&reach_p_high_pct"
+echo "reach_n_low_pct = $&reach_n_low_pct"
+echo "reach_n_high_pct = $&reach_n_high_pct"
+echo "step_p_mean_pct = $&step_p_mean_pct"
+echo "step_n_mean_pct = $&step_n_mean_pct"
+* worse array for each bound
+let reach_low_pct = max(reach_p_low_pct, reach_n_low_pct)
+let reach_high_pct = min(reach_p_high_pct, reach_n_high_pct)
+let step_mean_max_pct = max(step_p_mean_pct, step_n_mean_pct)
+let step_mean_min_pct = min(step_p_mean_pct, step_n_mean_pct)
+echo "reach_low_pct = $&reach_low_pct"
+echo "reach_high_pct = $&reach_high_pct"
+echo "step_mean_max_pct = $&step_mean_max_pct"
+echo "step_mean_min_pct = $&step_mean_min_pct"
+
 * COMPLIANCE, WE AND SHUNT TOGETHER FROM 1.2 TO 1.8 V
 * dn stays on, so +Iref is on the shunt and -Iref on we
 alter vdnd dc = $vd
