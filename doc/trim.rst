@@ -7,6 +7,58 @@ supply and temperature. The trim corrects the imbalance of the two sources and t
 their sum, which act one cycle in G. Charge that is injected every clock or once a conversion
 is not trimmed, and is held small by design (the untrimmable-offset row).
 
+Arrays
+------
+
+Bit 5 of each array is one slice in parallel with the main source, and bits 4 to 0 split a
+second, equal slice over 32 legs, one of which is always dumped. Each reference mirror holds
+a twin of the bit 5 slice beside its main device. Code 32 therefore gives Iref, code 0 the
+main device alone and code 63 Iref plus 31/32 of a slice, so the slice sets both the reach
+and the step (1/32 of it).
+
+The slices are sized by current at tt against the main devices as they are drawn. The layout
+builds each 3.68 um main device from four 0.92 um strips for the common centroid, and at that
+width the kit's devices carry a different current per micron than one 3.68 um device. The
+first slices (0.64/89 um PMOS, 0.64/130 um NMOS) carried 8.0% of Iref in the schematic but
+7.5% and 9.2% in the extracted core. They are now 0.68/84 um and 0.60/134 um, about the
+same gate area as before, and carry 8.3% of Iref in the extracted core. The extra 0.3% over
+the nominal 8% keeps codes 0 and 63 beyond -8% and +7.75% at every corner. A schematic run
+of the DAC reads other trim steps than the extracted core, and the rows below are judged on
+the extracted core only.
+
+The DAC block bench prints the reach at codes 0 and 63 and the mean step from code 0 to 63,
+each in percent of the array's current at code 32. These figures come from
+``signoff sim signoff/tabrel.toml blk_dac`` at each corner (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - +Iref reach, code 0 and 63
+     - -Iref reach, code 0 and 63
+     - Mean step, +Iref and -Iref
+   * - tt
+     - -8.32%, +8.06%
+     - -8.32%, +8.05%
+     - 0.260%, 0.260%
+   * - ss_cold
+     - -8.36%, +8.10%
+     - -8.25%, +7.98%
+     - 0.261%, 0.258%
+   * - ff_hot
+     - -8.26%, +8.00%
+     - -8.43%, +8.15%
+     - 0.258%, 0.263%
+   * - tt, five samples
+     - -8.32 to -8.26%, +8.04 to +8.10%
+     - -8.46 to -8.26%, +7.92 to +8.12%
+     - 0.259 to 0.260%, 0.258 to 0.263%
+
+The rows hold the reach at code 0 at -8% or below, at code 63 at +7.75% or above, and both
+mean steps within 0.225 to 0.275%. They are judged at the three corners without mismatch.
+The same runs at the ss_cold and ff_hot mismatch draws read a reach of -8.19% at worst at
+code 0 and +7.85% at code 63.
+
 Search
 ------
 
