@@ -60,6 +60,12 @@ vin, which did not move its figures at tt (``signoff sim signoff/tabrel.toml blk
 --corner tt``: no decision error, slowest decision 8.96 ns); the crossings were not rerun
 with it.
 
+The DAC rows below come from a later run of the DAC bench alone, after the trim slices
+were resized (``signoff sim bench/crossings.toml blk_dac --samples 0 -j 1``, 6 min 32 s of
+wall time, 6.4 CPU minutes, extracted core). The other benches, which load the same core,
+were not rerun after that change. It left the currents at code 32 as they were, the
+slices' gate area on vp the same and on vn 3% smaller.
+
 No block stopped working at any crossing, and no figure below crosses a limit or a budget
 of the plan, so no row was added and nothing was listed in ``signoff/pending``.
 
@@ -106,38 +112,48 @@ of the plan, so no row was added and nothing was listed in ``signoff/pending``.
    * - +Iref and -Iref at trim code 32, nA (blk_dac)
      - 198.70, 198.70
      - 198.98, 198.97
-     - 198.79, 198.79
-     - 198.84, 198.82
-     - 198.80, 198.79
-     - 198.79, 198.79
-   * - PMOS trim steps 30-31, 31-32, 32-33, LSB (blk_dac; LSB 0.46 to 0.47 nA)
+     - 198.79, 198.78
+     - 198.83, 198.81
+     - 198.79, 198.78
+     - 198.79, 198.78
+   * - PMOS trim steps 30-31, 31-32, 32-33, LSB (blk_dac; LSB 0.51 to 0.52 nA)
      - 1.005, 0.998, 0.995
-     - 0.998, 1.016, 0.989
-     - 1.005, 0.996, 0.995
-     - 0.997, 1.018, 0.990
+     - 0.999, 1.014, 0.990
+     - 1.005, 0.995, 0.995
+     - 0.998, 1.016, 0.990
      - 1.004, 0.996, 0.996
      - 1.005, 0.997, 0.995
-   * - NMOS trim steps 30-31, 31-32, 32-33, LSB (blk_dac; LSB 0.56 to 0.58 nA)
-     - 1.048, 1.034, 0.953
-     - 1.029, 1.044, 0.955
+   * - NMOS trim steps 30-31, 31-32, 32-33, LSB (blk_dac; LSB 0.51 to 0.52 nA)
+     - 1.048, 1.033, 0.953
+     - 1.028, 1.048, 0.954
      - 1.047, 1.026, 0.954
-     - 1.044, 1.093, 0.937
-     - 1.061, 1.046, 0.941
-     - 1.044, 1.027, 0.957
-   * - Trim range at codes 0 and 63, +Iref, nA (blk_dac)
-     - 183.66, 213.26
-     - 184.17, 213.33
-     - 183.75, 213.36
-     - 184.03, 213.17
-     - 183.85, 213.28
-     - 183.84, 213.27
-   * - Trim range at codes 0 and 63, -Iref, nA (blk_dac)
-     - 180.62, 216.19
-     - 180.56, 216.79
-     - 180.70, 216.29
-     - 180.41, 216.60
-     - 180.58, 216.40
-     - 180.58, 216.41
+     - 1.043, 1.098, 0.936
+     - 1.061, 1.045, 0.941
+     - 1.044, 1.026, 0.957
+   * - Trim reach at codes 0 and 63, +Iref, % of code 32 (blk_dac ``reach_p_low_pct``,
+       ``reach_p_high_pct``; rows -8% and +7.75%)
+     - -8.36, +8.10
+     - -8.26, +8.00
+     - -8.36, +8.10
+     - -8.26, +7.99
+     - -8.32, +8.06
+     - -8.32, +8.06
+   * - Trim reach at codes 0 and 63, -Iref, % of code 32 (blk_dac ``reach_n_low_pct``,
+       ``reach_n_high_pct``)
+     - -8.25, +7.98
+     - -8.43, +8.15
+     - -8.25, +7.99
+     - -8.43, +8.14
+     - -8.32, +8.05
+     - -8.32, +8.05
+   * - Mean trim step, +Iref and -Iref, % (blk_dac ``step_p_mean_pct``, ``step_n_mean_pct``;
+       rows 0.225 to 0.275%)
+     - 0.261, 0.258
+     - 0.258, 0.263
+     - 0.261, 0.258
+     - 0.258, 0.263
+     - 0.260, 0.260
+     - 0.260, 0.260
    * - WE leakage, pA (blk_leakage ``leak_we_pa``; budget 50 pA)
      - -0.008
      - 1.66
