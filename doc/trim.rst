@@ -19,11 +19,13 @@ and the step (1/32 of it).
 The slices are sized by current at tt against the main devices as they are drawn. The layout
 builds each 3.68 um main device from four 0.92 um strips for the common centroid, and at that
 width the kit's devices carry a different current per micron than one 3.68 um device. The
-first slices (0.64/89 um PMOS, 0.64/130 um NMOS) carried 8.0% of Iref in the schematic but
-7.5% and 9.2% in the extracted core. They are now 0.68/84 um and 0.60/134 um, about the
-same gate area as before, and carry 8.3% of Iref in the extracted core. The extra 0.3% over
+first slices (0.64/89 um PMOS, 0.64/130 um NMOS) carried 7.5% and 9.2% of Iref in the
+extracted core (14.9 and 18.2 nA in the DAC bench at tt). An operating point of each mirror
+alone at tt gave them 8.0% beside one 3.68 um device and the same 7.5% and 9.2% beside four
+strips, and that deck was not kept. The slices are now 0.68/84 um and 0.60/134 um, about
+the same gate area as before, and carry 8.3% of Iref in the extracted core. The extra 0.3% over
 the nominal 8% keeps codes 0 and 63 beyond -8% and +7.75% at every corner. A schematic run
-of the DAC reads other trim steps than the extracted core, and the rows below are judged on
+of the DAC reads other trim steps than the extracted core, and the array rows are judged on
 the extracted core only.
 
 The DAC block bench prints the reach at codes 0 and 63 and the mean step from code 0 to 63,
@@ -119,6 +121,12 @@ residue-corrected, and a gain error of -0.13 to +0.92% (-0.09 to +0.16% residue-
 against ±4 codes and ±2%. The residue-corrected offset after trim is the model's offset error
 at the trim condition, about half a code low on transistors at every corner and sample. Each
 corner and sample, before and after trim, is in the datasheet.
+
+After the trim slices were resized, the trim bench was run again at tt alone
+(``signoff sim signoff/tabrel.toml trim --corner tt --samples 0``, extracted core, 37 CPU
+minutes). It found codes 34 and 34 again, and the transistors read an offset of -0.5 codes
+(-0.40 residue-corrected) and a gain error of +0.39% (+0.09% residue-corrected). The
+corners and the samples were not rerun with the new slices.
 
 On transistors
 --------------
