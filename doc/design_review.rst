@@ -343,6 +343,21 @@ with the fix we adopted and the test or run that covers it.
      - low
      - No change. Stated in the datasheet's limits of use, with R34.
      - The history record of ``doc/records.rst``.
+   * - R44
+     - At tt on the extracted core the +Iref trim array spanned -7.5% to +7.3% about code 32
+       at 0.234% a step (bit 5 carried 14.9 nA), and the -Iref array -9.2% to +8.9% at
+       0.284% (18.2 nA), against the specification's 8% in 0.25% steps. The PMOS side then
+       kept about 0.8% of range in hand for the imbalance, not 1.5%.
+     - medium
+     - The slices were sized against a main device written as one 3.68 um device, while the
+       layout draws it as four 0.92 um strips, which carry another current per width. They
+       are now sized by current against the drawn strips (PMOS 0.68/84 um, NMOS 0.60/134 um,
+       8.3% of Iref each), so the steps hold on the extracted core. A schematic run reads
+       0.277% and 0.226% a step. Own rows hold the reach at codes 0 and 63 and the mean step.
+     - ``trim_reach_low``, ``trim_reach_high``, ``trim_step_mean_high`` and
+       ``trim_step_mean_low`` from ``blk_dac`` at every corner (-8.25 to -8.32%, +7.98 to
+       +8.05%, 0.258 to 0.263% on the reduced core); ``trim_step_monotonic`` at the five tt
+       samples; ``dac_imbalance`` and its planted fault; ``doc/crossings.rst``.
    * - R45
      - The README and datasheet tables named a run of an earlier commit, while the model,
        trim and agreement scripts had changed after it.

@@ -152,3 +152,11 @@ Reference current lost in the rig
    now comes from its own supply with 50 Gohm across the source. ``blk_dac`` at tt reads
    200.05 nA on both sources, and the trim search at tt finds 32/32
    (``signoff sim signoff/tabrel.toml trim --corner tt``).
+
+Trim step on the drawn core
+   On the extracted core the DAC block testbench read trim steps of 0.234% (PMOS) and 0.284%
+   (NMOS) of Iref, against 0.25%. The slices had been sized against main devices written as
+   one 3.68 um device, while the layout draws each as four 0.92 um strips, and at that width
+   the kit's devices carry another current per micron, so the 16 nA slices carried 14.9 and
+   18.2 nA. The slices are now sized by current against the drawn strips (0.68/84 um and
+   0.60/134 um, 8.3% of Iref), and the reach and the mean step are rows at every corner.
