@@ -118,7 +118,6 @@ against ±4 codes and ±2%. The residue-corrected offset after trim is the model
 at the trim condition, about half a code low on transistors at every corner and sample. Each
 corner and sample, before and after trim, is in the datasheet.
 
-<<<<<<< HEAD
 The bench iref source of that run lost 1.2 nA (0.6%) to vss through its 1 Gohm, and the
 model's untrimmed gain error there (+0.53 to +0.72%) was mostly that loss. With the source's
 50 Gohm placed across it, one run of the trim bench at tt on commit be4320f
@@ -129,13 +128,12 @@ on the same parameters with the edge charge, release charge and comparator offse
 found the same codes, with the offset at +0.003 codes. The transistors then read codes 32, 128 and 224, an
 offset of +0.5 codes (-0.42 residue-corrected) and a gain error of +0.39% (-0.07%
 residue-corrected). The model less the transistors was +0.61 nA and +0.03%.
-=======
-After the trim slices were resized, the trim bench was run again at tt alone
+
+With the trim slices resized but the 1 Gohm still in the rig, the trim bench was run again at tt alone
 (``signoff sim signoff/tabrel.toml trim --corner tt --samples 0``, extracted core, 37 CPU
 minutes). It found codes 34 and 34 again, and the transistors read an offset of -0.5 codes
-(-0.40 residue-corrected) and a gain error of +0.39% (+0.09% residue-corrected). The
-corners and the samples were not rerun with the new slices.
->>>>>>> helperA
+(-0.40 residue-corrected) and a gain error of +0.39% (+0.09% residue-corrected). The two
+changes were not run together outside the clean-clone sign-off run.
 
 On transistors
 --------------
