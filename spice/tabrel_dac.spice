@@ -5,25 +5,25 @@
 * The drop across xrn lifts the cascode gate (the iref pin, also vcn of tabrel_bias) above vn.
 * It holds every mirror drain near 0.45 V and leaves the sink 0.6 V of compliance.
 * Each mirror pairs a main device, drawn as four 0.92 um strips, with slices of 8.3% of Iref
-* (trim bit 5, the split unit and their twins). The slices are sized by current against
-* the strips, which carry less current per width than one 3.68 um device in this netlist,
-* so a schematic run reads other trim steps than the extracted core.
+* (trim bit 5, the split unit and their twins). The main devices are written with ng=4,
+* because a 0.92 um strip carries another current per width than one 3.68 um device, and
+* the slices are sized by current against the strips.
 xrn iref vn vss rhigh w=0.5u l=500u b=0 $ about 1.48 Meg with the kit's effective width
 xmnc_ref vn iref nref vss sg13_hv_nmos w=2u l=1u $ cascode, holds the mirror drains near 0.45 V
-xmna_ref nref vn vss vss sg13_hv_nmos w=3.68u l=80u $ long L, gm/Id near 6 for noise and matching
+xmna_ref nref vn vss vss sg13_hv_nmos w=3.68u l=80u ng=4 $ long L, gm/Id near 6 for noise and matching
 xmnb_ref nref vn vss vss sg13_hv_nmos w=0.6u l=134u $ 16.6 nA slice, twin of trim bit 5
 
 * PMOS REFERENCE
 xmnc_feed vcp iref nfeed vss sg13_hv_nmos w=2u l=1u $ cascode of the feed branch
-xmna_feed nfeed vn vss vss sg13_hv_nmos w=3.68u l=80u $ copy of the NMOS reference, 200 nA into the PMOS reference
+xmna_feed nfeed vn vss vss sg13_hv_nmos w=3.68u l=80u ng=4 $ copy of the NMOS reference, 200 nA into the PMOS reference
 xmnb_feed nfeed vn vss vss sg13_hv_nmos w=0.6u l=134u $ 16.6 nA slice, as in the reference
 xrp vp vcp vss rhigh w=0.5u l=500u b=0 $ as xrn
 xmpc_ref vp vcp pref avdd sg13_hv_pmos w=4u l=1u $ PMOS cascode
-xmpa_ref pref vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ long L, gm/Id near 5
+xmpa_ref pref vp avdd avdd sg13_hv_pmos w=3.68u l=40u ng=4 $ long L, gm/Id near 5
 xmpb_ref pref vp avdd avdd sg13_hv_pmos w=0.68u l=84u $ 16.6 nA slice, twin of trim bit 5
 
 * +IREF SOURCE
-xmpa_src xp vp avdd avdd sg13_hv_pmos w=3.68u l=40u $ copy of xmpa_ref, the +Iref source
+xmpa_src xp vp avdd avdd sg13_hv_pmos w=3.68u l=40u ng=4 $ copy of xmpa_ref, the +Iref source
 xmpc_src sp vcp xp avdd sg13_hv_pmos w=4u l=1u $ cascode, saturated for we from 1.2 to 1.8 V
 
 * +IREF TRIM
@@ -66,7 +66,7 @@ xmpi0 tpb0 tp0 avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ static trim inverter
 xmni0 tpb0 tp0 vss vss sg13_hv_nmos w=0.3u l=0.45u $ static trim inverter
 
 * -IREF SINK
-xmna_snk xn vn vss vss sg13_hv_nmos w=3.68u l=80u $ copy of xmna_ref, the -Iref sink
+xmna_snk xn vn vss vss sg13_hv_nmos w=3.68u l=80u ng=4 $ copy of xmna_ref, the -Iref sink
 xmnc_snk sn iref xn vss sg13_hv_nmos w=2u l=1u $ cascode, saturated for we from 1.2 to 1.8 V
 
 * -IREF TRIM
