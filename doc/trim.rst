@@ -24,9 +24,10 @@ extracted core (14.9 and 18.2 nA in the DAC bench at tt). An operating point of 
 alone at tt gave them 8.0% beside one 3.68 um device and the same 7.5% and 9.2% beside four
 strips, and that deck was not kept. The slices are now 0.68/84 um and 0.60/134 um, about
 the same gate area as before, and carry 8.3% of Iref in the extracted core. The extra 0.3% over
-the nominal 8% keeps codes 0 and 63 beyond -8% and +7.75% at every corner. A schematic run
-of the DAC reads other trim steps than the extracted core, and the array rows are judged on
-the extracted core only.
+the nominal 8% keeps codes 0 and 63 beyond -8% and +7.75% at every corner. The schematic now
+writes each main device with ng=4, as drawn, and a schematic run of the DAC block testbench
+at tt reads the same reach and step as the extracted core (-8.32% and +8.05%, 0.260% a step,
+``signoff sim signoff/tabrel.toml blk_dac --corner tt --schematic --samples 0``).
 
 The DAC block bench prints the reach at codes 0 and 63 and the mean step from code 0 to 63,
 each in percent of the array's current at code 32. These figures come from
