@@ -1,0 +1,60 @@
+.subckt tabrel_window avdd dvdd vss vout vmid vn vcn int over
+
+* BIAS
+* Every current is a copy of the 200 nA reference through vn, with the iref pin as cascode gate.
+xmnref pd vcn nref vss sg13_hv_nmos w=2u l=1u                $ cascode of the reference copy
+xmnrefm nref vn vss vss sg13_hv_nmos w=0.57u l=20u           $ 117 nA at tt, a quarter of a bias unit's W/L
+xmpd pd pd avdd avdd sg13_hv_pmos w=1u l=10u                 $ diode for the threshold source, long L for output resistance
+
+* THRESHOLDS
+* The string current runs from the PMOS source through both resistors to the NMOS sink, so
+* vmid sees only the difference of the two copies. vhi and vlo sit I times R from vmid.
+* rppd holds I times R within about 10% over the corners, where rhigh spread 230 to 450 mV.
+xmps1 vhi pd avdd avdd sg13_hv_pmos w=1u l=10u               $ three copies of the diode, 317 nA at tt
+xmps2 vhi pd avdd avdd sg13_hv_pmos w=1u l=10u               $ second copy
+xmps3 vhi pd avdd avdd sg13_hv_pmos w=1u l=10u               $ third copy
+xrhi vhi vmid vss rppd w=0.5u l=2090u b=0                    $ 1.07 Meg, 0.34 V at 317 nA
+xrlo vmid vlo vss rppd w=0.5u l=2090u b=0                    $ matches xrhi
+xmnsc vlo vcn nsink vss sg13_hv_nmos w=2u l=1u               $ cascode of the sink
+xmns1 nsink vn vss vss sg13_hv_nmos w=0.57u l=20u            $ three copies of xmnrefm
+xmns2 nsink vn vss vss sg13_hv_nmos w=0.57u l=20u            $ second copy
+xmns3 nsink vn vss vss sg13_hv_nmos w=0.57u l=20u            $ third copy
+
+* HIGH SIDE
+* outh falls when vout rises above vhi.
+xmh1 dh vhi th vss sg13_hv_nmos w=2u l=2u                    $ input pair, 50 nA a side in weak inversion
+xmh2 outh vout th vss sg13_hv_nmos w=2u l=2u                 $ matches xmh1
+xmhl1 dh dh avdd avdd sg13_hv_pmos w=1u l=2u                 $ mirror load
+xmhl2 outh dh avdd avdd sg13_hv_pmos w=1u l=2u               $ matches xmhl1
+xmhe th int hs vss sg13_hv_nmos w=0.5u l=0.45u               $ enable, closed with the integrate switch
+xmht hs vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 100 nA tail
+xmhu outh int avdd avdd sg13_hv_pmos w=0.3u l=0.4u           $ holds outh high while disabled
+
+* LOW SIDE
+* outl falls when vout drops below vlo.
+xml1 dl vout tl vss sg13_hv_nmos w=2u l=2u                   $ input pair, 50 nA a side in weak inversion
+xml2 outl vlo tl vss sg13_hv_nmos w=2u l=2u                  $ matches xml1
+xmll1 dl dl avdd avdd sg13_hv_pmos w=1u l=2u                 $ mirror load
+xmll2 outl dl avdd avdd sg13_hv_pmos w=1u l=2u               $ matches xmll1
+xmle tl int ls vss sg13_hv_nmos w=0.5u l=0.45u               $ enable, closed with the integrate switch
+xmlt ls vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 100 nA tail
+xmlu outl int avdd avdd sg13_hv_pmos w=0.3u l=0.4u           $ holds outl high while disabled
+
+* EITHER SIDE
+xmap trip outh avdd avdd sg13_hv_pmos w=0.3u l=0.4u          $ NAND, minimum size
+xmbp trip outl avdd avdd sg13_hv_pmos w=0.3u l=0.4u          $ NAND, minimum size
+xman trip outh nand vss sg13_hv_nmos w=0.3u l=0.45u          $ NAND stack
+xmbn nand outl vss vss sg13_hv_nmos w=0.3u l=0.45u           $ NAND stack
+
+* OUTPUT ON DVDD
+* Thick-oxide inverter on dvdd takes the avdd-level gate, so no level shifter is needed going down.
+xmop overb trip dvdd dvdd sg13_hv_pmos w=1u l=0.4u           $ wide, its gate drive is only dvdd
+xmon overb trip vss vss sg13_hv_nmos w=0.3u l=0.45u          $ minimum size
+xmlp over overb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u        $ output inverter, drives one kit buffer
+xmln over overb vss vss sg13_lv_nmos w=0.4u l=0.13u          $ output inverter
+
+* WIRES
+cwvhi vhi vss 5f                                             $ wire
+cwvlo vlo vss 5f                                             $ wire
+cwover over vss 2f                                           $ wire
+.ends tabrel_window
