@@ -18,7 +18,7 @@ rhi hi phase_high 100
 rlo lo phase_low 100
 rup up_level up_drive 100
 rdn dn_level dn_drive 100
-xnoise avdd dvdd 0 we vref_source vmid_source phase_high phase_high phase_high phase_high up_drive dn_drive phase_low d
+xnoise avdd dvdd 0 we vref_source vmid_source phase_high phase_high phase_high phase_high up_drive dn_drive phase_low d over
 + tabrel_rig
 
 * ELECTRODE

@@ -20,14 +20,14 @@ rhi hi setting_high 100
 rlo lo setting_low 100
 
 * CHANNEL AT 100 nA, OSR 16
-xchannel avdd dvdd 0 we_channel vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c tabrel_rig
+xchannel avdd dvdd 0 we_channel vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c over_c tabrel_rig
 xelectrode_channel we_channel ce randles iin=100n
 
 * CONTROL AS KIT CELLS
 xcontrol clk rst_n
 + setting_low setting_low setting_low setting_low setting_low setting_low setting_low setting_low
 + setting_high setting_high setting_high setting_high setting_low setting_low setting_low setting_low
-+ setting_low d_c int_c rstwe_c rstp_c az_c up_c dn_c stb_c
++ setting_low d_c over_c int_c rstwe_c rstp_c az_c up_c dn_c stb_c
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 ready ovr dvdd 0 tabrel_control
 
 .save i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(ready)

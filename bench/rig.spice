@@ -10,7 +10,7 @@ rs solution ce 10k
 .ends randles
 
 .subckt tabrel_rig avdd dvdd vss we vref_source vmid_source
-+ int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c
++ int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c over_c
 + params: trimp=32 trimn=32 iref_steady=1 iref_start=1u
 
 * REFERENCES
@@ -58,8 +58,9 @@ xbstb stb_i stb_c dvdd vss sg13g2_buf_2
 
 * CHANNEL
 xdut avdd dvdd vss we vref vmid iref tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
-+ int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i d tabrel_channel
++ int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i d over tabrel_channel
 
-* DECISION INTO THE CONTROL
+* DECISION AND WINDOW INTO THE CONTROL
 xbd d_c d dvdd vss sg13g2_buf_1
+xbover over_c over dvdd vss sg13g2_buf_1
 .ends tabrel_rig

@@ -13,7 +13,7 @@ vvmid_together vmid_together 0 pwl(0 0 1u 0 11u 1.65)
 vce_together ce_together 0 pwl(0 0 1u 0 11u 1.5)
 vdvdd_together dvdd_together 0 pwl(0 0 1u 0 11u {dvdd})
 xtogether avdd_together dvdd_together 0 we_together vref_together vmid_together reset_phase reset_phase reset_phase reset_phase
-+ reset_phase reset_phase reset_phase d_t tabrel_rig iref_steady=0 iref_start=1u
++ reset_phase reset_phase reset_phase d_t over_t tabrel_rig iref_steady=0 iref_start=1u
 xelectrode_together we_together ce_together randles iin=0
 
 * ANALOG FIRST, LOGIC 10 US LATER
@@ -23,7 +23,7 @@ vvmid_analog vmid_analog 0 pwl(0 0 1u 0 11u 1.65)
 vce_analog ce_analog 0 pwl(0 0 1u 0 11u 1.5)
 vdvdd_analog dvdd_analog 0 pwl(0 0 21u 0 31u {dvdd})
 xanalog avdd_analog dvdd_analog 0 we_analog vref_analog vmid_analog reset_phase reset_phase reset_phase reset_phase
-+ reset_phase reset_phase reset_phase d_a tabrel_rig iref_steady=0 iref_start=1u
++ reset_phase reset_phase reset_phase d_a over_a tabrel_rig iref_steady=0 iref_start=1u
 xelectrode_analog we_analog ce_analog randles iin=0
 
 * LOGIC FIRST, ANALOG 10 US LATER
@@ -33,7 +33,7 @@ vvmid_logic vmid_logic 0 pwl(0 0 21u 0 31u 1.65)
 vce_logic ce_logic 0 pwl(0 0 21u 0 31u 1.5)
 vdvdd_logic dvdd_logic 0 pwl(0 0 1u 0 11u {dvdd})
 xlogic avdd_logic dvdd_logic 0 we_logic vref_logic vmid_logic reset_phase reset_phase reset_phase reset_phase
-+ reset_phase reset_phase reset_phase d_l tabrel_rig iref_steady=0 iref_start=21u
++ reset_phase reset_phase reset_phase d_l over_l tabrel_rig iref_steady=0 iref_start=21u
 xelectrode_logic we_logic ce_logic randles iin=0
 
 .save v(avdd_together) v(dvdd_together) v(avdd_analog) v(dvdd_analog) v(avdd_logic) v(dvdd_logic)

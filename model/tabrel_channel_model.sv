@@ -10,7 +10,8 @@ module tabrel_channel_model (
     input  logic dn,
     input  logic stb,
     input  real  iin,             // Faradaic current out of the electrode into we, A
-    output logic d                // 1 when vout is below vmid
+    output logic d,               // 1 when vout is below vmid
+    output logic over             // window detector, 1 while vout is outside it and int_on is high
 );
 
     // PARAMETERS, DEFAULTS AT TT
@@ -41,6 +42,8 @@ module tabrel_channel_model (
     real noise       = 0.0;       // input-referred current noise density, A/rtHz
     real swing_high  = 0.89;      // vout above vmid where the amplifier saturates
     real swing_low   = -0.89;     // vout below vmid where the amplifier saturates
+    real window_high = 0.35;      // vout above vmid where the window detector trips
+    real window_low  = -0.35;     // vout below vmid where the window detector trips
     int  seed        = 1;
 
     localparam real STEP = 10e-9; // divides the 250 ns half cycle, so edges fall between steps
@@ -91,6 +94,8 @@ module tabrel_channel_model (
         noise    = plusarg("noise", noise);
         swing_high = plusarg("swing_high", swing_high);
         swing_low  = plusarg("swing_low", swing_low);
+        window_high = plusarg("window_high", window_high);
+        window_low  = plusarg("window_low", window_low);
         seed     = int'(plusarg("seed", seed));
         if (trim_p < 0 || trim_p > 63 || trim_n < 0 || trim_n > 63)
             $fatal(1, "trim codes %0d and %0d are outside 0 to 63", trim_p, trim_n);
@@ -228,6 +233,7 @@ module tabrel_channel_model (
         saturated = 1'b0;
         rail = 0.0;
         d = 1'b0;
+        over = 1'b0;
         #(STEP * 0.5e9);
         forever begin
             inode = iin + ileak + pending_charge / STEP;
@@ -258,6 +264,7 @@ module tabrel_channel_model (
             end
             for (int node = 0; node < NODES; node++)
                 v[node] = next[node];
+            over = int_on === 1'b1 && (v[OUTPUT] > window_high || v[OUTPUT] < window_low);
             #(STEP * 1e9);
         end
     end

@@ -14,20 +14,20 @@ module tabrel_model_bench;
     logic       rst_n = 1'b0;
     logic [7:0] gain, osr;
     logic       shunt = 1'b0;
-    logic       d;
+    logic       d, over;
     logic       int_on, rstwe_n, rstp_n, az_n, up, dn, stb;
     logic [7:0] code;
     logic       ready, ovr;
     real        iin;
 
     tabrel_control control (
-        .clk, .rst_n, .gain, .osr, .shunt, .d,
+        .clk, .rst_n, .gain, .osr, .shunt, .d, .over,
         .int_on, .rstwe_n, .rstp_n, .az_n, .up, .dn, .stb,
         .code, .ready, .ovr
     );
 
     tabrel_channel_model channel (
-        .int_on, .rstwe_n, .rstp_n, .az_n, .up, .dn, .stb, .iin, .d
+        .int_on, .rstwe_n, .rstp_n, .az_n, .up, .dn, .stb, .iin, .d, .over
     );
 
     always #250 clk = !clk;

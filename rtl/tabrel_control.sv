@@ -8,6 +8,7 @@ module tabrel_control (
     input  logic [7:0] osr,       // OSR - 1
     input  logic       shunt,
     input  logic       d,         // comparator decision, 1 when vout is below vmid
+    input  logic       over,      // window detector, 1 while vout is outside it; asynchronous
     output logic       int_on,
     output logic       rstwe_n,
     output logic       rstp_n,
@@ -32,6 +33,23 @@ module tabrel_control (
     logic       in_reset;
     logic       strobe_due;       // last cycle of an integration period
     logic       toggle;
+
+    // OVERLOAD
+    // The detector's output is synchronised by two flops, so a sample read here was taken at
+    // the edge before last. It counts for the running conversion only if the integrate switch
+    // has been closed since before that sample. Otherwise it belongs to the conversion that
+    // ended, whose flag is already out, so it flags the running one instead.
+    localparam logic [6:0] HOLD_CYCLES = 7'd72;  // four Rs*Cdl of a 30 kohm, 300 pF electrode
+    logic       over_meta, over_sync;
+    logic       int_last, int_before;            // int_on one and two cycles back
+    logic       tripped;                         // WE held on vref to the end of the conversion
+    logic       carried;                         // the hold before this conversion was short
+    logic       holding;                         // WE held since a trip, until integration resumes
+    logic [6:0] held;                            // cycles of that hold so far, saturating
+
+    wire seen         = over_sync && int_before;
+    wire trip_current = seen && int_last && int_on;
+    wire trip_late    = seen && !(int_last && int_on);
 
     // OSR below 4 gives no conversion
     wire valid_setting = (osr >= 8'd3);
@@ -58,9 +76,11 @@ module tabrel_control (
         end
     end
 
-    wire next_running = start ? valid_setting : running;
-    wire next_shunt   = start ? shunt : shunt_q;
-    wire decide       = running && period_end && (period != 8'd0);
+    wire next_running    = start ? valid_setting : running;
+    wire next_shunt      = start ? shunt : shunt_q;
+    wire decide          = running && period_end && (period != 8'd0);
+    wire integrate_start = running && period_end && (period == 8'd0);
+    wire next_tripped    = !start && (tripped || trip_current);
 
     // RISING-EDGE PHASES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -83,6 +103,14 @@ module tabrel_control (
             code       <= 8'd0;
             ready      <= 1'b0;
             ovr        <= 1'b0;
+            over_meta  <= 1'b0;
+            over_sync  <= 1'b0;
+            int_last   <= 1'b0;
+            int_before <= 1'b0;
+            tripped    <= 1'b0;
+            carried    <= 1'b0;
+            holding    <= 1'b0;
+            held       <= 7'd0;
         end else begin
             gain_q   <= next_gain;
             osr_q    <= next_osr;
@@ -101,13 +129,32 @@ module tabrel_control (
             ready <= conversion_end;
             if (conversion_end) begin
                 code <= count + {7'd0, d};
-                ovr  <= (count + {7'd0, d} == 8'd0) || (count + {7'd0, d} == osr_q);
+                ovr  <= tripped || trip_current || carried;
+            end
+
+            // overload flag and hold
+            over_meta  <= over;
+            over_sync  <= over_meta;
+            int_last   <= int_on;
+            int_before <= int_last;
+            tripped    <= next_tripped;
+            if (start)
+                carried <= 1'b0;
+            else if (trip_late || (integrate_start && holding && held < HOLD_CYCLES))
+                carried <= 1'b1;
+            if (integrate_start) begin
+                holding <= 1'b0;
+            end else if (trip_current && !tripped) begin
+                holding <= 1'b1;
+                held    <= 7'd1;
+            end else if (holding && held != HOLD_CYCLES) begin
+                held <= held + 7'd1;
             end
 
             // switches: the reset holds through a setting without conversion
             in_reset   <= !next_running || next_period == 8'd0;
             int_on     <= next_running && next_period != 8'd0;
-            rstwe_n    <= next_running && next_period != 8'd0;
+            rstwe_n    <= next_running && next_period != 8'd0 && !next_tripped;
             rstp_n     <= next_running && next_period != 8'd0;
             strobe_due <= next_running && next_period != 8'd0 && next_cycle == next_gain;
 

@@ -3,10 +3,11 @@
 .include tabrel_dac.spice
 .include tabrel_bias.spice
 .include tabrel_clkdrv.spice
+.include tabrel_window.spice
 
 .subckt tabrel_channel avdd dvdd vss we vref vmid iref
 + tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
-+ int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i d
++ int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i d over
 
 * SWITCH DRIVERS
 xclkdrv avdd dvdd vss int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i
@@ -22,8 +23,13 @@ xdac avdd vss iref vn we vref up upb dn dnb rstwe rstweb
 * the iref pin is the DAC's cascode gate, so the bias's cascodes take it too
 xbias avdd vss vn ibamp ibcmp iref tabrel_bias
 
+* OVERLOAD WINDOW
+* Placed last, so that a mismatch sample draws every other block as before.
+xwindow avdd dvdd vss vout vmid vn iref int over tabrel_window
+
 * WIRES BETWEEN BLOCKS
 cw_we we vss 15f $ wire, DAC core to integrator caps
 cw_vout vout vss 10f $ wire, integrator to comparator
 cw_bias ibamp vss 10f $ wire
+cw_over over vss 5f $ wire, window to the control
 .ends tabrel_channel

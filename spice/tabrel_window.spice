@@ -3,7 +3,7 @@
 * BIAS
 * Every current is a copy of the 200 nA reference through vn, with the iref pin as cascode gate.
 xmnref pd vcn nref vss sg13_hv_nmos w=2u l=1u                $ cascode of the reference copy
-xmnrefm nref vn vss vss sg13_hv_nmos w=0.57u l=20u           $ 117 nA at tt, a quarter of a bias unit's W/L
+xmnrefm nref vn vss vss sg13_hv_nmos w=0.57u l=20u           $ 106 nA at tt, a quarter of a bias unit's W/L
 xmpd pd pd avdd avdd sg13_hv_pmos w=1u l=10u                 $ diode for the threshold source, long L for output resistance
 
 * THRESHOLDS
@@ -27,7 +27,7 @@ xmh2 outh vout th vss sg13_hv_nmos w=2u l=2u                 $ matches xmh1
 xmhl1 dh dh avdd avdd sg13_hv_pmos w=1u l=2u                 $ mirror load
 xmhl2 outh dh avdd avdd sg13_hv_pmos w=1u l=2u               $ matches xmhl1
 xmhe th int hs vss sg13_hv_nmos w=0.5u l=0.45u               $ enable, closed with the integrate switch
-xmht hs vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 100 nA tail
+xmht hs vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 106 nA tail
 xmhu outh int avdd avdd sg13_hv_pmos w=0.3u l=0.4u           $ holds outh high while disabled
 
 * LOW SIDE
@@ -37,7 +37,7 @@ xml2 outl vlo tl vss sg13_hv_nmos w=2u l=2u                  $ matches xml1
 xmll1 dl dl avdd avdd sg13_hv_pmos w=1u l=2u                 $ mirror load
 xmll2 outl dl avdd avdd sg13_hv_pmos w=1u l=2u               $ matches xmll1
 xmle tl int ls vss sg13_hv_nmos w=0.5u l=0.45u               $ enable, closed with the integrate switch
-xmlt ls vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 100 nA tail
+xmlt ls vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 106 nA tail
 xmlu outl int avdd avdd sg13_hv_pmos w=0.3u l=0.4u           $ holds outl high while disabled
 
 * EITHER SIDE

@@ -10,6 +10,7 @@ module tabrel_bank #(
     input  logic [8*CHANNELS-1:0]   osr,
     input  logic [CHANNELS-1:0]     shunt,
     input  logic [CHANNELS-1:0]     d,
+    input  logic [CHANNELS-1:0]     over,
     output logic [7*CHANNELS-1:0]   phase,    // int_on rstwe_n rstp_n az_n up dn stb, channel 0 last
     output logic [8*CHANNELS-1:0]   code,
     output logic [CHANNELS-1:0]     ready,
@@ -26,6 +27,7 @@ module tabrel_bank #(
             .osr     (osr[8*k +: 8]),
             .shunt   (shunt[k]),
             .d       (d[k]),
+            .over    (over[k]),
             .int_on  (phase[7*k + 6]),
             .rstwe_n (phase[7*k + 5]),
             .rstp_n  (phase[7*k + 4]),

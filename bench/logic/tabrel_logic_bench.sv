@@ -26,20 +26,20 @@ module tabrel_logic_bench;
     logic [7:0] gain = 8'd0;
     logic [7:0] osr = 8'd63;
     logic       shunt = 1'b0;
-    logic       d;
+    logic       d, over;
     logic       int_on, rstwe_n, rstp_n, az_n, up, dn, stb;
     logic [7:0] code;
     logic       ready, ovr;
     real        iin = 0.0;
 
     tabrel_control control (
-        .clk, .rst_n, .gain, .osr, .shunt, .d,
+        .clk, .rst_n, .gain, .osr, .shunt, .d, .over,
         .int_on, .rstwe_n, .rstp_n, .az_n, .up, .dn, .stb,
         .code, .ready, .ovr
     );
 
     tabrel_channel_model channel (
-        .int_on, .rstwe_n, .rstp_n, .az_n, .up, .dn, .stb, .iin, .d
+        .int_on, .rstwe_n, .rstp_n, .az_n, .up, .dn, .stb, .iin, .d, .over
     );
 
     always #250 clk = !clk;
@@ -100,6 +100,66 @@ module tabrel_logic_bench;
     always @(posedge up) pulses++;
     always @(posedge dn) pulses++;
 
+    // OVERLOAD REFERENCE
+    // The detector counts at a rising edge that lies at least one cycle after int_on rose and
+    // two cycles before it falls, and WE is held from two cycles after that edge to the end of
+    // the conversion. A detector sample in the last two cycles flags the next conversion, and
+    // so does a hold shorter than 72 cycles, timed from rstwe_n falling to rstwe_n rising.
+    localparam int HOLD_MINIMUM = 72;
+    bit   int_history[3];          // int_on over the cycles that the last three edges ended
+    bit   over_history[3];         // the detector at those edges
+    bit   expect_flag = 1'b0;      // the conversion in progress must be flagged
+    bit   expect_hold = 1'b0;      // WE must be held from now to the end of the conversion
+    bit   flag_due;                // expected flag of the conversion that ended last
+    real  hold_began = -1.0;
+    int   hold_errors = 0;
+
+    always @(posedge clk) begin
+        if (rst_n !== 1'b1) begin
+            int_history = '{1'b0, 1'b0, 1'b0};
+            over_history = '{1'b0, 1'b0, 1'b0};
+            expect_flag = 1'b0;
+            expect_hold = 1'b0;
+            hold_began = -1.0;
+        end else begin
+            for (int k = 2; k > 0; k--) begin
+                int_history[k] = int_history[k - 1];
+                over_history[k] = over_history[k - 1];
+            end
+            int_history[0] = int_on === 1'b1;
+            over_history[0] = over === 1'b1;
+            if (over_history[2] && int_history[2]) begin
+                expect_flag = 1'b1;
+                if (int_history[1] && int_history[0])
+                    expect_hold = 1'b1;
+            end
+            // half a nanosecond, so that finish() reads flag_due afterwards
+            #0.5;
+            if (ready === 1'b1 && ready_rise == $realtime - 0.5) begin
+                flag_due = expect_flag;
+                expect_flag = 1'b0;
+                expect_hold = 1'b0;
+            end else if (int_on === 1'b1 && rstwe_n !== !expect_hold) begin
+                hold_errors++;
+                check(1'b0, $sformatf("rstwe_n is %b during integration, the reference holds WE: %b",
+                                      rstwe_n, expect_hold));
+            end
+        end
+    end
+
+    // hold length, from rstwe_n falling in an integration to rstwe_n rising
+    always @(negedge rstwe_n) begin
+        #1;
+        if (rst_n === 1'b1 && int_on === 1'b1)
+            hold_began = $realtime - 1.0;
+    end
+
+    always @(posedge rstwe_n) begin
+        if (hold_began >= 0.0 && $realtime - hold_began < HOLD_MINIMUM * PERIOD - 0.5)
+            expect_flag = 1'b1;
+        hold_began = -1.0;
+    end
+
     // RESET STATE WATCH
     bit holding = 1'b0;
     int strays = 0;
@@ -158,8 +218,10 @@ module tabrel_logic_bench;
                             (ready_rise - started) / PERIOD, g * o));
         result = int'(code);
         flag = ovr;
-        check(flag === (result == 0 || result == o - 1),
-              $sformatf("%s: ovr is %b with code %0d at OSR %0d", label, flag, result, o));
+        if (seen)
+            check(flag === flag_due,
+                  $sformatf("%s: ovr is %b, the reference gives %b (code %0d at OSR %0d)", label, flag,
+                            flag_due, result, o));
         started = ready_rise;
     endtask
 
@@ -177,6 +239,10 @@ module tabrel_logic_bench;
         real error = result - target;
         real fine = result - last_decision + channel.residue_codes;
         record(g, o, input_na, result, flag);
+
+        // a flagged code is the reference's business
+        if (flag)
+            return;
         check(error >= -BELOW - slack && error <= ABOVE + slack,
               $sformatf("%s: code %0d at G %0d, OSR %0d, %0.4f nA, ideal %0.3f, off by %0.3f",
                         label, result, g, o, input_na, target, error));
@@ -187,9 +253,6 @@ module tabrel_logic_bench;
                   $sformatf("%s: residue-corrected code %0.4f at G %0d, OSR %0d, %0.4f nA, ideal %0.4f",
                             label, fine, g, o, input_na, target));
 
-        // every code that passes here lies off both ends
-        if (target > BELOW + slack && target + ABOVE + slack < o - 1)
-            check(flag == 1'b0, $sformatf("%s: ovr set at code %0d, ideal %0.3f", label, result, target));
     endtask
 
     task automatic convert(input int g, input int o, input real input_na, input string label);
@@ -243,7 +306,50 @@ module tabrel_logic_bench;
         started = $realtime;
     endtask
 
+    // DOUBLE LAYER
+    // Largest move of the potential across Cdl from its value when the watch began.
+    real cdl_rest, cdl_excursion;
+    bit  watching = 1'b0;
+
+    function automatic real cdl_voltage();
+        return channel.v[channel.WE] - channel.v[channel.SOLUTION];
+    endfunction
+
+    always @(posedge clk)
+        if (watching && (cdl_voltage() - cdl_rest > cdl_excursion || cdl_rest - cdl_voltage() > cdl_excursion))
+            cdl_excursion = cdl_voltage() > cdl_rest ? cdl_voltage() - cdl_rest : cdl_rest - cdl_voltage();
+
+    task automatic report_cdl(input string label);
+        watching = 1'b0;
+        $display("cdl %s %0.2f mV", label, cdl_excursion * 1e3);
+    endtask
+
+    task automatic watch_cdl();
+        cdl_rest = cdl_voltage();
+        cdl_excursion = 0.0;
+        watching = 1'b1;
+    endtask
+
+    // A flag is due where the excess charge alone, (|u| - 1) (OSR - 1) pulses of 100 fC on C1,
+    // passes the window with a quarter in hand, and never at half of full scale or less.
+    task automatic swing(input int g, input int o, input real fraction, input string label);
+        real excess = ((fraction < 0.0 ? -fraction : fraction) - 1.0) * (o - 1) * 0.1;
+        int result;
+        bit flag;
+        restart(g, o, 1'b0, fraction * IREF_NA / g);
+        finish(g, o, label, result, flag);
+        record(g, o, fraction * IREF_NA / g, result, flag);
+        if (excess > 1.25 * 0.35)
+            check(flag == 1'b1, $sformatf("%s: %0.2f of full scale at G %0d, OSR %0d left ovr clear",
+                                          label, fraction, g, o));
+        if (fraction <= 0.5 && fraction >= -0.5)
+            check(flag == 1'b0, $sformatf("%s: %0.2f of full scale at G %0d, OSR %0d set ovr",
+                                          label, fraction, g, o));
+    endtask
+
     // STIMULUS
+    int  sweep[6][2] = '{'{1, 4}, '{1, 16}, '{8, 16}, '{1, 64}, '{64, 16}, '{256, 4}};
+    real swings[11] = '{-1.5, -1.26, -1.0, -0.75, -0.5, 0.0, 0.5, 0.75, 1.0, 1.26, 1.5};
     int  settings[3][2] = '{'{1, 4}, '{1, 256}, '{256, 4}};
     real fractions[5] = '{-1.0, -0.45, 0.0, 0.55, 1.0};
     real steps[8] = '{-150.0, 150.0, -150.0, 190.0, -190.0, 0.0, 100.0, -60.0};
@@ -346,44 +452,56 @@ module tabrel_logic_bench;
         finish(1, 16, "G 1, OSR 16 after shunt", result, flag);
         judge(1, 16, 30.0, result, flag, CARRY, "G 1, OSR 16 after shunt");
 
-        // both ends of the range
-        restart(1, 64, 1'b0, 250.0);
-        repeat (20) @(posedge clk);
-        queue(1, 16, 1'b0);
-        finish(1, 64, "250 nA at G 1, OSR 64", result, flag);
-        record(1, 64, 250.0, result, flag);
-        check(result == 63 && flag == 1'b1,
-              $sformatf("250 nA at G 1, OSR 64 gave code %0d, ovr %b", result, flag));
+        // the swing, against the reference
+        foreach (sweep[s])
+            foreach (swings[f])
+                swing(sweep[s][0], sweep[s][1], swings[f], "swing");
+
+        // overloads, the conversions after them and the double layer meanwhile
+        restart(1, 64, 1'b0, 300.0);
+        watch_cdl();
+        finish(1, 64, "300 nA at G 1, OSR 64", result, flag);
+        report_cdl("300 nA at G 1, OSR 64");
+        record(1, 64, 300.0, result, flag);
+        check(flag == 1'b1, $sformatf("300 nA at G 1, OSR 64 gave code %0d, ovr clear", result));
+        check(cdl_excursion < 0.05, $sformatf("300 nA at G 1, OSR 64 moved Cdl by %0.1f mV",
+                                               cdl_excursion * 1e3));
         iin = 50e-9;
-        finish(1, 16, "50 nA after an overload", result, flag);
-        check(flag == 1'b0, $sformatf("50 nA after an overload: ovr set at code %0d", result));
+        finish(1, 64, "50 nA after an overload", result, flag);
+        judge(1, 64, 50.0, result, flag, CARRY, "50 nA after an overload");
+        finish(1, 64, "50 nA, second after an overload", result, flag);
+        judge(1, 64, 50.0, result, flag, CARRY, "50 nA, second after an overload");
+        check(flag == 1'b0, "50 nA, second after an overload: ovr set");
 
-        restart(1, 64, 1'b0, -250.0);
-        finish(1, 64, "-250 nA at G 1, OSR 64", result, flag);
-        record(1, 64, -250.0, result, flag);
-        check(result == 0 && flag == 1'b1,
-              $sformatf("-250 nA at G 1, OSR 64 gave code %0d, ovr %b", result, flag));
-        iin = -50e-9;
-        finish(1, 64, "-50 nA after an overload", result, flag);
-        check(flag == 1'b0, $sformatf("-50 nA after an overload: ovr set at code %0d", result));
-
-        restart(4, 16, 1'b0, 80.0);
-        finish(4, 16, "80 nA at G 4, OSR 16", result, flag);
-        record(4, 16, 80.0, result, flag);
-        check(result == 15 && flag == 1'b1,
-              $sformatf("80 nA at G 4, OSR 16 gave code %0d, ovr %b", result, flag));
-        iin = 20e-9;
-        finish(4, 16, "20 nA after an overload", result, flag);
-        check(flag == 1'b0, $sformatf("20 nA after an overload: ovr set at code %0d", result));
-
-        restart(4, 16, 1'b0, -80.0);
-        finish(4, 16, "-80 nA at G 4, OSR 16", result, flag);
-        record(4, 16, -80.0, result, flag);
-        check(result == 0 && flag == 1'b1,
-              $sformatf("-80 nA at G 4, OSR 16 gave code %0d, ovr %b", result, flag));
+        restart(4, 16, 1'b0, -75.0);
+        watch_cdl();
+        finish(4, 16, "-300 nA at G 4, OSR 16", result, flag);
+        report_cdl("-300 nA at G 4, OSR 16");
+        record(4, 16, -75.0, result, flag);
+        check(flag == 1'b1, $sformatf("-300 nA at G 4, OSR 16 gave code %0d, ovr clear", result));
+        check(cdl_excursion < 0.05, $sformatf("-300 nA at G 4, OSR 16 moved Cdl by %0.1f mV",
+                                               cdl_excursion * 1e3));
         iin = -20e-9;
         finish(4, 16, "-20 nA after an overload", result, flag);
-        check(flag == 1'b0, $sformatf("-20 nA after an overload: ovr set at code %0d", result));
+        judge(4, 16, -20.0, result, flag, CARRY, "-20 nA after an overload");
+
+        // +300 nA stepped in just after a strobe at G 64
+        restart(64, 16, 1'b0, 0.0);
+        seen = 1'b0;
+        for (int k = 0; k < 64 * 4 && !seen; k++) begin
+            @(negedge clk);
+            #100 seen = stb;
+        end
+        check(seen, "G 64 gave no strobe");
+        @(posedge clk);
+        #300 watch_cdl();
+        iin = 300e-9;
+        finish(64, 16, "300 nA stepped in after a strobe at G 64", result, flag);
+        report_cdl("300 nA stepped in after a strobe at G 64");
+        record(64, 16, 300.0, result, flag);
+        check(flag == 1'b1, $sformatf("300 nA stepped in at G 64 gave code %0d, ovr clear", result));
+        check(cdl_excursion < 0.05 + 300e-9 * channel.rs,
+              $sformatf("300 nA stepped in at G 64 moved Cdl by %0.1f mV", cdl_excursion * 1e3));
 
         // back to back with the input changed at each boundary
         restart(1, 64, 1'b0, steps[0]);

@@ -9,12 +9,13 @@ module tabrel_reset_test;
     logic [7:0] osr = 8'bx;
     logic       shunt = 1'bx;
     logic       d = 1'bx;
+    logic       over = 1'bx;
     logic       int_on, rstwe_n, rstp_n, az_n, up, dn, stb;
     logic [7:0] code;
     logic       ready, ovr;
 
     tabrel_control control (
-        .clk, .rst_n, .gain, .osr, .shunt, .d,
+        .clk, .rst_n, .gain, .osr, .shunt, .d, .over,
         .int_on, .rstwe_n, .rstp_n, .az_n, .up, .dn, .stb,
         .code, .ready, .ovr
     );
@@ -63,6 +64,7 @@ module tabrel_reset_test;
         osr = 8'd3;
         shunt = 1'b0;
         d = 1'b0;
+        over = 1'b0;
         clock_on = 1'b1;
         edges(4, "reset held");
 
@@ -81,10 +83,13 @@ module tabrel_reset_test;
         // reset again in the middle of a conversion
         osr = 8'd7;
         shunt = 1'b0;
-        edges(5, "G 2, OSR 8");
+        edges(3, "G 2, OSR 8");
+        over = 1'b1;
+        edges(2, "G 2, OSR 8, detector tripped");
         #100 rst_n = 1'b0;
         #1 sample("reset asserted during a conversion");
         edges(3, "reset held during a conversion");
+        over = 1'b0;
         rst_n = 1'b1;
         edges(20, "after the second release");
 

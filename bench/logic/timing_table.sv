@@ -9,7 +9,7 @@ module timing_table;
     integer edge_count;
     integer gain_value;
 
-    tabrel_control control (.clk, .rst_n, .gain, .osr, .shunt(1'b0), .d, .int_on, .rstwe_n, .rstp_n,
+    tabrel_control control (.clk, .rst_n, .gain, .osr, .shunt(1'b0), .d, .over(1'b0), .int_on, .rstwe_n, .rstp_n,
                             .az_n, .up, .dn, .stb, .code, .ready, .ovr);
 
     always #250 clk = !clk;

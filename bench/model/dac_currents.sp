@@ -19,7 +19,7 @@ rlow low phase_low 100
 * the same devices here as there.
 .param trim_plus=32 trim_minus=32
 xchannel avdd dvdd 0 we vref_source vmid_source phase_low phase_low phase_low phase_low phase_low phase_low
-+ phase_low d tabrel_rig trimp={trim_plus} trimn={trim_minus}
++ phase_low d over tabrel_rig trimp={trim_plus} trimn={trim_minus}
 cdl we solution 100p
 rct we solution 100meg
 rs solution ce 10k
