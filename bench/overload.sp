@@ -33,7 +33,7 @@ vshunt shunt 0 0
 + v(code1) v(code0) v(we) v(solution)
 
 .control
-tran 10n 41.6u
+tran 10n 41.7u
 meas tran vdvdd find v(dvdd) at=1u
 let threshold = 0.5 * vdvdd
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
