@@ -20,15 +20,19 @@ rhi hi setting_high 100
 rlo lo setting_low 100
 
 * CHANNEL AT 100 nA, OSR 16
-xchannel avdd dvdd 0 we_channel vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c tabrel_rig
+xchannel avdd dvdd 0 we_channel vref_source vmid_source int_c rstwe_c rstp_c az_c up_c dn_c stb_c d_c over_c tabrel_rig
 xelectrode_channel we_channel ce randles iin=100n
 
 * CONTROL AS KIT CELLS
 xcontrol clk rst_n
 + setting_low setting_low setting_low setting_low setting_low setting_low setting_low setting_low
 + setting_high setting_high setting_high setting_high setting_low setting_low setting_low setting_low
-+ setting_low d_c int_c rstwe_c rstp_c az_c up_c dn_c stb_c
++ setting_low d_c over_c int_c rstwe_c rstp_c az_c up_c dn_c stb_c
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 ready ovr dvdd 0 tabrel_control
+
+* The window's string starts from its resting levels, because the operating point of this
+* deck did not converge from zero once the window was in the channel.
+.nodeset v(xchannel.xdut.xwindow.vhi)=1.99 v(xchannel.xdut.xwindow.vlo)=1.31 v(xchannel.xdut.xwindow.pd)=2.4
 
 .save i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(ready)
 
