@@ -94,6 +94,19 @@ let cdl_after_plus_mv = 1e3 * (up_after_plus * (up_after_plus ge down_after_plus
 let cdl_minus_mv = 1e3 * (up_minus * (up_minus ge down_minus) + down_minus * (down_minus gt up_minus))
 let cdl_after_minus_mv = 1e3 * (up_after_minus * (up_after_minus ge down_after_minus) + down_after_minus * (down_after_minus gt up_after_minus))
 print cdl_plus_mv cdl_after_plus_mv cdl_minus_mv cdl_after_minus_mv
+
+* ROW FIGURES
+* A conversion after an overload counts as an error only where it is not flagged; its ideal
+* code at zero input and OSR=16 is 7.5.
+let flags_missed = 2 - flag_plus - flag_minus
+let false_flags = flag_zero_osr4 + flag_150_osr4
+let error_after_plus = abs(code_after_plus - 7.5) * (1 - flag_after_plus)
+let error_after_minus = abs(code_after_minus - 7.5) * (1 - flag_after_minus)
+let after_error_codes = error_after_plus * (error_after_plus ge error_after_minus) + error_after_minus * (error_after_minus gt error_after_plus)
+let cdl_first = cdl_plus_mv * (cdl_plus_mv ge cdl_minus_mv) + cdl_minus_mv * (cdl_minus_mv gt cdl_plus_mv)
+let cdl_second = cdl_after_plus_mv * (cdl_after_plus_mv ge cdl_after_minus_mv) + cdl_after_minus_mv * (cdl_after_minus_mv gt cdl_after_plus_mv)
+let cdl_max_mv = cdl_first * (cdl_first ge cdl_second) + cdl_second * (cdl_second gt cdl_first)
+print flags_missed false_flags after_error_codes cdl_max_mv
 rusage all
 .endc
 .end

@@ -67,6 +67,12 @@ let down_after = abs(low_after - rest_after)
 let cdl_minus_mv = 1e3 * (up_minus * (up_minus ge down_minus) + down_minus * (down_minus gt up_minus))
 let cdl_after_mv = 1e3 * (up_after * (up_after ge down_after) + down_after * (down_after gt up_after))
 print cdl_minus_mv cdl_after_mv
+
+* ROW FIGURES
+let flags_missed = 1 - flag_minus
+let after_error_codes = abs(code_after - 7.5) * (1 - flag_after)
+let cdl_max_mv = cdl_minus_mv * (cdl_minus_mv ge cdl_after_mv) + cdl_after_mv * (cdl_after_mv gt cdl_minus_mv)
+print flags_missed after_error_codes cdl_max_mv
 rusage all
 .endc
 .end
