@@ -378,3 +378,34 @@ time from ``rusage all``.
      - 11,115 / 3,471
      - 75.1 s
      - 1.37 ms (+6%)
+
+The probe was run again on the finished head, with the shorter comparator decision path and
+the window detector in the channel, the three variants side by side once more:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tabrel_dac as
+     - Newton iterations
+     - Accepted / rejected points
+     - Analysis time
+     - Time per iteration
+   * - schematic
+     - 53,812
+     - 11,086 / 3,517
+     - 79.5 s
+     - 1.48 ms
+   * - Magic's extracted netlist
+     - 54,181
+     - 11,277 / 3,560
+     - 115.4 s
+     - 2.13 ms (+44%)
+   * - reduced extracted netlist
+     - 54,286
+     - 11,276 / 3,550
+     - 83.2 s
+     - 1.53 ms (+4%)
+
+With the reduced core the probe took 54,992 iterations before the comparator change and
+54,361 after it (1.1% fewer), and 54,286 with the window detector as well, which adds no
+time points while it does not trip.

@@ -78,7 +78,8 @@ Pins
    * - ovr
      - out
      - dvdd
-     - The last code was 0 or OSR-1
+     - The last conversion was out of range: vout left the window detector's band while
+       integrating, or the hold after an overload before it was shorter than 36 us
    * - avdd, dvdd, vss
      - supply
      -
@@ -124,13 +125,20 @@ rises for one cycle with each new code. The phases against the clock are in
 The codes are set once by trim at 27 C, 3.3 V, G=1 and OSR=256 (``doc/trim.rst``) and held
 over supply and temperature.
 
+Leakage on WE is taken at the vref of use. At ff_hot it is 11.06 pA at 1.2 V, 5.50 pA at
+1.5 V and 2.80 pA at 1.8 V (``blk_leakage``, extracted core), and at tt and ss_cold it stays
+under 0.04 pA over that range. The model takes it at the vref of the deck it is compared
+with.
+
 Results
 -------
 
 Each row of the specification and each own row of the project, with its limit, the figure
 at each corner (and the span over the mismatch samples), the worst margin over all of them,
 and the netlist. "extracted core" means ``tabrel_dac`` extracted from its layout (capacitance
-only) with the other analog blocks as schematics with estimated wire loads. The noise is an
+only) and reduced by ``make extracted`` (parallel strips and resistor segments merged,
+capacitors under 0.1 fF moved to ground except on g, we, vout and x), with the other analog
+blocks, the window detector among them, as schematics with estimated wire loads. The noise is an
 estimate from ``.noise`` in the integrate phase, because ngspice has no periodic noise
 analysis. The logic and flow rows run once, on RTL and on the routed control.
 
@@ -287,15 +295,20 @@ These records run on the model, characterised on the extracted core at tt, and a
 Limits of use
 -------------
 
-- The three conversions after one with ``ovr`` set must be discarded. After a +300 nA conversion the
-  double layer keeps about 1.8 pC, and the next three conversions on transistors read +2, +2
-  and +1 codes off with ``ovr`` low (history bench at tt on the schematic core, an earlier
-  run). The model recovers from overload differently (design review R41).
-- At G from 2 to 32, an input beyond -Iref/G reads code 1 with ``ovr`` low, down to -1.26 of
-  full scale at G=8, because the loop lag lets the fixed first DAC pulse give one decision of 1.
-  This is seen on the model and was not simulated on transistors.
-- At OSR=16 a steady input of 0.75 of full scale read 13 to 15 over back-to-back conversions on
-  the model, so one read OSR-1 and set ``ovr``.
+- ``ovr`` is set by a window detector on vout, enabled while the integrate switch is closed,
+  at about vmid ± 350 mV (±322 mV at ff_hot, ±380 mV at ss_cold, ``blk_window``). Once it trips,
+  WE is held on vref through its reset switch to the end of the conversion, which keeps its
+  length of G·OSR cycles. If that hold was shorter than 36 us (four Rs·Cdl of a 30 kohm, 300 pF
+  electrode), the next conversion is flagged too. A flagged code must be discarded.
+- The flag is certain once the excess charge, about (|u|-1)(OSR-1)·100 fC on 1 pF for an input
+  of u times full scale, passes the window. Between full scale and that bound lies a dead band
+  that narrows as 1/(OSR-1). At OSR=16 the overload rows set the flag at ±1.5 of full scale at
+  G=1 and at -1.26 of full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every
+  corner (overload and overload_gain benches).
+- In those overloads the potential across Cdl moves by at most 5.2 mV, against 22 and 62 mV
+  before the detector. The WE pin still dips across Rs at each conversion start.
+- A reset shorter than 36 us right after an overload clears the hold and does not flag the
+  next conversion.
 - A short ``rst_n`` clears no charge on Cdl.
 - The code moves with the electrode: over Rs of 3 to 30 kohm and Cdl of 30 to 300 pF the model
   moves an OSR=64 code by up to 3 codes.

@@ -343,6 +343,21 @@ with the fix we adopted and the test or run that covers it.
      - low
      - No change. Stated in the datasheet's limits of use, with R34.
      - The history record of ``doc/records.rst``.
+   * - R43
+     - On transistors at tt, -1.26 of full scale at G=8, OSR=16 read code 1 with ``ovr`` low; a
+       zero input at OSR=4 read 3 and set ``ovr``; after a +300 nA conversion the next two read
+       37 and 34 against 31.5 with ``ovr`` low; the potential across Cdl moved 22 mV in that
+       overload and 62 mV at -300 nA, G=4. The flag came from the code, not the circuit.
+     - high
+     - ``ovr`` comes from a continuous-time window detector on vout (``tabrel_window``),
+       enabled while the integrate switch is closed. Once it trips, the control holds WE on
+       vref through the WE reset switch to the end of the conversion, and flags the next
+       conversion too if the hold was shorter than 72 cycles (36 us).
+     - Own rows ``overload_flag``, ``overload_flag_gain``, ``overload_false_flag``,
+       ``overload_next``, ``overload_next_gain``, ``overload_electrode`` and
+       ``overload_electrode_gain`` at every corner; the logic bench (945 checks against an
+       independent reference over G, OSR and the swing); the planted logic fault
+       ``hold_late``.
    * - R44
      - At tt on the extracted core the +Iref trim array spanned -7.5% to +7.3% about code 32
        at 0.234% a step (bit 5 carried 14.9 nA), and the -Iref array -9.2% to +8.9% at
@@ -446,3 +461,51 @@ with the fix we adopted and the test or run that covers it.
      - ``blk_comparator`` at tt, ss_cold and ff_hot (no decision error, the ss_cold memory
        case included, slowest decision 9.5, 10.2 and 9.1 ns); every row of the clean-clone
        run.
+   * - R53
+     - A window near vmid ± 0.8 V sees only the excess charge, about (|u|-1)(OSR-1)·100 fC on
+       1 pF less the lag charge on Cdl. At OSR=16 the model ends 0.55 V from vmid at -1.26 of
+       full scale and 0.56 to 0.75 V at ±300 nA, so such a window never trips.
+     - high
+     - Thresholds I·R from vmid on two rppd resistors (rhigh spread them from 230 to 450 mV
+       over the corners), tripping at +350/-350 mV at tt, ±380 mV at ss_cold and ±322 mV at
+       ff_hot, and from 336 to 351 mV over five samples. The largest in-range swing with a
+       30 kohm, 300 pF electrode at ±200 nA is -184 mV (ff_hot), which leaves 138 mV. The
+       guarantee is a dead band that narrows as 1/(OSR-1), stated in the datasheet.
+     - ``blk_window`` at every corner and five samples; the ``swing`` deck at every corner
+       (no trip, no flag); the overload rows.
+   * - R54
+     - A detector strobed once a period acts every G cycles (128 us at G=256), and WE drifts
+       about 2 mV/us through Cdl once vout has railed, about 240 mV before it acts.
+     - high
+     - The detector is continuous-time, two NMOS pairs of about 50 nA a side with mirror
+       loads, and trips 84 to 93 ns after vout passes its threshold, then two synchroniser
+       cycles. It is enabled by the integrate switch, since vout sits near the trip point
+       during auto-zero.
+     - ``blk_window`` (delay, and no trip in auto-zero, at the enable edge or while disabled);
+       the logic bench's G=64 case with +300 nA stepped in just after a strobe (6.8 mV on the
+       model). The same case on transistors is not built and stands in ``signoff/pending``.
+   * - R55
+     - A strobed latch costs its regeneration at every strobe; two more would add about a
+       third to every channel transient.
+     - medium
+     - No clocked device in the detector. It draws 0.64 uA from avdd while enabled.
+     - The probe of ``doc/cpu_time.rst`` (54,286 iterations with the window against 54,361
+       without, 4% over the schematic's time per iteration); the power row (26.1 uW at tt).
+   * - R56
+     - The WE pin dips about 100 mV across Rs at every conversion start (R29), so a bound on
+       v(we) at the pin fails in normal operation.
+     - medium
+     - WE's excursion is taken across Cdl (v(we) less the solution node) against its value
+       at the end of the reset period.
+     - ``overload_electrode`` (at most 5.2 mV over the corners) and
+       ``overload_electrode_gain`` (at most 1.3 mV).
+   * - R57
+     - Lengthening the reset after an overload would move ``ready`` and break a later array's
+       lockstep.
+     - medium
+     - The hold runs to the end of the conversion, which keeps G·OSR cycles, and a hold under
+       72 cycles flags the next conversion. A reset shorter than 36 us right after an
+       overload clears the hold and does not flag, which the datasheet states.
+     - The logic bench's ``ready`` timing and reference checks; ``overload_next`` and
+       ``overload_next_gain`` (the conversions after an overload read 7 to 10 against 7.5,
+       flagged, except one of 8 at ff_hot after G=8, within 0.5 codes).

@@ -160,3 +160,10 @@ Trim step on the drawn core
    the kit's devices carry another current per micron, so the 16 nA slices carried 14.9 and
    18.2 nA. The slices are now sized by current against the drawn strips (0.68/84 um and
    0.60/134 um, 8.3% of Iref), and the reach and the mean step are rows at every corner.
+
+Power bench with the window detector
+   With the window detector in the channel the power bench's operating point failed
+   ("timestep too small", with rppd warnings during gmin stepping), because the detector's
+   threshold string started from zero. A nodeset on the string's three nodes at their
+   resting levels lets it converge. The power row then read 26.1 uW at tt, of which the
+   detector takes about 2.6 uW.
