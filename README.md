@@ -15,7 +15,8 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
                     │ vout                                       ▲
                     ▼                                            │
               tabrel_comparator ◄── stb ────────────────── tabrel_clkdrv (1.2 V to 3.3 V)
-                    │ d                                          ▲
+              tabrel_window ◄── int                              ▲
+                    │ d, over                                    │
                     └────────────► tabrel_control (SystemVerilog) ┘
                                      clk rst_n gain osr shunt ─► code ready ovr
 
@@ -25,13 +26,14 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 | Block | File | Contents |
 |---|---|---|
 | tabrel_integrator | `spice/tabrel_integrator.spice` | Telescopic-cascode amplifier less its input device, C1 (1 pF cap_cmim), plate switches |
-| tabrel_comparator | `spice/tabrel_comparator.spice` | Preamplifier, strobed regenerative latch, SR output latch on dvdd |
+| tabrel_comparator | `spice/tabrel_comparator.spice` | Preamplifier, strobed regenerative latch, one isolating inverter, latch on dvdd set by PMOS pull-ups |
+| tabrel_window | `spice/tabrel_window.spice` | Continuous-time window detector on vout at about vmid ± 350 mV, enabled while integrating |
 | tabrel_dac | `spice/tabrel_dac.spice`, `layout/tabrel_dac.py` | Drawn core: reference mirrors, ±Iref sources with cascodes, 6-bit trims, steering switches, WE reset switch, amplifier input device, C2 and the auto-zero switch |
 | tabrel_bias | `spice/tabrel_bias.spice` | Cascode mirrors from vn for the integrator and the comparator |
 | tabrel_clkdrv | `spice/tabrel_clkdrv.spice` | Seven level shifters with true and complement outputs, break-before-make delays, reset state while dvdd is absent |
-| tabrel_control | `rtl/tabrel_control.sv` | Phases, decimator, code, ready and ovr |
+| tabrel_control | `rtl/tabrel_control.sv` | Phases, decimator, code, ready, ovr and the WE hold after an overload |
 
-`spice/tabrel_channel.spice` wires the five analog blocks. The phase sequence is in `doc/timing.rst`.
+`spice/tabrel_channel.spice` wires the six analog blocks. The drawn core is simulated from a reduction of Magic's extracted netlist (`make extracted`, `tabrel/reduce.py`): parallel strips and resistor segments merged, capacitors under 0.1 fF moved to ground except those on g, we, vout and x. Each Newton iteration of the channel then costs 4% more than with the schematic core, against 44% with Magic's netlist (`doc/cpu_time.rst`). The phase sequence is in `doc/timing.rst`.
 
 ## Pins
 
@@ -49,7 +51,7 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 | shunt | in | dvdd | Holds the DAC on the shunt for the whole conversion (untrimmable-offset test) |
 | code[7:0] | out | dvdd | Number of decisions of 1 in the last conversion (a 1 when vout is below vmid) |
 | ready | out | dvdd | One-cycle strobe when code is updated |
-| ovr | out | dvdd | The last code was 0 or OSR - 1 |
+| ovr | out | dvdd | The last conversion was out of range: vout left the window while integrating, or a short hold after an overload came before it; WE is held on vref to the end of an overloaded conversion |
 | avdd, dvdd, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, and the one ground of both |
 
 Positive input current flows out of the electrode into `we` and raises the code.
