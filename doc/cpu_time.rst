@@ -409,3 +409,90 @@ the window detector in the channel, the three variants side by side once more:
 With the reduced core the probe took 54,992 iterations before the comparator change and
 54,361 after it (1.1% fewer), and 54,286 with the window detector as well, which adds no
 time points while it does not trip.
+
+Whole sign-off with the reduced core and the overload rows
+-----------------------------------------------------------
+
+The clean-clone ``.ci/run`` of 23 December 2026 on commit 5c539ef, alone on the 8-core machine
+with ``../shared`` beside it and an empty HOME, took 4,386 s (73.1 minutes) in all and ended
+SIGNOFF PASS for both configurations. ``signoff run signoff/tabrel.toml`` spent 4,163 s in its
+spec check and 92 s on its three planted faults, and ``signoff run signoff/tabrel_dac.toml``
+about 40 s. Wall time of each run, from its run folder's command file to its log, with one
+ngspice process a worker:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - 5 samples at tt
+   * - trim (90 min)
+     - 31.8 min
+     - 49.1 min
+     - 31.8 min
+     - 31.1 to 40.5 min
+   * - model (90 min)
+     - 15.2 min
+     - 23.8 min
+     - 15.3 min
+     -
+   * - shunted (60 min)
+     - 8.9 min
+     - 14.2 min
+     - 8.6 min
+     -
+   * - function (60 min)
+     - 7.2 min
+     - 11.7 min
+     - 7.3 min
+     -
+   * - gainmod (60 min)
+     - 6.3 min
+     - 10.3 min
+     - 6.6 min
+     -
+   * - power (60 min)
+     - 17.3 min
+     -
+     -
+     -
+   * - overload, overload_gain (60 min)
+     - 2.7, 2.4 min
+     - 4.4, 4.0 min
+     - 2.7, 2.5 min
+     -
+   * - startup, noise, stability
+     - 1.3, 0.4, 0.1 min
+     - 1.3, 0.7, 0.2 min
+     - 1.1, 0.3, 0.1 min
+     -
+   * - blk_dac
+     - 0.6 min
+     - 1.0 min
+     - 0.6 min
+     - 0.5 to 0.6 min each
+   * - flow (two threads), logic
+     - 1.3, 1.5 min
+     -
+     -
+     -
+
+That is about 490 core-minutes against 630 in the run on commit c413133, although the run now
+holds the window detector and seven more rows. The longest bench against its limit is the trim
+job at ss_cold, 49.1 of 90 minutes (55%). The critical path is still the trim bench: its eight
+jobs start first and hold every worker for 31 to 49 minutes, and the model bench at ss_cold
+(23.8 minutes) runs after them. The 80 minutes set for this run are met; the 60 minutes aimed
+at are not, and ``simulation_time`` stays in ``signoff/pending``.
+
+Against the run on commit c413133 (Magic's netlist), the rows at tt read on the reduced core
+alone, before the other changes of this stage (``signoff sim signoff/tabrel.toml ... --corner
+tt``): shunted 0.366 against 0.364 nA, noise 0.2844 against 0.2844 pA/rtHz, phase margins
+116.57 and 74.82 against 116.6 and 74.78 deg, DC gain 91.54 dB, start-up 26.84 against 26.83
+us, function and gainmod codes unchanged, and at ff_hot shunted 0.478 against 0.476 nA and WE
+leakage 5.509 against 5.500 pA; the power bench needed the tighter charge tolerance
+(``doc/failures.rst``) and then read 22.56 uW. In the closing run, after the reference source,
+trim slices, comparator and window detector changed too, offset_untrimmable reads 0.282 nA at
+tt, gain_modulation -1 code against 0 and function_typical 0.5 against 0.875 codes; those moves
+were not attributed to one change.

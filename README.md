@@ -61,50 +61,61 @@ Positive input current flows out of the electrode into `we` and raises the code.
 The datasheet, `doc/datasheet.rst`, gives every result with its limit, margin and run, the offset and gain before and after trim, and the main curves. The table below is written from the same run by `python3 -m tabrel.datasheet`, from the spec folders that `signoff run` leaves in `build/signoff/`. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only). The integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14`.
 
 <!-- results: written by python3 -m tabrel.datasheet -->
-Figures from the clean-clone .ci/run of 23 December 2026 on commit c413133 (6,150 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,386 s, SIGNOFF PASS for both configurations).
 
 | Row | Limit | tt | ss_cold | ff_hot | 5 samples at tt | Worst margin | Simulated on |
 |---|---|---|---|---|---|---|---|
-| offset_trimmed | ±4 codes | 0.5 | 0.5 | 0.5 |   | 3.5 | transistors, extracted core |
+| offset_trimmed | ±4 codes | 0.5 | -0.5 | 0.5 |   | 3.5 | transistors, extracted core |
 | offset_trimmed_mismatch | ±4 codes |   |   |   | -0.5 to 0.5 | 3.5 | transistors, extracted core |
-| gain_error_trimmed | ±2 % | -0.1307 | 0.915 | 0.3922 |   | 1.085 | transistors, extracted core |
-| gain_error_trimmed_mismatch | ±2 % |   |   |   | 0.3922 to 0.915 | 1.085 | transistors, extracted core |
-| offset_untrimmable | ±1 nA | 0.3641 | 0.3067 | 0.4757 |   | 0.5243 | transistors, extracted core |
-| gain_modulation | ±2 codes | 0 | 0 | 0 |   | 2 | transistors, extracted core |
-| noise | ≤ 1 pA/rtHz | 0.2844 | 0.2755 | 0.2963 |   | 0.7037 | transistors, extracted core |
-| noise_stretch (stretch) | ≤ 0.5 pA/rtHz | 0.2844 | 0.2755 | 0.2963 |   | 0.2037 | transistors, extracted core |
-| power | ≤ 35 uW | 22.56 |   |   |   | 12.44 | transistors, extracted core |
-| function_typical | ±3 codes | 0.875 |   |   |   | 2.125 | transistors, extracted core |
-| function | ±3 codes | 0.875 | 0.875 | 0.875 |   | 2.125 | transistors, extracted core |
-| stability_integrate | ≥ 60 deg | 116.6 | 119.7 | 112.6 |   | 52.6 | transistors, extracted core |
-| stability_autozero | ≥ 60 deg | 74.78 | 75.09 | 75 |   | 14.78 | transistors, extracted core |
-| startup | ≤ 50 us | 26.83 | 27.3 | 27.08 |   | 22.7 | transistors, extracted core |
-| model_agreement | ±2 codes | 0 | -1 | -1 |   | 1 | model against transistors, extracted core |
+| gain_error_trimmed | ±2 % | 0.3922 | 0.3922 | 0.3922 |   | 1.608 | transistors, extracted core |
+| gain_error_trimmed_mismatch | ±2 % |   |   |   | -0.1307 to 0.3922 | 1.608 | transistors, extracted core |
+| offset_untrimmable | ±1 nA | 0.2815 | 0.2234 | 0.3903 |   | 0.6097 | transistors, extracted core |
+| gain_modulation | ±2 codes | -1 | -1 | -1 |   | 1 | transistors, extracted core |
+| noise | ≤ 1 pA/rtHz | 0.285 | 0.2762 | 0.2968 |   | 0.7032 | transistors, extracted core |
+| noise_stretch (stretch) | ≤ 0.5 pA/rtHz | 0.285 | 0.2762 | 0.2968 |   | 0.2032 | transistors, extracted core |
+| power | ≤ 35 uW | 26.44 |   |   |   | 8.562 | transistors, extracted core |
+| function_typical | ±3 codes | 0.5 |   |   |   | 2.5 | transistors, extracted core |
+| function | ±3 codes | 0.5 | 0.875 | 0.875 |   | 2.125 | transistors, extracted core |
+| stability_integrate | ≥ 60 deg | 116.8 | 119.9 | 112.8 |   | 52.78 | transistors, extracted core |
+| stability_autozero | ≥ 60 deg | 74.76 | 75.06 | 74.99 |   | 14.76 | transistors, extracted core |
+| startup | ≤ 50 us | 35.23 | 36.24 | 35.04 |   | 13.76 | transistors, extracted core |
+| model_agreement | ±2 codes | -1 | -1 | -1 |   | 1 | model against transistors, extracted core |
 | logic_bench | ≤ 0 | 0 |   |   |   | 0 | RTL and model |
 | logic_reset | ≤ 0 | 0 |   |   |   | 0 | RTL |
-| flow_setup_slack | ≥ 0 ns | 123.3 |   |   |   | 123.3 | routed control |
-| flow_hold_slack | ≥ 0 ns | 0.1917 |   |   |   | 0.1917 | routed control |
+| flow_setup_slack | ≥ 0 ns | 123.4 |   |   |   | 123.4 | routed control |
+| flow_hold_slack | ≥ 0 ns | 0.1919 |   |   |   | 0.1919 | routed control |
 | flow_drc | ≤ 0 | 0 |   |   |   | 0 | routed control |
 | flow_antenna | ≤ 0 | 0 |   |   |   | 0 | routed control |
-| trim_step_monotonic | ≥ 0 LSB |   |   |   | 0.4678 to 0.9435 | 0.4678 | DAC block, extracted core |
-| dac_imbalance | ±6 % | 0.001917 | 4.028e-05 | 0.02504 |   | 5.975 | DAC block, extracted core |
-| amplifier_dc_gain | ≥ 80 dB | 91.54 | 92.83 | 83.25 |   | 3.255 | transistors, extracted core |
-| amplifier_swing_low | ≥ 0 mV | 141.1 | 137.4 | 146.9 |   | 137.4 | transistors, extracted core |
-| amplifier_swing_high | ≥ 0 mV | 140.5 | 119.9 | 146.3 |   | 119.9 | transistors, extracted core |
-| release_charge | ±0.5 fC | 0.08796 | 0.05199 | 0.1164 |   | 0.3836 | extracted tabrel_dac alone |
+| trim_step_monotonic | ≥ 0 LSB |   |   |   | 0.3874 to 0.9427 | 0.3874 | DAC block, extracted core |
+| dac_imbalance | ±6 % | 0.001904 | 2.19e-05 | 0.02475 |   | 5.975 | DAC block, extracted core |
+| trim_reach_low | ≤ -8 % | -8.319 | -8.25 | -8.257 |   | 0.2498 | transistors, extracted core |
+| trim_reach_high | ≥ 7.75 % | 8.05 | 7.982 | 7.995 |   | 0.2323 | transistors, extracted core |
+| trim_step_mean_high | ≤ 0.275 % | 0.2601 | 0.2614 | 0.2631 |   | 0.01191 | transistors, extracted core |
+| trim_step_mean_low | ≥ 0.225 % | 0.2598 | 0.2577 | 0.258 |   | 0.03265 | transistors, extracted core |
+| amplifier_dc_gain | ≥ 80 dB | 91.5 | 92.78 | 83.18 |   | 3.182 | transistors, extracted core |
+| amplifier_swing_low | ≥ 0 mV | 141.9 | 138.2 | 147.7 |   | 138.2 | transistors, extracted core |
+| amplifier_swing_high | ≥ 0 mV | 141.3 | 118.1 | 147.2 |   | 118.1 | transistors, extracted core |
+| overload_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
+| overload_flag_gain | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
+| overload_false_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
+| overload_next | ≤ 2 codes | 0 | 0 | 0 |   | 2 | transistors, extracted core |
+| overload_next_gain | ≤ 2 codes | 0 | 0 | 0.5 |   | 1.5 | transistors, extracted core |
+| overload_electrode | ≤ 50 mV | 4.788 | 4.586 | 5.119 |   | 44.88 | transistors, extracted core |
+| overload_electrode_gain | ≤ 50 mV | 1.193 | 1.11 | 1.293 |   | 48.71 | transistors, extracted core |
+| release_charge | ±0.5 fC | 0.06939 | 0.1326 | -0.01091 |   | 0.3674 | extracted tabrel_dac alone |
 
 Offset and gain before and after trim:
 
 | Corner or sample | Offset before, model (codes) | Gain error before, model | trim_p, trim_n | Offset after, transistors (codes) | Gain error after, transistors | Model less transistors after trim |
 |---|---|---|---|---|---|---|
-| tt | +0.02 | +0.60% | 34, 34 | +0.5 (-0.46) | -0.13% (+0.05%) | +0.67 nA, +0.04% |
-| ss_cold | -0.01 | +0.67% | 34, 34 | +0.5 (-0.44) | +0.92% (+0.14%) |   |
-| ff_hot | +0.01 | +0.53% | 34, 34 | +0.5 (-0.40) | +0.39% (-0.06%) |   |
-| tt, sample 1 | -0.39 | +0.30% | 35, 32 | +0.5 (-0.50) | +0.39% (-0.09%) | +0.82 nA, +0.06% |
-| tt, sample 2 | +0.37 | +0.31% | 32, 34 | -0.5 (-0.35) | +0.39% (+0.03%) | +0.64 nA, +0.04% |
-| tt, sample 3 | +0.04 | +0.62% | 34, 34 | +0.5 (-0.44) | +0.39% (+0.09%) | +0.64 nA, +0.03% |
-| tt, sample 4 | +0.05 | +0.72% | 34, 34 | -0.5 (-0.34) | +0.39% (+0.13%) | +0.56 nA, +0.06% |
-| tt, sample 5 | +0.26 | +0.71% | 33, 35 | -0.5 (-0.51) | +0.92% (+0.16%) | +0.70 nA, +0.03% |
+| tt | -0.04 | -0.04% | 32, 32 | +0.5 (-0.41) | +0.39% (-0.13%) | +0.59 nA, +0.09% |
+| ss_cold | -0.06 | -0.03% | 32, 32 | -0.5 (-0.45) | +0.39% (-0.12%) |   |
+| ff_hot | -0.05 | -0.04% | 32, 32 | +0.5 (-0.33) | +0.39% (-0.15%) |   |
+| tt, sample 1 | -0.58 | +0.51% | 36, 32 | +0.5 (-0.25) | -0.13% (-0.03%) | +0.49 nA, +0.04% |
+| tt, sample 2 | +0.06 | +0.27% | 33, 33 | -0.5 (-0.36) | +0.39% (-0.10%) | +0.66 nA, +0.11% |
+| tt, sample 3 | -0.04 | -0.02% | 32, 32 | +0.5 (-0.33) | +0.39% (-0.09%) | +0.46 nA, +0.08% |
+| tt, sample 4 | -0.03 | -0.22% | 32, 32 | +0.5 (-0.36) | +0.39% (-0.30%) | +0.51 nA, +0.08% |
+| tt, sample 5 | -0.13 | -0.41% | 31, 31 | -0.5 (-0.34) | -0.13% (-0.23%) | +0.55 nA, +0.26% |
 <!-- end of results -->
 
 The planted faults are `[[fault]]` entries of the two configurations, each run by `signoff run` on a patched copy of the project:
