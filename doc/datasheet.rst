@@ -142,7 +142,7 @@ blocks, the window detector among them, as schematics with estimated wire loads.
 estimate from ``.noise`` in the integrate phase, because ngspice has no periodic noise
 analysis. The logic and flow rows run once, on RTL and on the routed control.
 
-Power at tt is 21.0 µW from avdd and 5.4 µW from dvdd, with the control as kit cells from
+In the clean-clone run on commit 5c539ef, power at tt is 21.0 µW from avdd and 5.4 µW from dvdd, with the control as kit cells from
 Yosys over one conversion; the window detector takes about 2.6 µW of it. The OpenROAD flow's
 own report for the routed control gives 13.4 µW at its fast corner (1.32 V, -40 C), with
 OpenSTA's default switching activity rather than the control's own, so it does not stand for
@@ -620,8 +620,8 @@ Limits of use
   of u times full scale, passes the window. Between full scale and that bound lies a dead band
   that narrows as 1/(OSR-1). At OSR=16 the overload rows set the flag at ±1.5 of full scale at
   G=1 and at -1.26 of full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every
-  corner (overload and overload_gain benches).
-- In those overloads the potential across Cdl moves by at most 5.2 mV, against 22 and 62 mV
+  corner (overload and overload_gain benches in the clean-clone run on commit 5c539ef).
+- In those overloads the potential across Cdl moves by at most 5.1 mV in that run, against 22 and 62 mV
   before the detector. The WE pin still dips across Rs at each conversion start.
 - A reset shorter than 36 us right after an overload clears the hold and does not flag the
   next conversion.
