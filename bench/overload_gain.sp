@@ -30,7 +30,7 @@ vshunt shunt 0 0
 + v(code1) v(code0) v(we) v(solution)
 
 .control
-tran 10n 133.7u
+tran 10n 134.7u
 meas tran vdvdd find v(dvdd) at=1u
 let threshold = 0.5 * vdvdd
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
@@ -38,12 +38,15 @@ let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt thresho
 let flag = v(ovr) gt threshold
 
 * CODE AND FLAG OF EACH CONVERSION
-* ready rises at 69.5 and 133.5 us; each is read 100 ns later.
+* The conversions end at 69.5 and 133.5 us; each is read 100 ns after its ready rises.
+meas tran ready_1 when v(ready)=$&threshold rise=1
 meas tran ready_2 when v(ready)=$&threshold rise=2
-meas tran code_minus find code at=69.6u
-meas tran flag_minus find flag at=69.6u
-meas tran code_after find code at=133.6u
-meas tran flag_after find flag at=133.6u
+let at_1 = ready_1 + 100n
+let at_2 = ready_2 + 100n
+meas tran code_minus find code at=$&at_1
+meas tran flag_minus find flag at=$&at_1
+meas tran code_after find code at=$&at_2
+meas tran flag_after find flag at=$&at_2
 
 * DETECTOR
 * Integration starts at 9.5 us, after eight cycles of reset.

@@ -31,7 +31,7 @@ vshunt shunt 0 0
 .save v(dvdd) v(ready) v(ovr) v(over_c) v(xchannel.xdut.vout) v(xchannel.vmid)
 
 .control
-tran 10n 29.7u
+tran 10n 30.7u
 meas tran vdvdd find v(dvdd) at=1u
 let threshold = 0.5 * vdvdd
 let swing = v(xchannel.xdut.vout) - v(xchannel.vmid)
@@ -55,11 +55,17 @@ end
 print swing_high_mv swing_low_mv
 
 * DETECTOR AND FLAG
-meas tran over_max max v(over_c) from=5.2u to=29.7u
+meas tran over_max max v(over_c) from=5.2u to=29.5u
 let trips = over_max gt threshold
-meas tran flag_1 find v(ovr) at=13.6u
-meas tran flag_2 find v(ovr) at=21.6u
-meas tran flag_3 find v(ovr) at=29.6u
+meas tran ready_1 when v(ready)=$&threshold rise=1
+meas tran ready_2 when v(ready)=$&threshold rise=2
+meas tran ready_3 when v(ready)=$&threshold rise=3
+let at_1 = ready_1 + 100n
+let at_2 = ready_2 + 100n
+let at_3 = ready_3 + 100n
+meas tran flag_1 find v(ovr) at=$&at_1
+meas tran flag_2 find v(ovr) at=$&at_2
+meas tran flag_3 find v(ovr) at=$&at_3
 let flags = (flag_1 gt threshold) + (flag_2 gt threshold) + (flag_3 gt threshold)
 print trips flags
 rusage all
