@@ -45,12 +45,18 @@ meas tran low_2 min swing from=14.05u to=21.5u
 meas tran high_3 max swing from=22.05u to=29.5u
 meas tran low_3 min swing from=22.05u to=29.5u
 let swing_high_mv = 1e3 * high_1
-let swing_low_mv = 1e3 * low_2
-if high_3 gt high_1
+let swing_low_mv = 1e3 * low_1
+if high_2 gt high_1
+  let swing_high_mv = 1e3 * high_2
+end
+if high_3 gt swing_high_mv / 1e3
   let swing_high_mv = 1e3 * high_3
 end
-if low_1 lt low_2
-  let swing_low_mv = 1e3 * low_1
+if low_2 lt low_1
+  let swing_low_mv = 1e3 * low_2
+end
+if low_3 lt swing_low_mv / 1e3
+  let swing_low_mv = 1e3 * low_3
 end
 print swing_high_mv swing_low_mv
 
