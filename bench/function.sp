@@ -4,11 +4,11 @@ Tabrel function: -150, 0 and +150 nA, G=1, OSR=64, trim at mid-scale
 * SEQUENCE
 * Each input starts from 5 us of reset, converts once at OSR=4 and then at OSR=64, which is
 * the conversion that counts. The input changes while the channel is held in reset.
-vrst rst_n 0 pwl(0 0 5.1u 0 5.101u {dvdd} 39.85u {dvdd} 39.851u 0 45.1u 0 45.101u {dvdd}
-+ 79.85u {dvdd} 79.851u 0 85.1u 0 85.101u {dvdd})
-vosr osr_long 0 pwl(0 0 6.5u 0 6.501u {dvdd} 39.85u {dvdd} 39.851u 0 46.5u 0 46.501u {dvdd}
-+ 79.85u {dvdd} 79.851u 0 86.5u 0 86.501u {dvdd})
-ifaradaic solution we pwl(0 -150n 39.85u -150n 39.851u 0 79.85u 0 79.851u 150n)
+vrst rst_n 0 pwl(0 0 5.1u 0 5.101u {dvdd} 40.85u {dvdd} 40.851u 0 46.1u 0 46.101u {dvdd}
++ 81.85u {dvdd} 81.851u 0 87.1u 0 87.101u {dvdd})
+vosr osr_long 0 pwl(0 0 6.5u 0 6.501u {dvdd} 40.85u {dvdd} 40.851u 0 47.5u 0 47.501u {dvdd}
++ 81.85u {dvdd} 81.851u 0 88.5u 0 88.501u {dvdd})
+ifaradaic solution we pwl(0 -150n 40.85u -150n 40.851u 0 81.85u 0 81.851u 150n)
 
 * SETTINGS
 vgain7 gain7 0 0
@@ -33,7 +33,7 @@ vshunt shunt 0 0
 + v(xchannel.xdut.vout) v(we) v(xchannel.vref)
 
 .control
-tran 10n 119.8u
+tran 10n 122.8u
 let threshold = 0.5*v(dvdd)
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
 + +8*(code3 gt threshold)+4*(code2 gt threshold)+2*(code1 gt threshold)+(code0 gt threshold)
@@ -59,8 +59,8 @@ meas tran code_plus find code at=$&at_6
 * WE AGAINST VREF
 * Largest excursions from the first release on, most of them at conversion boundaries.
 let we_error = v(we) - v(xchannel.vref)
-meas tran we_low min we_error from=5u to=119.8u
-meas tran we_high max we_error from=5u to=119.8u
+meas tran we_low min we_error from=5u to=122.8u
+meas tran we_high max we_error from=5u to=122.8u
 let we_dip_mv = -1e3*we_low
 let we_rise_mv = 1e3*we_high
 print we_dip_mv we_rise_mv

@@ -5,10 +5,10 @@ Tabrel gain modulation: G=4 at 37.5 nA against G=1 at 150 nA, OSR=64
 * G=1 at 150 nA first, then G=4 at 37.5 nA. Each starts from 5 us of reset, converts once at
 * OSR=4 and then at OSR=64, which is the conversion that counts. Gain and input change while
 * the channel is held in reset.
-vrst rst_n 0 pwl(0 0 5.1u 0 5.101u {dvdd} 39.85u {dvdd} 39.851u 0 45.1u 0 45.101u {dvdd})
-vosr osr_long 0 pwl(0 0 6.5u 0 6.501u {dvdd} 39.85u {dvdd} 39.851u 0 46.5u 0 46.501u {dvdd})
-vgain gain_four 0 pwl(0 0 39.85u 0 39.851u {dvdd})
-ifaradaic solution we pwl(0 150n 39.85u 150n 39.851u 37.5n)
+vrst rst_n 0 pwl(0 0 5.1u 0 5.101u {dvdd} 40.85u {dvdd} 40.851u 0 46.1u 0 46.101u {dvdd})
+vosr osr_long 0 pwl(0 0 6.5u 0 6.501u {dvdd} 40.85u {dvdd} 40.851u 0 47.5u 0 47.501u {dvdd})
+vgain gain_four 0 pwl(0 0 40.85u 0 40.851u {dvdd})
+ifaradaic solution we pwl(0 150n 40.85u 150n 40.851u 37.5n)
 
 * SETTINGS
 vgain7 gain7 0 0
@@ -33,7 +33,7 @@ vshunt shunt 0 0
 + v(xchannel.xdut.vout) v(we)
 
 .control
-tran 10n 181.8u
+tran 10n 183.8u
 let threshold = 0.5*v(dvdd)
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
 + +8*(code3 gt threshold)+4*(code2 gt threshold)+2*(code1 gt threshold)+(code0 gt threshold)

@@ -41,9 +41,10 @@ xcontrol clk rst_n
 .option chgtol=1e-14
 
 .control
-tran 10n 11u
-* the first whole conversion, 16 periods of 500 ns up to its ready edge
-meas tran window_end when v(ready)=0.6 rise=1
+tran 10n 12u
+* the first whole conversion, 16 periods of 500 ns up to the edge two before its ready
+meas tran ready_first when v(ready)=0.6 rise=1
+let window_end = ready_first - 1u
 let window_start = window_end - 8u
 let analog_power = -i(vavdd)*v(avdd)
 let logic_power = -i(vdvdd)*v(dvdd)

@@ -41,7 +41,7 @@ xcalibrate calibrate 0 cap_cmim w=25.77u l=25.77u
 + PLUS_SHUNT_CURRENT MINUS_SHUNT_CURRENT
 
 .control
-tran 10n 135.8u
+tran 10n 136.8u
 let threshold = 0.5*v(dvdd)
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
 + +8*(code3 gt threshold)+4*(code2 gt threshold)+2*(code1 gt threshold)+(code0 gt threshold)

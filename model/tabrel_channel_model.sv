@@ -44,6 +44,8 @@ module tabrel_channel_model (
     real swing_low   = -0.89;     // vout below vmid where the amplifier saturates
     real window_high = 0.35;      // vout above vmid where the window detector trips
     real window_low  = -0.35;     // vout below vmid where the window detector trips
+    real hold_slew   = 22.2e3;    // V/s, vout away from vmid while WE is held and C1 is in the loop
+    real hold_rail   = 1.34;      // vout from vmid where that drift ends
     int  seed        = 1;
 
     localparam real STEP = 10e-9; // divides the 250 ns half cycle, so edges fall between steps
@@ -96,6 +98,8 @@ module tabrel_channel_model (
         swing_low  = plusarg("swing_low", swing_low);
         window_high = plusarg("window_high", window_high);
         window_low  = plusarg("window_low", window_low);
+        hold_slew   = plusarg("hold_slew", hold_slew);
+        hold_rail   = plusarg("hold_rail", hold_rail);
         seed     = int'(plusarg("seed", seed));
         if (trim_p < 0 || trim_p > 63 || trim_n < 0 || trim_n > 63)
             $fatal(1, "trim codes %0d and %0d are outside 0 to 63", trim_p, trim_n);
@@ -114,6 +118,8 @@ module tabrel_channel_model (
     real rail;                    // the swing end that holds it
     localparam real RAIL_CONDUCTANCE = 1e-3;
     real pending_charge;          // edge charge waiting for the next step
+    logic drifting;               // vout moved by the hold drift
+    real drift_sign;
 
     // Nodal matrix of one switch state, inverted by Gauss-Jordan elimination. A saturated
     // amplifier gives up its transconductance and holds vout at the rail.
@@ -231,6 +237,8 @@ module tabrel_channel_model (
         random_state = 32'h9e3779b9 ^ seed;
         solved_state = 5'bxxxxx;
         saturated = 1'b0;
+        drifting = 1'b0;
+        drift_sign = 1.0;
         rail = 0.0;
         d = 1'b0;
         over = 1'b0;
@@ -252,13 +260,38 @@ module tabrel_channel_model (
             rhs[PLATE]    = c1 * (v[PLATE] - v[WE]) / STEP;
             solve_step();
 
+            // HOLD DRIFT
+            // With WE held on vref and the integrate switch closed, the amplifier runs open
+            // loop and vout moves away from vmid at a constant rate to a rail. The rate and rail
+            // are fitted to the transistor run of bench/overload_g64.sp at tt (vout -22.2 mV/us
+            // from the hold start, flat at -1.34 V from vmid after 35 us). That run went below
+            // vmid only; the drift above vmid is taken as its mirror image.
+            // vout(t) = vout(hold) + sign(vout(hold)) * hold_slew * t, |vout| <= hold_rail
+            if (int_on === 1'b1 && rstwe_n === 1'b0 && rstp_n === 1'b1) begin
+                if (!drifting) begin
+                    drifting = 1'b1;
+                    drift_sign = v[OUTPUT] < 0.0 ? -1.0 : 1.0;
+                end
+                rail = v[OUTPUT] + drift_sign * hold_slew * STEP;
+                if (rail > hold_rail)
+                    rail = hold_rail;
+                if (rail < -hold_rail)
+                    rail = -hold_rail;
+                saturated = 1'b1;
+                solve_step();
+            end else if (drifting) begin
+                drifting = 1'b0;
+                saturated = 1'b0;
+                solve_step();
+            end
+
             // The amplifier saturates where vout passes a swing end, and comes back once its
             // own current would pull vout inside again.
-            if (!saturated && (next[OUTPUT] > swing_high || next[OUTPUT] < swing_low)) begin
+            if (!drifting && !saturated && (next[OUTPUT] > swing_high || next[OUTPUT] < swing_low)) begin
                 saturated = 1'b1;
                 rail = next[OUTPUT] > swing_high ? swing_high : swing_low;
                 solve_step();
-            end else if (saturated && (rail > 0.0) == (-gm * next[GATE] - gm / dc_gain * next[OUTPUT] < 0.0)) begin
+            end else if (!drifting && saturated && (rail > 0.0) == (-gm * next[GATE] - gm / dc_gain * next[OUTPUT] < 0.0)) begin
                 saturated = 1'b0;
                 solve_step();
             end

@@ -40,9 +40,16 @@ module tabrel_model_bench;
     endfunction
 
     // DECISION AT THE END OF THE WINDOW
+    // The next conversion takes its input on the edge that ends the window, where its reset
+    // begins. ready follows two edges later.
     logic last_decision;
+    int   ended = 0;
     always @(negedge int_on)
-        last_decision = d;
+        if (rst_n === 1'b1) begin
+            last_decision = d;
+            ended++;
+            iin = input_of(ended) * 1e-9;
+        end
 
     int finished = 0;
     initial begin
@@ -64,9 +71,7 @@ module tabrel_model_bench;
         #1250 osr = 8'(osr_setting - 1);
     end
 
-    // The next conversion takes its input on the edge where ready rises and its reset begins.
     always @(posedge ready) begin
-        iin = input_of(finished + 1) * 1e-9;
         #1;
         $display("conversion %0d code %0d fine %.5f ovr %0d input_na %.4f", finished, code,
                  real'(code) - real'(last_decision) + channel.residue_codes, ovr, input_of(finished));

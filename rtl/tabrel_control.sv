@@ -36,9 +36,9 @@ module tabrel_control (
 
     // OVERLOAD
     // The detector's output is synchronised by two flops, so a sample read here was taken at
-    // the edge before last. It counts for the running conversion only if the integrate switch
-    // has been closed since before that sample. Otherwise it belongs to the conversion that
-    // ended, whose flag is already out, so it flags the running one instead.
+    // the edge before last. A sample counts only if the integrate switch was closed in the
+    // cycle that it ended. The last two samples of a conversion arrive after it ended, so code,
+    // ready and ovr are published two edges after the end, with those samples folded in.
     localparam logic [6:0] HOLD_CYCLES = 7'd72;  // four Rs*Cdl of a 30 kohm, 300 pF electrode
     logic       over_meta, over_sync;
     logic       int_last, int_before;            // int_on one and two cycles back
@@ -47,9 +47,16 @@ module tabrel_control (
     logic       holding;                         // WE held since a trip, until integration resumes
     logic [6:0] held;                            // cycles of that hold so far, saturating
 
+    // RESULT WAITING FOR ITS LAST SAMPLES
+    logic [1:0] ending;                          // conversion ended one and two edges back
+    logic [7:0] result;
+    logic       result_ovr;
+    logic       ended_held;                      // the ended conversion already holds WE
+
     wire seen         = over_sync && int_before;
     wire trip_current = seen && int_last && int_on;
-    wire trip_late    = seen && !(int_last && int_on);
+    wire late         = seen && !(int_last && int_on);
+    wire trip_late    = late && !ended_held;
 
     // OSR below 4 gives no conversion
     wire valid_setting = (osr >= 8'd3);
@@ -103,6 +110,10 @@ module tabrel_control (
             code       <= 8'd0;
             ready      <= 1'b0;
             ovr        <= 1'b0;
+            ending     <= 2'b00;
+            result     <= 8'd0;
+            result_ovr <= 1'b0;
+            ended_held <= 1'b0;
             over_meta  <= 1'b0;
             over_sync  <= 1'b0;
             int_last   <= 1'b0;
@@ -126,10 +137,20 @@ module tabrel_control (
             if (decide && !conversion_end)
                 count <= count + {7'd0, d};
 
-            ready <= conversion_end;
+            // publication two edges after the end
+            ending <= {ending[0], conversion_end};
             if (conversion_end) begin
-                code <= count + {7'd0, d};
-                ovr  <= tripped || trip_current || carried;
+                result     <= count + {7'd0, d};
+                result_ovr <= tripped || trip_current || carried;
+                ended_held <= tripped || trip_current;
+            end else if (trip_late) begin
+                result_ovr <= 1'b1;
+                ended_held <= 1'b1;
+            end
+            ready <= ending[1];
+            if (ending[1]) begin
+                code <= result;
+                ovr  <= result_ovr || late;
             end
 
             // overload flag and hold
@@ -138,13 +159,16 @@ module tabrel_control (
             int_last   <= int_on;
             int_before <= int_last;
             tripped    <= next_tripped;
+            // A late trip starts its hold like any other. Once integration has resumed, that
+            // hold is shorter than the rule at any length, so the running conversion is flagged.
             if (start)
                 carried <= 1'b0;
-            else if (trip_late || (integrate_start && holding && held < HOLD_CYCLES))
+            else if ((integrate_start && ((holding && held < HOLD_CYCLES) || trip_late))
+                     || (trip_late && int_on))
                 carried <= 1'b1;
             if (integrate_start) begin
                 holding <= 1'b0;
-            end else if (trip_current && !tripped) begin
+            end else if ((trip_current && !tripped) || (trip_late && !int_on)) begin
                 holding <= 1'b1;
                 held    <= 7'd1;
             end else if (holding && held != HOLD_CYCLES) begin

@@ -101,63 +101,71 @@ module tabrel_logic_bench;
     always @(posedge dn) pulses++;
 
     // OVERLOAD REFERENCE
-    // The detector counts at a rising edge that lies at least one cycle after int_on rose and
-    // two cycles before it falls, and WE is held from two cycles after that edge to the end of
-    // the conversion. A detector sample in the last two cycles flags the next conversion, and
-    // so does a hold shorter than 72 cycles, timed from rstwe_n falling to rstwe_n rising.
+    // Taken from the model's vout at each of its steps. An integration is flagged where vout
+    // left the window at any step while int_on was high. The control sees that step at the
+    // next rising edge and holds WE from two edges after it to the end of the conversion. The
+    // next conversion is flagged where integration resumes less than 72 cycles after the hold
+    // began, a hold that would begin after integration resumed included.
     localparam int HOLD_MINIMUM = 72;
-    bit   int_history[3];          // int_on over the cycles that the last three edges ended
-    bit   over_history[3];         // the detector at those edges
-    bit   expect_flag = 1'b0;      // the conversion in progress must be flagged
-    bit   expect_hold = 1'b0;      // WE must be held from now to the end of the conversion
-    bit   flag_due;                // expected flag of the conversion that ended last
-    real  hold_began = -1.0;
-    int   hold_errors = 0;
+    bit   window_tripped = 1'b0;   // vout left the window in the running integration
+    real  hold_began = 0.0;        // where WE must be held from
+    bit   carried_due = 1'b0;      // the hold before the running integration was short
+    bit   flag_ended = 1'b0;       // reference flag of the integration that ended last
+    bit   flag_due;                // reference flag of the conversion whose ready rose last
+    real  integration_began = -1.0;
+    real  integration_ended = -1.0;
 
-    always @(posedge clk) begin
-        if (rst_n !== 1'b1) begin
-            int_history = '{1'b0, 1'b0, 1'b0};
-            over_history = '{1'b0, 1'b0, 1'b0};
-            expect_flag = 1'b0;
-            expect_hold = 1'b0;
-            hold_began = -1.0;
-        end else begin
-            for (int k = 2; k > 0; k--) begin
-                int_history[k] = int_history[k - 1];
-                over_history[k] = over_history[k - 1];
+    function automatic real next_edge(input real time_ns);
+        return ($floor((time_ns - 0.5 * PERIOD) / PERIOD) + 1.0) * PERIOD + 0.5 * PERIOD;
+    endfunction
+
+    function automatic bit outside();
+        return channel.v[channel.OUTPUT] > channel.window_high
+               || channel.v[channel.OUTPUT] < channel.window_low;
+    endfunction
+
+    // two nanoseconds after each model step
+    initial begin
+        #7;
+        forever begin
+            if (rst_n === 1'b1 && int_on === 1'b1 && !window_tripped && outside()) begin
+                window_tripped = 1'b1;
+                hold_began = next_edge($realtime) + 2.0 * PERIOD;
             end
-            int_history[0] = int_on === 1'b1;
-            over_history[0] = over === 1'b1;
-            if (over_history[2] && int_history[2]) begin
-                expect_flag = 1'b1;
-                if (int_history[1] && int_history[0])
-                    expect_hold = 1'b1;
-            end
-            // half a nanosecond, so that finish() reads flag_due afterwards
-            #0.5;
-            if (ready === 1'b1 && ready_rise == $realtime - 0.5) begin
-                flag_due = expect_flag;
-                expect_flag = 1'b0;
-                expect_hold = 1'b0;
-            end else if (int_on === 1'b1 && rstwe_n !== !expect_hold) begin
-                hold_errors++;
-                check(1'b0, $sformatf("rstwe_n is %b during integration, the reference holds WE: %b",
-                                      rstwe_n, expect_hold));
-            end
+            #10;
         end
     end
 
-    // hold length, from rstwe_n falling in an integration to rstwe_n rising
-    always @(negedge rstwe_n) begin
-        #1;
-        if (rst_n === 1'b1 && int_on === 1'b1)
-            hold_began = $realtime - 1.0;
+    always @(negedge rst_n) begin
+        window_tripped = 1'b0;
+        carried_due = 1'b0;
+        flag_ended = 1'b0;
+        integration_began = -1.0;
     end
 
-    always @(posedge rstwe_n) begin
-        if (hold_began >= 0.0 && $realtime - hold_began < HOLD_MINIMUM * PERIOD - 0.5)
-            expect_flag = 1'b1;
-        hold_began = -1.0;
+    always @(posedge int_on)
+        if (rst_n === 1'b1) begin
+            carried_due = window_tripped && $realtime - hold_began < HOLD_MINIMUM * PERIOD - 0.5;
+            window_tripped = 1'b0;
+            integration_began = $realtime;
+        end
+
+    always @(negedge int_on)
+        if (rst_n === 1'b1) begin
+            flag_ended = window_tripped || carried_due;
+            integration_ended = $realtime;
+        end
+
+    always @(posedge ready)
+        flag_due = flag_ended;
+
+    // WE hold, at every rising edge of an integration
+    always @(posedge clk) begin
+        #0.5;
+        if (rst_n === 1'b1 && int_on === 1'b1)
+            check(rstwe_n === !(window_tripped && $realtime >= hold_began),
+                  $sformatf("rstwe_n is %b during integration, the reference holds WE: %b",
+                            rstwe_n, window_tripped && $realtime >= hold_began));
     end
 
     // RESET STATE WATCH
@@ -202,27 +210,43 @@ module tabrel_logic_bench;
         shunt = s;
     endtask
 
-    // Waits for ready, which must rise G*OSR cycles after the conversion started, and returns
-    // 1 ns after that edge with the code and flag.
+    // Waits for the edge that ends the running conversion, G*OSR cycles after it started, and
+    // returns 1 ns after it. The next conversion starts on that edge.
+    real ending = -1.0;
+    task automatic await_end(input int g, input int o);
+        ending = started + g * o * PERIOD;
+        if ($realtime < ending + 1.0)
+            #(ending + 1.0 - $realtime);
+    endtask
+
+    // Waits for ready, which must rise two edges after the conversion ended, and returns 1 ns
+    // after that edge with the code and flag.
+    localparam int LATENCY = 2;
     task automatic finish(input int g, input int o, input string label, output int result,
                           output bit flag);
         bit seen = 1'b0;
-        for (int k = 0; k < g * o + 2 && !seen; k++) begin
+        if (ending != started + g * o * PERIOD)
+            await_end(g, o);
+        for (int k = 0; k < LATENCY + 2 && !seen; k++) begin
             @(posedge clk);
             #1 seen = ready;
         end
-        check(seen, $sformatf("%s: no ready within %0d cycles", label, g * o + 2));
-        if (seen)
-            check(ready_rise - started == g * o * PERIOD,
+        check(seen, $sformatf("%s: no ready within %0d cycles of the end", label, LATENCY + 2));
+        if (seen) begin
+            check(ready_rise - started == (g * o + LATENCY) * PERIOD,
                   $sformatf("%s: ready came %0.1f cycles after the start, not %0d", label,
-                            (ready_rise - started) / PERIOD, g * o));
+                            (ready_rise - started) / PERIOD, g * o + LATENCY));
+            check(integration_ended == ending,
+                  $sformatf("%s: int_on fell %0.1f cycles before ready, not %0d", label,
+                            (ready_rise - integration_ended) / PERIOD, LATENCY));
+        end
         result = int'(code);
         flag = ovr;
         if (seen)
             check(flag === flag_due,
                   $sformatf("%s: ovr is %b, the reference gives %b (code %0d at OSR %0d)", label, flag,
                             flag_due, result, o));
-        started = ready_rise;
+        started = ending;
     endtask
 
     // One line a conversion, compared between simulators
@@ -421,11 +445,12 @@ module tabrel_logic_bench;
         pulses_then = pulses;
         repeat (20) @(posedge clk);
         queue(1, 64, 1'b0);
-        finish(1, 64, "shunted conversion", result, flag);
+        await_end(1, 64);
         check(pulses == pulses_then && up === 1'b0 && dn === 1'b0,
               $sformatf("shunted conversion: %0d DAC pulses", pulses - pulses_then));
         iin = 120e-9;
         pulses_then = pulses;
+        finish(1, 64, "shunted conversion", result, flag);
         finish(1, 64, "conversion after the shunted one", result, flag);
         judge(1, 64, 120.0, result, flag, 0.0, "conversion after the shunted one");
         check(pulses > pulses_then, "conversion after the shunted one: no DAC pulse");
@@ -447,8 +472,9 @@ module tabrel_logic_bench;
         pulses_then = pulses;
         repeat (5) @(posedge clk);
         queue(1, 16, 1'b0);
-        finish(1, 16, "shunted G 1, OSR 16", result, flag);
+        await_end(1, 16);
         check(pulses == pulses_then, $sformatf("shunted G 1, OSR 16: %0d DAC pulses", pulses - pulses_then));
+        finish(1, 16, "shunted G 1, OSR 16", result, flag);
         finish(1, 16, "G 1, OSR 16 after shunt", result, flag);
         judge(1, 16, 30.0, result, flag, CARRY, "G 1, OSR 16 after shunt");
 
@@ -460,13 +486,14 @@ module tabrel_logic_bench;
         // overloads, the conversions after them and the double layer meanwhile
         restart(1, 64, 1'b0, 300.0);
         watch_cdl();
-        finish(1, 64, "300 nA at G 1, OSR 64", result, flag);
+        await_end(1, 64);
         report_cdl("300 nA at G 1, OSR 64");
+        iin = 50e-9;
+        finish(1, 64, "300 nA at G 1, OSR 64", result, flag);
         record(1, 64, 300.0, result, flag);
         check(flag == 1'b1, $sformatf("300 nA at G 1, OSR 64 gave code %0d, ovr clear", result));
         check(cdl_excursion < 0.05, $sformatf("300 nA at G 1, OSR 64 moved Cdl by %0.1f mV",
                                                cdl_excursion * 1e3));
-        iin = 50e-9;
         finish(1, 64, "50 nA after an overload", result, flag);
         judge(1, 64, 50.0, result, flag, CARRY, "50 nA after an overload");
         finish(1, 64, "50 nA, second after an overload", result, flag);
@@ -475,13 +502,14 @@ module tabrel_logic_bench;
 
         restart(4, 16, 1'b0, -75.0);
         watch_cdl();
-        finish(4, 16, "-300 nA at G 4, OSR 16", result, flag);
+        await_end(4, 16);
         report_cdl("-300 nA at G 4, OSR 16");
+        iin = -20e-9;
+        finish(4, 16, "-300 nA at G 4, OSR 16", result, flag);
         record(4, 16, -75.0, result, flag);
         check(flag == 1'b1, $sformatf("-300 nA at G 4, OSR 16 gave code %0d, ovr clear", result));
         check(cdl_excursion < 0.05, $sformatf("-300 nA at G 4, OSR 16 moved Cdl by %0.1f mV",
                                                cdl_excursion * 1e3));
-        iin = -20e-9;
         finish(4, 16, "-20 nA after an overload", result, flag);
         judge(4, 16, -20.0, result, flag, CARRY, "-20 nA after an overload");
 
@@ -496,27 +524,75 @@ module tabrel_logic_bench;
         @(posedge clk);
         #300 watch_cdl();
         iin = 300e-9;
-        finish(64, 16, "300 nA stepped in after a strobe at G 64", result, flag);
+        await_end(64, 16);
         report_cdl("300 nA stepped in after a strobe at G 64");
+        finish(64, 16, "300 nA stepped in after a strobe at G 64", result, flag);
         record(64, 16, 300.0, result, flag);
         check(flag == 1'b1, $sformatf("300 nA stepped in at G 64 gave code %0d, ovr clear", result));
         check(cdl_excursion < 0.05 + 300e-9 * channel.rs,
               $sformatf("300 nA stepped in at G 64 moved Cdl by %0.1f mV", cdl_excursion * 1e3));
 
+        // 3x full scale at G 1, OSR 4, then zero input, against the reference alone. The
+        // model's vout leaves the window just after the integrate switch opens here.
+        restart(1, 4, 1'b0, -600.0);
+        finish(1, 4, "-600 nA at G 1, OSR 4", result, flag);
+        record(1, 4, -600.0, result, flag);
+        await_end(1, 4);
+        iin = 0.0;
+        finish(1, 4, "-600 nA at G 1, OSR 4, second", result, flag);
+        record(1, 4, -600.0, result, flag);
+        finish(1, 4, "zero input after -600 nA at G 1, OSR 4", result, flag);
+        record(1, 4, 0.0, result, flag);
+
+        // A trip in each of the last three cycles flags its own conversion. Through the
+        // electrode's 1 us time constant, 8 uA stepped in on the edge that opens the cycle
+        // takes vout out of the window 0.25 to 0.35 us later. G 128 resumes
+        // integration more than 72 cycles after the hold, so the conversion after it is clear.
+        for (int late = 3; late >= 1; late--) begin
+            restart(128, 4, 1'b0, 0.0);
+            #((128 * 4 - late) * PERIOD - 1.0) iin = 8e-6;
+            await_end(128, 4);
+            iin = 0.0;
+            finish(128, 4, $sformatf("trip in cycle %0d from the end at G 128", late), result, flag);
+            record(128, 4, 8000.0, result, flag);
+            check(flag == 1'b1, $sformatf("trip in cycle %0d from the end at G 128 left ovr clear", late));
+            finish(128, 4, $sformatf("zero input after a trip in cycle %0d from the end", late), result, flag);
+            judge(128, 4, 0.0, result, flag, CARRY,
+                  $sformatf("zero input after a trip in cycle %0d from the end", late));
+            check(flag == 1'b0, $sformatf("zero input after a trip in cycle %0d from the end: ovr set", late));
+        end
+
+        // +300 nA ten cycles into integration at G 64, OSR 4; WE is held for the rest of the
+        // conversion, far longer than 72 cycles, so the zero-input conversion after it is clear
+        restart(64, 4, 1'b0, 0.0);
+        finish(64, 4, "zero input before 300 nA at G 64, OSR 4", result, flag);
+        judge(64, 4, 0.0, result, flag, 0.0, "zero input before 300 nA at G 64, OSR 4");
+        #((64 + 10) * PERIOD - LATENCY * PERIOD - 1.0) iin = 300e-9;
+        await_end(64, 4);
+        iin = 0.0;
+        finish(64, 4, "300 nA ten cycles into integration at G 64, OSR 4", result, flag);
+        record(64, 4, 300.0, result, flag);
+        check(flag == 1'b1, $sformatf("300 nA at G 64, OSR 4 gave code %0d, ovr clear", result));
+        finish(64, 4, "zero input after a long hold at G 64, OSR 4", result, flag);
+        judge(64, 4, 0.0, result, flag, CARRY, "zero input after a long hold at G 64, OSR 4");
+        check(flag == 1'b0, "zero input after a long hold at G 64, OSR 4: ovr set");
+
         // back to back with the input changed at each boundary
         restart(1, 64, 1'b0, steps[0]);
         foreach (steps[k]) begin
-            finish(1, 64, "back to back at G 1, OSR 64", result, flag);
+            await_end(1, 64);
             if (k + 1 < $size(steps))
                 iin = steps[k + 1] * 1e-9;
+            finish(1, 64, "back to back at G 1, OSR 64", result, flag);
             judge(1, 64, steps[k], result, flag, k == 0 ? 0.0 : CARRY, "back to back at G 1, OSR 64");
         end
 
         restart(4, 16, 1'b0, steps[0] / 4.0);
         foreach (steps[k]) begin
-            finish(4, 16, "back to back at G 4, OSR 16", result, flag);
+            await_end(4, 16);
             if (k + 1 < $size(steps))
                 iin = steps[k + 1] / 4.0 * 1e-9;
+            finish(4, 16, "back to back at G 4, OSR 16", result, flag);
             judge(4, 16, steps[k] / 4.0, result, flag, k == 0 ? 0.0 : CARRY, "back to back at G 4, OSR 16");
         end
 
