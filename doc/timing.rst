@@ -11,8 +11,11 @@ and its decision steers the DAC pulse of the next period.
 The tables list the switch states just after each edge of one conversion at OSR=4 that
 follows another directly. A 1 means the switch is closed, or the strobe, pulse or ``ready``
 is asserted. Decisions alternate in the bench, so that both pulse signs show. Cycle 0 is the
-reset period's first cycle, and ``ready`` marks the previous conversion's code. The tables
-are written by ``make timing``.
+reset period's first cycle. The previous conversion's code, ``ready`` and ``ovr`` are
+published on the second rising edge after its window closed, because the window detector's
+last two samples of that window pass its two-flop synchroniser only by then. ``ready`` is
+high for one cycle and rises every G*OSR cycles in a run of conversions, as before, but
+two cycles after the edge that ends the conversion. The tables are written by ``make timing``.
 
 G=1
 ---

@@ -215,8 +215,11 @@ module tabrel_logic_bench;
     real ending = -1.0;
     task automatic await_end(input int g, input int o);
         ending = started + g * o * PERIOD;
-        if ($realtime < ending + 1.0)
-            #(ending + 1.0 - $realtime);
+        if ($realtime < ending + 1.0) begin
+            while ($realtime < ending)
+                @(posedge clk);
+            #1;
+        end
     endtask
 
     // Waits for ready, which must rise two edges after the conversion ended, and returns 1 ns
@@ -550,7 +553,8 @@ module tabrel_logic_bench;
         // integration more than 72 cycles after the hold, so the conversion after it is clear.
         for (int late = 3; late >= 1; late--) begin
             restart(128, 4, 1'b0, 0.0);
-            #((128 * 4 - late) * PERIOD - 1.0) iin = 8e-6;
+            repeat (128 * 4 - late - 1) @(posedge clk);
+            #(PERIOD - 1.0) iin = 8e-6;
             await_end(128, 4);
             iin = 0.0;
             finish(128, 4, $sformatf("trip in cycle %0d from the end at G 128", late), result, flag);

@@ -36,8 +36,9 @@ module timing_table;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
 
-        // the first conversion starts from the long reset, so the table shows the second one
-        @(posedge ready);
+        // the first conversion starts from the long reset, so the table shows the second one,
+        // from the edge where the first one's window closes
+        @(negedge int_on);
         #200;
         repeat (gain_value * 4 + 1) begin
             #20 row("rise");
