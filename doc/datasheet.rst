@@ -74,7 +74,7 @@ Pins
    * - ready
      - out
      - dvdd
-     - One-cycle strobe when code is updated
+     - One-cycle strobe when code and ovr are updated, two cycles after the conversion ends
    * - ovr
      - out
      - dvdd
@@ -118,8 +118,10 @@ The ideal code is (OSR-1)/2·(1 + G·Iin/Iref), from 0 to OSR-1, so one LSB is
 the reset: we goes to vref, C1's plate to vmid, and the amplifier auto-zeroes. Integration
 then runs for G·(OSR-1) cycles, with one comparator decision at the end of each group of G
 cycles and one DAC pulse in the first cycle of the next group. Conversions run back to back
-from the release of ``rst_n``. Settings are taken at the start of a conversion, and ``ready``
-rises for one cycle with each new code. The phases against the clock are in
+from the release of ``rst_n``. Settings are taken at the start of a conversion. ``code``,
+``ovr`` and ``ready`` are published on the second rising edge after the conversion ends,
+so that the window detector's last samples count for it, and ``ready`` rises for one cycle
+every G·OSR cycles. A ``rst_n`` in those two cycles discards the code. The phases against the clock are in
 ``doc/timing.rst``.
 
 The codes are set once by trim at 27 C, 3.3 V, G=1 and OSR=256 (``doc/trim.rst``) and held
@@ -614,8 +616,10 @@ Limits of use
 - ``ovr`` is set by a window detector on vout, enabled while the integrate switch is closed,
   at about vmid ± 350 mV (±322 mV at ff_hot, ±380 mV at ss_cold, ``blk_window``). Once it trips,
   WE is held on vref through its reset switch to the end of the conversion, which keeps its
-  length of G·OSR cycles. If that hold was shorter than 36 us (four Rs·Cdl of a 30 kohm, 300 pF
-  electrode), the next conversion is flagged too. A flagged code must be discarded.
+  length of G·OSR cycles. A trip in the last cycles of a conversion flags that conversion and
+  holds WE through the next reset period. If the hold, counted from the trip to the edge where
+  integration resumes, was shorter than 36 us (four Rs·Cdl of a 30 kohm, 300 pF electrode),
+  the next conversion is flagged too, and only then. A flagged code must be discarded.
 - The flag is certain once the excess charge, about (|u|-1)(OSR-1)·100 fC on 1 pF for an input
   of u times full scale, passes the window. Between full scale and that bound lies a dead band
   that narrows as 1/(OSR-1). At OSR=16 the overload rows set the flag at ±1.5 of full scale at

@@ -19,6 +19,7 @@ BLOCKS = {
     "leakage": ("bench/block/leakage.sp", ("leak_we_1v2_pa", "leak_we_1v5_pa", "leak_we_1v8_pa")),
     "comparator": ("bench/block/comparator_offset.sp", ("offset_mv",)),
     "noise": ("bench/noise.sp", ("density_1k_pa",)),
+    "window": ("bench/block/window.sp", ("trip_high_mv", "trip_low_mv")),
 }
 
 # Electrode of every bench, and the model's estimates of the amplifier's own capacitances.
@@ -170,7 +171,23 @@ def model_parameters(table, c1, blocks, vref=VREF_V):
         parameters["voffset"] = blocks["comparator"]["offset_mv"] * 1e-3
     if "noise" in blocks:
         parameters["noise"] = blocks["noise"]["density_1k_pa"] * 1e-12
+    if "window" in blocks:
+        parameters["window_high"], parameters["window_low"] = window_trips(blocks["window"])
     return parameters
+
+
+def window_trips(figures):
+    """The window detector's trip points in V from vmid, above and below it."""
+    trips = []
+    for name in ("trip_high_mv", "trip_low_mv"):
+        value = figures.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"window: {name} {value!r} is not a number")
+        trips.append(value * 1e-3)
+    high, low = trips
+    if not low < 0 < high:
+        raise BenchError(f"window: the trip points {high:+.4f} V and {low:+.4f} V do not lie either side of vmid")
+    return high, low
 
 
 def characterise(root, header, netlist, pdk_root, folder, blocks):

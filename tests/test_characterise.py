@@ -140,6 +140,26 @@ def test_swing_from_the_saturation_margins():
     assert parameters["dc_gain"] == pytest.approx(10 ** (91.5 / 20))
 
 
+def test_window_trips_from_the_block_run():
+    blocks = {"window": {"trip_high_mv": 362.4, "trip_low_mv": -341.7}}
+    parameters = characterise.model_parameters(dac_table(TABLE), 1e-12, blocks)
+    assert parameters["window_high"] == pytest.approx(0.3624)
+    assert parameters["window_low"] == pytest.approx(-0.3417)
+    assert "window_high" not in characterise.model_parameters(dac_table(TABLE), 1e-12, {})
+
+
+@pytest.mark.parametrize("figures, says", [
+    ({"trip_high_mv": 350.0}, "trip_low_mv None is not a number"),
+    ({"trip_high_mv": math.nan, "trip_low_mv": -350.0}, "trip_high_mv nan is not a number"),
+    ({"trip_high_mv": "350", "trip_low_mv": -350.0}, "not a number"),
+    ({"trip_high_mv": -341.7, "trip_low_mv": 362.4}, "either side of vmid"),
+    ({"trip_high_mv": 350.0, "trip_low_mv": 20.0}, "either side of vmid"),
+])
+def test_missing_garbled_or_swapped_window_trips_are_refused(figures, says):
+    with pytest.raises(BenchError, match=says):
+        characterise.window_trips(figures)
+
+
 # MODEL RUNS
 def test_conversion_lines():
     text = ("conversion 0 code 2 fine 1.50144 ovr 0 input_na 0.0000\n"

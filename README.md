@@ -50,7 +50,7 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 | osr[7:0] | in | dvdd | OSR - 1; OSR below 4 gives no code |
 | shunt | in | dvdd | Holds the DAC on the shunt for the whole conversion (untrimmable-offset test) |
 | code[7:0] | out | dvdd | Number of decisions of 1 in the last conversion (a 1 when vout is below vmid) |
-| ready | out | dvdd | One-cycle strobe when code is updated |
+| ready | out | dvdd | One-cycle strobe when code and ovr are updated, two cycles after the conversion ends |
 | ovr | out | dvdd | The last conversion was out of range: vout left the window while integrating, or a short hold after an overload came before it; WE is held on vref to the end of an overloaded conversion |
 | avdd, dvdd, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, and the one ground of both |
 
