@@ -85,7 +85,7 @@ meas tran drift_20 find vout at=$&at_20
 meas tran drift_40 find vout at=$&at_40
 meas tran drift_60 find vout at=$&at_60
 meas tran drift_85 find vout at=$&at_85
-meas tran vout_end_mv find vout at=261.4u
+meas tran vout_end find vout at=261.4u
 meas tran vout_max max vout from=170.5u to=261.5u
 meas tran vout_min min vout from=170.5u to=261.5u
 wrdata drift.txt vout v(rstwe_c) v(int_c) v(over_c)

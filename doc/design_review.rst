@@ -509,3 +509,37 @@ with the fix we adopted and the test or run that covers it.
      - The logic bench's ``ready`` timing and reference checks; ``overload_next`` and
        ``overload_next_gain`` (the conversions after an overload read 7 to 10 against 7.5,
        flagged, except one of 8 at ff_hot after G=8, within 0.5 codes).
+   * - R58
+     - The window detector reaches the control through two flops and ``ovr`` was latched at
+       the conversion's end, so a trip in its last two cycles flagged the next conversion and
+       started no hold. At -600 nA (3x full scale), G=1 and OSR=4, two conversions in a row
+       read code 1 with ``ovr`` low, and the zero-input conversion after them was not flagged
+       either (transistor run at tt, reduced extracted core, trim 32/32).
+     - high
+     - ``code``, ``ready`` and ``ovr`` are published on the second rising edge after the
+       conversion ends, and the two samples that arrive in between fold into the conversion
+       that ended. Such a late trip starts the WE hold, and the 72-cycle rule then decides the
+       next conversion. ``ready`` stays a one-cycle strobe every G·OSR cycles, and every
+       analog phase keeps its edges (``doc/timing.rst``).
+     - The logic bench at 421c81d (33,399 checks, 0 failures in Icarus and Verilator): its
+       reference is taken from the model's vout, and trips stepped into each of the last
+       three cycles at G=128, OSR=4 flag their own conversion and leave the next clear. The
+       ``ready`` latency of two cycles and its G·OSR spacing are checked at every conversion.
+       ``function`` at tt on 9fe3074 (0.5 codes). The overload decks of the G=1 case are
+       not yet moved to the later ``ready`` and were not run.
+   * - R59
+     - Samples from the last cycles of a conversion that already held WE set the carry-over
+       flag whatever the hold's length. At G=64, OSR=4 with +300 nA stepped in ten cycles
+       into integration and 0 nA from the next conversion on, WE was held 238 cycles, vout
+       drifted to 1.34 V below vmid, and the next zero-input conversion read 2 with ``ovr``
+       set although the window never tripped in it (``overload_g64`` at tt on 1cfd021). The
+       model's amplifier relaxed toward vmid during a hold, so the logic bench could not show
+       it.
+     - medium
+     - A late sample of a conversion that already holds WE flags nothing further, so only a
+       hold shorter than 72 cycles flags the next conversion. The model now drives vout away
+       from vmid at 22.2 mV/us while WE is held with the integrate switch closed, up to
+       1.34 V from vmid, as fitted to the same transistor run.
+     - ``overload_g64`` at tt on 9fe3074 (overloaded conversion flagged, the next one clear
+       with code 2, 0.5 codes from 1.5, cdl_max_mv 3.38); the logic bench's G=64, OSR=4 case
+       at 421c81d. The bench has no row yet.

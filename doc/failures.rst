@@ -167,3 +167,20 @@ Power bench with the window detector
    threshold string started from zero. A nodeset on the string's three nodes at their
    resting levels lets it converge. The power row then read 26.1 uW at tt, of which the
    detector takes about 2.6 uW.
+
+Overload flag of the wrong conversion
+   ``ovr`` was latched on the edge that ends a conversion, while the window detector's
+   output takes two synchroniser flops to reach the control. A trip in the last two cycles
+   therefore flagged the next conversion, and in a transistor run at -600 nA, G=1 and OSR=4
+   two overloaded conversions read code 1 unflagged. The control now publishes ``code``,
+   ``ready`` and ``ovr`` two edges after the end with those samples included. Every deck
+   that reads a code at a fixed time or ends its transient just after the last ``ready``
+   had to move by 1 us.
+
+Carry-over after a long hold
+   With WE held on vref and the integrate switch closed, the amplifier runs open loop. In
+   ``overload_g64`` at tt (commit 1cfd021) vout moved at -22 mV/us from the hold's start and
+   stopped 1.34 V below vmid, outside the window, so the held conversion's last samples set
+   the carry-over flag and the next zero-input conversion was flagged after a 238-cycle
+   hold. Such samples no longer flag the next conversion, and the model follows the same
+   drift, where it had relaxed toward vmid and hidden the case from the logic bench.
