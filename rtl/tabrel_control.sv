@@ -44,8 +44,8 @@ module tabrel_control (
     logic       int_last, int_before;            // int_on one and two cycles back
     logic       tripped;                         // WE held on vref to the end of the conversion
     logic       carried;                         // the hold before this conversion was short
-    logic       holding;                         // WE held since a trip, until integration resumes
-    logic [6:0] held;                            // cycles of that hold so far, saturating
+    logic       holding;                         // a hold has begun since the reset
+    logic [6:0] held;                            // cycles since the last hold began, saturating
 
     // RESULT WAITING FOR ITS LAST SAMPLES
     logic [1:0] ending;                          // conversion ended one and two edges back
@@ -159,16 +159,17 @@ module tabrel_control (
             int_last   <= int_on;
             int_before <= int_last;
             tripped    <= next_tripped;
-            // A late trip starts its hold like any other. Once integration has resumed, that
-            // hold is shorter than the rule at any length, so the running conversion is flagged.
+            // Every conversion whose integration resumes less than 72 cycles after the last
+            // hold began is flagged, however many conversions fit in between, because Cdl has
+            // not settled there. A late trip starts its hold like any other. Once integration
+            // has resumed, that hold is shorter than the rule at any length, so the running
+            // conversion is flagged.
             if (start)
                 carried <= 1'b0;
             else if ((integrate_start && ((holding && held < HOLD_CYCLES) || trip_late))
                      || (trip_late && int_on))
                 carried <= 1'b1;
-            if (integrate_start) begin
-                holding <= 1'b0;
-            end else if ((trip_current && !tripped) || (trip_late && !int_on)) begin
+            if ((trip_current && !tripped) || trip_late) begin
                 holding <= 1'b1;
                 held    <= 7'd1;
             end else if (holding && held != HOLD_CYCLES) begin

@@ -104,11 +104,12 @@ module tabrel_logic_bench;
     // Taken from the model's vout at each of its steps. An integration is flagged where vout
     // left the window at any step while int_on was high. The control sees that step at the
     // next rising edge and holds WE from two edges after it to the end of the conversion. The
-    // next conversion is flagged where integration resumes less than 72 cycles after the hold
-    // began, a hold that would begin after integration resumed included.
+    // conversions after it are flagged wherever integration resumes less than 72 cycles after
+    // the last hold began, a hold that would begin after integration resumed included.
     localparam int HOLD_MINIMUM = 72;
     bit   window_tripped = 1'b0;   // vout left the window in the running integration
     real  hold_began = 0.0;        // where WE must be held from
+    bit   hold_seen = 1'b0;        // a hold has begun since the reset
     bit   carried_due = 1'b0;      // the hold before the running integration was short
     bit   flag_ended = 1'b0;       // reference flag of the integration that ended last
     bit   flag_due;                // reference flag of the conversion whose ready rose last
@@ -130,6 +131,7 @@ module tabrel_logic_bench;
         forever begin
             if (rst_n === 1'b1 && int_on === 1'b1 && !window_tripped && outside()) begin
                 window_tripped = 1'b1;
+                hold_seen = 1'b1;
                 hold_began = next_edge($realtime) + 2.0 * PERIOD;
             end
             #10;
@@ -138,6 +140,7 @@ module tabrel_logic_bench;
 
     always @(negedge rst_n) begin
         window_tripped = 1'b0;
+        hold_seen = 1'b0;
         carried_due = 1'b0;
         flag_ended = 1'b0;
         integration_began = -1.0;
@@ -145,7 +148,7 @@ module tabrel_logic_bench;
 
     always @(posedge int_on)
         if (rst_n === 1'b1) begin
-            carried_due = window_tripped && $realtime - hold_began < HOLD_MINIMUM * PERIOD - 0.5;
+            carried_due = hold_seen && $realtime - hold_began < HOLD_MINIMUM * PERIOD - 0.5;
             window_tripped = 1'b0;
             integration_began = $realtime;
         end
