@@ -11,7 +11,7 @@
 
 * SWITCH DRIVERS
 xclkdrv avdd dvdd vss int_i rstwe_ni rstp_ni az_ni up_i dn_i stb_i
-+ int intb rstwe rstweb rstp rstpb az azb up upb dn dnb stb stbb tabrel_clkdrv
++ int intb rstwe_drive rstweb_drive rstp rstpb az azb up upb dn dnb stb stbb tabrel_clkdrv
 
 * INTEGRATOR AND COMPARATOR
 xintegrator avdd vss we vmid vout ibamp x rstp rstpb int intb tabrel_integrator
@@ -25,7 +25,8 @@ xbias avdd vss vn ibamp ibcmp iref tabrel_bias
 
 * OVERLOAD WINDOW
 * Placed last, so that a mismatch sample draws every other block as before.
-xwindow avdd dvdd vss vout vmid vn iref int over tabrel_window
+* The window's clamp latch sits between the clock driver and the WE reset switch.
+xwindow avdd dvdd vss vout vmid vn iref int over rstwe_drive rstweb_drive rstwe rstweb tabrel_window
 
 * WIRES BETWEEN BLOCKS
 cw_we we vss 15f $ wire, DAC core to integrator caps

@@ -1,4 +1,4 @@
-.subckt tabrel_window avdd dvdd vss vout vmid vn vcn int over
+.subckt tabrel_window avdd dvdd vss vout vmid vn vcn int over rstwe_in rstweb_in rstwe rstweb
 
 * BIAS
 * Every current is a copy of the 200 nA reference through vn, with the iref pin as cascode gate.
@@ -52,6 +52,37 @@ xmop overb trip dvdd dvdd sg13_hv_pmos w=1u l=0.4u           $ wide, its gate dr
 xmon overb trip vss vss sg13_hv_nmos w=0.3u l=0.45u          $ minimum size
 xmlp over overb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u        $ output inverter, drives one kit buffer
 xmln over overb vss vss sg13_lv_nmos w=0.4u l=0.13u          $ output inverter
+
+* CLAMP LATCH
+* A trip closes the WE reset switch at once, ahead of the synchroniser, and the latch holds
+* it closed until the integrate switch opens. qn = not(int and (trip or q)), so int low
+* resets it and nothing inside moves at an enable edge without a trip. Its threshold on trip
+* sits above that of the dvdd inverter, so a glitch too small to reach over cannot set it.
+xmci qn int avdd avdd sg13_hv_pmos w=0.3u l=0.4u             $ reset while int is low, minimum size
+xmct qp trip avdd avdd sg13_hv_pmos w=0.3u l=0.4u            $ hold path, minimum size
+xmcq qn q qp avdd sg13_hv_pmos w=0.3u l=0.4u                 $ hold path, minimum size
+xmcs qn trip qs vss sg13_hv_nmos w=0.3u l=0.45u              $ set, minimum size
+xmck qn q qs vss sg13_hv_nmos w=0.3u l=0.45u                 $ keeps the set state, minimum size
+xmce qs int vss vss sg13_hv_nmos w=0.3u l=0.45u              $ at the bottom, so qs stays at vss while enabled
+xmqp q qn avdd avdd sg13_hv_pmos w=0.3u l=0.4u               $ latch inverter, minimum size
+xmqn q qn vss vss sg13_hv_nmos w=0.3u l=0.45u                $ latch inverter, minimum size
+
+* WE SWITCH GATES
+* The switch is closed while rstwe_in or q is high. Both gates go through two stages, so the
+* order of their edges and the break-before-make of the clock driver stay as they were. The
+* static input of each first stage sits next to the rail, so that its inner node never moves.
+xmwp1 wp q avdd avdd sg13_hv_pmos w=0.6u l=0.4u               $ NOR, series PMOS at twice the width
+xmwp2 wn rstwe_in wp avdd sg13_hv_pmos w=0.6u l=0.4u          $ NOR, series PMOS at twice the width
+xmwn1 wn rstwe_in vss vss sg13_hv_nmos w=0.3u l=0.45u         $ NOR, minimum size
+xmwn2 wn q vss vss sg13_hv_nmos w=0.3u l=0.45u                $ NOR, minimum size
+xmop1 bn rstweb_in avdd avdd sg13_hv_pmos w=0.3u l=0.4u       $ NAND, minimum size
+xmop2 bn qn avdd avdd sg13_hv_pmos w=0.3u l=0.4u              $ NAND, minimum size
+xmon1 bn rstweb_in bs vss sg13_hv_nmos w=0.6u l=0.45u         $ NAND, series NMOS at twice the width
+xmon2 bs qn vss vss sg13_hv_nmos w=0.6u l=0.45u               $ NAND, series NMOS at twice the width
+xmgp rstwe wn avdd avdd sg13_hv_pmos w=1.2u l=0.4u            $ NMOS switch gate, the clock driver's output size
+xmgn rstwe wn vss vss sg13_hv_nmos w=0.6u l=0.45u             $ NMOS switch gate, the clock driver's output size
+xmgbp rstweb bn avdd avdd sg13_hv_pmos w=1.2u l=0.4u          $ PMOS switch gate, the clock driver's output size
+xmgbn rstweb bn vss vss sg13_hv_nmos w=0.6u l=0.45u           $ PMOS switch gate, the clock driver's output size
 
 * WIRES
 cwvhi vhi vss 5f                                             $ wire
