@@ -145,7 +145,9 @@ print false_clamps
 meas tran trip_enable_1 max v(xdut.trip) from=3u to=10u
 meas tran trip_enable_2 max v(xdut.trip) from=150u to=155u
 meas tran trip_enable_3 max v(xdut.trip) from=168u to=173u
-let enable_trip_mv = 1e3 * max(trip_enable_1, max(trip_enable_2, trip_enable_3))
+let trip_enable_12 = trip_enable_1 * (trip_enable_1 ge trip_enable_2) + trip_enable_2 * (trip_enable_2 gt trip_enable_1)
+let trip_enable = trip_enable_12 * (trip_enable_12 ge trip_enable_3) + trip_enable_3 * (trip_enable_3 gt trip_enable_12)
+let enable_trip_mv = 1e3 * trip_enable
 print enable_trip_mv
 
 * delay from a step 100 mV beyond the window to both gates closed, and release after int
