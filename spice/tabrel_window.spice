@@ -84,6 +84,13 @@ xmgn rstwe wn vss vss sg13_hv_nmos w=0.6u l=0.45u             $ NMOS switch gate
 xmgbp rstweb bn avdd avdd sg13_hv_pmos w=1.2u l=0.4u          $ PMOS switch gate, the clock driver's output size
 xmgbn rstweb bn vss vss sg13_hv_nmos w=0.6u l=0.45u           $ PMOS switch gate, the clock driver's output size
 
+* TAIL STEERING
+* While disabled the tails draw from avdd instead of stopping, so they stay saturated and the
+* enable edges move no channel charge onto vn, the DAC's reference gate. Placed after the
+* other devices, so that the window's mismatch draws stay as they were.
+xmhk hs int avdd avdd sg13_hv_pmos w=0.3u l=0.4u             $ high tail while disabled, minimum size
+xmlk ls int avdd avdd sg13_hv_pmos w=0.3u l=0.4u             $ low tail while disabled, minimum size
+
 * WIRES
 cwvhi vhi vss 5f                                             $ wire
 cwvlo vlo vss 5f                                             $ wire

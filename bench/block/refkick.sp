@@ -72,16 +72,23 @@ let vn_fall_mv = 1e3 * (vn_fall_high * (abs(vn_fall_high) ge abs(vn_fall_low)) +
 let vp_rise_mv = 1e3 * (vp_rise_high * (abs(vp_rise_high) ge abs(vp_rise_low)) + vp_rise_low * (abs(vp_rise_low) gt abs(vp_rise_high)))
 print vn_rise_mv vn_fall_mv vp_rise_mv
 
-* settled within a tenth of the step
-let settle_rise_level = abs(vn_rise_mv) * 1e-4
-let settle_fall_level = abs(vn_fall_mv) * 1e-4
-let adv_rise = abs(dvn_rise)
-let adv_fall = abs(dvn_fall)
-meas tran vn_rise_settled when adv_rise=$&settle_rise_level cross=last from=5u to=15u
-meas tran vn_fall_settled when adv_fall=$&settle_fall_level cross=last from=15u to=25u
-let vn_rise_settle_us = 1e6 * (vn_rise_settled - 5u)
-let vn_fall_settle_us = 1e6 * (vn_fall_settled - 15u)
-print vn_rise_settle_us vn_fall_settle_us
+* settling, as the step left 0.5, 1, 2 and 4 us after the rising edge
+meas tran vn_at_05 find dvn_rise at=5.5u
+meas tran vn_at_1 find dvn_rise at=6u
+meas tran vn_at_2 find dvn_rise at=7u
+meas tran vn_at_4 find dvn_rise at=9u
+let vn_05_uv = 1e6 * vn_at_05
+let vn_1_uv = 1e6 * vn_at_1
+let vn_2_uv = 1e6 * vn_at_2
+let vn_4_uv = 1e6 * vn_at_4
+print vn_05_uv vn_1_uv vn_2_uv vn_4_uv
+let near_peak = vn_rise_mv * 0.9e-3
+let half_step = vn_rise_mv * 0.5e-3
+meas tran vn_peak_at when dvn_rise=$&near_peak cross=1 from=5u to=15u
+meas tran vn_rise_half when dvn_rise=$&half_step cross=last from=5u to=15u
+let vn_peak_us = 1e6 * (vn_peak_at - 5u)
+let vn_half_us = 1e6 * (vn_rise_half - 5u)
+print vn_peak_us vn_half_us
 
 * DAC CURRENT AT THE EDGES
 let dsink_rise = i(vwe) - sink_rise_rest
@@ -98,6 +105,21 @@ let sink_rise_na = 1e9 * (sink_rise_high * (abs(sink_rise_high) ge abs(sink_rise
 let source_rise_na = 1e9 * (source_rise_high * (abs(source_rise_high) ge abs(source_rise_low)) + source_rise_low * (abs(source_rise_low) gt abs(source_rise_high)))
 let sink_fall_na = 1e9 * (sink_fall_high * (abs(sink_fall_high) ge abs(sink_fall_low)) + sink_fall_low * (abs(sink_fall_low) gt abs(sink_fall_high)))
 print sink_rise_na source_rise_na sink_fall_na
+meas tran int_rise when v(int)=1.65 rise=1 td=5u
+meas tran sink_at_05 avg dsink_rise from=5.45u to=5.55u
+meas tran sink_at_1 avg dsink_rise from=5.95u to=6.05u
+meas tran sink_at_2 avg dsink_rise from=6.95u to=7.05u
+meas tran sink_at_4 avg dsink_rise from=8.95u to=9.05u
+meas tran source_at_05 avg dsource_rise from=5.45u to=5.55u
+meas tran source_at_2 avg dsource_rise from=6.95u to=7.05u
+let int_delay_ns = 1e9 * (int_rise - 5u)
+let sink_05_pa = 1e12 * sink_at_05
+let sink_1_pa = 1e12 * sink_at_1
+let sink_2_pa = 1e12 * sink_at_2
+let sink_4_pa = 1e12 * sink_at_4
+let source_05_pa = 1e12 * source_at_05
+let source_2_pa = 1e12 * source_at_2
+print int_delay_ns sink_05_pa sink_1_pa sink_2_pa sink_4_pa source_05_pa source_2_pa
 
 * charge error in the first 0.5 us cycle and over the 10 us after each edge, the current
 * sensed through 100 ohm at we, so the first 10 ns carry the wire's own charge
