@@ -509,3 +509,32 @@ with the fix we adopted and the test or run that covers it.
      - The logic bench's ``ready`` timing and reference checks; ``overload_next`` and
        ``overload_next_gain`` (the conversions after an overload read 7 to 10 against 7.5,
        flagged, except one of 8 at ff_hot after G=8, within 0.5 codes).
+   * - R60
+     - At +5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl rose by about
+       55 mV before WE was held on vref, because the trip reached the WE reset switch only
+       through the synchroniser and the control (1 to 1.5 us), while 5 uA moves 100 pF by
+       50 mV a microsecond. ``overload_clamp`` at tt on 70c8ac3 read 56.5 mV at +5 uA and
+       57.0 mV at -5 uA.
+     - medium
+     - A static latch on avdd in ``tabrel_window``, set by the window's trip and reset while
+       int is low, closes the WE reset switch together with the clock driver's rstwe. Each
+       switch gate passes through one gate and one inverter of the clock driver's output
+       size, so the order of the two edges and the break-before-make are kept. No node of the
+       latch moves at an enable edge without a trip, and it draws no standing current. The
+       control keeps the synchronised trip for ``ovr`` and the hold.
+     - ``blk_window`` at tt, ss_cold and ff_hot on 19dee64 (no missed, dropped, stuck or false
+       clamp; clamp 80 to 89 ns after a step 100 mV beyond the window); ``blk_weswitch`` at
+       tt; ``overload_clamp`` at tt, ss_cold and ff_hot (at most 17.9 mV, both conversions
+       flagged); ``overload`` at tt; the probe's Newton iterations.
+   * - R64
+     - The window's enable switches sit between the input pairs and tails whose gate is vn,
+       the DAC's reference gate. While disabled the tails' drains fell to vss, so each int
+       edge moved their channel charge onto vn: +2.34 mV as int closed and -1.74 mV as it
+       opened, half gone after 1.3 us. The sink was 2.15 nA (1.1%) off 0.5 us after the edge,
+       and over the next 10 us the sink delivered 7.1 fC and the source 6.3 fC more than at
+       rest, about 7% of the 100 fC of one cycle (``blk_refkick`` at tt on 0932a9a).
+     - low
+     - While disabled, each tail draws from avdd through a minimum PMOS gated by int, so it
+       stays saturated. The detector then draws 0.66 uA while disabled, against 0.43 uA.
+     - ``blk_refkick`` at tt on 19dee64 (-0.21 and +0.24 mV on vn, +0.85 fC from the sink and
+       +0.74 fC from the source per edge); ``blk_window`` at every corner.

@@ -167,3 +167,20 @@ Power bench with the window detector
    threshold string started from zero. A nodeset on the string's three nodes at their
    resting levels lets it converge. The power row then read 26.1 uW at tt, of which the
    detector takes about 2.6 uW.
+
+Slow clamp at large overloads
+   With the hold taken from the synchronised trip, WE stayed free for 1 to 1.5 us after the
+   window tripped. At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl then
+   moved 56.5 and 57.0 mV from its value at rest (``signoff sim signoff/tabrel.toml
+   overload_clamp --corner tt`` on 70c8ac3). A latch in the window detector now closes the WE
+   reset switch as the window trips, and releases it when int opens. The same deck reads 8.6
+   and 17.4 mV. What is left comes before the trip, since vout needs 270 ns (+5 uA) and
+   450 ns (-5 uA) after int closes to leave the window.
+
+Window enable kick on vn
+   The window's tails share vn with the DAC, and with their drains at vss while disabled
+   each int edge put 2.3 mV onto vn, which took the DAC sources about 1% off for a
+   microsecond and about 7 fC from each per edge (``blk_refkick`` at tt on 0932a9a). The
+   same kick moved the window's own thresholds, so ``string_high_mv`` taken 5 us after the
+   enable read 345.4 mV, against 344.3 mV once the kick was gone. The tails now draw from
+   avdd while disabled, which leaves 0.2 mV and under 1 fC per edge.

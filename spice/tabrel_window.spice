@@ -56,7 +56,7 @@ xmln over overb vss vss sg13_lv_nmos w=0.4u l=0.13u          $ output inverter
 * CLAMP LATCH
 * A trip closes the WE reset switch at once, ahead of the synchroniser, and the latch holds
 * it closed until the integrate switch opens. qn = not(int and (trip or q)), so int low
-* resets it and nothing inside moves at an enable edge without a trip. Its threshold on trip
+* resets it and an enable edge without a trip leaves qn and q where they are. Its threshold on trip
 * sits above that of the dvdd inverter, so a glitch too small to reach over cannot set it.
 xmci qn int avdd avdd sg13_hv_pmos w=0.3u l=0.4u             $ reset while int is low, minimum size
 xmct qp trip avdd avdd sg13_hv_pmos w=0.3u l=0.4u            $ hold path, minimum size
@@ -75,10 +75,10 @@ xmwp1 wp q avdd avdd sg13_hv_pmos w=0.6u l=0.4u               $ NOR, series PMOS
 xmwp2 wn rstwe_in wp avdd sg13_hv_pmos w=0.6u l=0.4u          $ NOR, series PMOS at twice the width
 xmwn1 wn rstwe_in vss vss sg13_hv_nmos w=0.3u l=0.45u         $ NOR, minimum size
 xmwn2 wn q vss vss sg13_hv_nmos w=0.3u l=0.45u                $ NOR, minimum size
-xmop1 bn rstweb_in avdd avdd sg13_hv_pmos w=0.3u l=0.4u       $ NAND, minimum size
-xmop2 bn qn avdd avdd sg13_hv_pmos w=0.3u l=0.4u              $ NAND, minimum size
-xmon1 bn rstweb_in bs vss sg13_hv_nmos w=0.6u l=0.45u         $ NAND, series NMOS at twice the width
-xmon2 bs qn vss vss sg13_hv_nmos w=0.6u l=0.45u               $ NAND, series NMOS at twice the width
+xmsp1 bn rstweb_in avdd avdd sg13_hv_pmos w=0.3u l=0.4u       $ NAND, minimum size
+xmsp2 bn qn avdd avdd sg13_hv_pmos w=0.3u l=0.4u              $ NAND, minimum size
+xmsn1 bn rstweb_in bs vss sg13_hv_nmos w=0.6u l=0.45u         $ NAND, series NMOS at twice the width
+xmsn2 bs qn vss vss sg13_hv_nmos w=0.6u l=0.45u               $ NAND, series NMOS at twice the width
 xmgp rstwe wn avdd avdd sg13_hv_pmos w=1.2u l=0.4u            $ NMOS switch gate, the clock driver's output size
 xmgn rstwe wn vss vss sg13_hv_nmos w=0.6u l=0.45u             $ NMOS switch gate, the clock driver's output size
 xmgbp rstweb bn avdd avdd sg13_hv_pmos w=1.2u l=0.4u          $ PMOS switch gate, the clock driver's output size
