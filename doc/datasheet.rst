@@ -613,8 +613,8 @@ Limits of use
 
 - ``ovr`` is set by a window detector on vout, enabled while the integrate switch is closed,
   at about vmid ± 350 mV (±322 mV at ff_hot, ±380 mV at ss_cold, ``blk_window``). Once it trips,
-  WE is held on vref through its reset switch to the end of the conversion, which keeps its
-  length of G·OSR cycles. If that hold was shorter than 36 us (four Rs·Cdl of a 30 kohm, 300 pF
+  a latch in the detector closes the WE reset switch within about 90 ns, and WE is held on
+  vref to the end of the conversion, which keeps its length of G·OSR cycles. If that hold was shorter than 36 us (four Rs·Cdl of a 30 kohm, 300 pF
   electrode), the next conversion is flagged too. A flagged code must be discarded.
 - The flag is certain once the excess charge, about (|u|-1)(OSR-1)·100 fC on 1 pF for an input
   of u times full scale, passes the window. Between full scale and that bound lies a dead band
@@ -623,6 +623,9 @@ Limits of use
   corner (overload and overload_gain benches in the clean-clone run on commit 5c539ef).
 - In those overloads the potential across Cdl moves by at most 5.1 mV in that run, against 22 and 62 mV
   before the detector. The WE pin still dips across Rs at each conversion start.
+- At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl moves by 8.6 and
+  17.5 mV at tt (``overload_clamp`` deck on commit 19dee64, run alone and not in the clean-clone
+  run), most of it while vout is still inside the window.
 - A reset shorter than 36 us right after an overload clears the hold and does not flag the
   next conversion.
 - A short ``rst_n`` clears no charge on Cdl.
