@@ -623,9 +623,10 @@ Limits of use
   corner (overload and overload_gain benches in the clean-clone run on commit 5c539ef).
 - In those overloads the potential across Cdl moves by at most 5.1 mV in that run, against 22 and 62 mV
   before the detector. The WE pin still dips across Rs at each conversion start.
-- At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl moves by 8.6 and
-  17.5 mV at tt (``overload_clamp`` deck on commit 19dee64, run alone and not in the clean-clone
-  run), most of it while vout is still inside the window.
+- At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl moves by at most
+  8.8 mV at +5 uA and 18.0 mV at -5 uA over tt, ss_cold and ff_hot (``overload_clamp`` deck on
+  commit 19dee64, run alone and not in the clean-clone run), most of it while vout is still
+  inside the window.
 - A reset shorter than 36 us right after an overload clears the hold and does not flag the
   next conversion.
 - A short ``rst_n`` clears no charge on Cdl.
