@@ -525,7 +525,9 @@ with the fix we adopted and the test or run that covers it.
      - ``blk_window`` at tt, ss_cold and ff_hot on 19dee64 (no missed, dropped, stuck or false
        clamp; clamp 80 to 89 ns after a step 100 mV beyond the window); ``blk_weswitch`` at
        tt; ``overload_clamp`` at tt, ss_cold and ff_hot (at most 17.9 mV, both conversions
-       flagged); ``overload`` at tt; the probe's Newton iterations.
+       flagged); ``overload`` at tt on 218c2bb and at ff_hot on 19dee64; the probe's Newton
+       iterations. At tt on 19dee64 the ``overload`` deck stopped inside a comparator decision
+       (``doc/failures.rst``).
    * - R64
      - The window's enable switches sit between the input pairs and tails whose gate is vn,
        the DAC's reference gate. While disabled the tails' drains fell to vss, so each int

@@ -184,3 +184,13 @@ Window enable kick on vn
    same kick moved the window's own thresholds, so ``string_high_mv`` taken 5 us after the
    enable read 345.4 mV, against 344.3 mV once the kick was gone. The tails now draw from
    avdd while disabled, which leaves 0.2 mV and under 1 fC per edge.
+
+Overload bench stop at tt
+   Once the window's tails were steered while disabled (19dee64), ``signoff sim
+   signoff/tabrel.toml overload --corner tt`` stopped with "timestep too small" (timestep
+   1.25e-20) at 37.26 us, about 6 ns after the strobe of the zero-input conversion after
+   -300 nA rose. That is where the known stops of the comparator's decision fall. The same
+   bench ran through at tt with the latch alone (218c2bb) and at ff_hot on 19dee64. The
+   steering moves vout by a few millivolts from then on, so the decision met another input.
+   The conversions before the stop read as before (no missed or false flag, at most 5.7 mV
+   across Cdl). No fix is in place.
