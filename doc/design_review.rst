@@ -525,7 +525,7 @@ with the fix we adopted and the test or run that covers it.
      - ``blk_window`` at tt, ss_cold and ff_hot on 19dee64 (no missed, dropped, stuck or false
        clamp; clamp 80 to 89 ns after a step 100 mV beyond the window); ``blk_weswitch`` at
        tt; ``overload_clamp`` at tt, ss_cold and ff_hot (at most 17.9 mV, both conversions
-       flagged); ``overload`` at tt on 218c2bb and at ff_hot on 19dee64; the probe's Newton
+       flagged); ``overload`` at tt on 218c2bb and at ss_cold and ff_hot on 19dee64; the probe's Newton
        iterations. At tt on 19dee64 the ``overload`` deck stopped inside a comparator decision
        (``doc/failures.rst``).
    * - R64

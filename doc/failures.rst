@@ -190,7 +190,7 @@ Overload bench stop at tt
    signoff/tabrel.toml overload --corner tt`` stopped with "timestep too small" (timestep
    1.25e-20) at 37.26 us, about 6 ns after the strobe of the zero-input conversion after
    -300 nA rose. That is where the known stops of the comparator's decision fall. The same
-   bench ran through at tt with the latch alone (218c2bb) and at ff_hot on 19dee64. The
+   bench ran through at tt with the latch alone (218c2bb) and at ss_cold and ff_hot on 19dee64. The
    steering moves vout by a few millivolts from then on, so the decision met another input.
    The conversions before the stop read as before (no missed or false flag, at most 5.7 mV
    across Cdl). No fix is in place.
