@@ -184,3 +184,29 @@ Carry-over after a long hold
    the carry-over flag and the next zero-input conversion was flagged after a 238-cycle
    hold. Such samples no longer flag the next conversion, and the model follows the same
    drift, where it had relaxed toward vmid and hidden the case from the logic bench.
+Slow clamp at large overloads
+   With the hold taken from the synchronised trip, WE stayed free for 1 to 1.5 us after the
+   window tripped. At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl then
+   moved 56.5 and 57.0 mV from its value at rest (``signoff sim signoff/tabrel.toml
+   overload_clamp --corner tt`` on 70c8ac3). A latch in the window detector now closes the WE
+   reset switch as the window trips, and releases it when int opens. The same deck reads 8.6
+   and 17.4 mV. What is left comes before the trip, since vout needs 270 ns (+5 uA) and
+   450 ns (-5 uA) after int closes to leave the window.
+
+Window enable kick on vn
+   The window's tails share vn with the DAC, and with their drains at vss while disabled
+   each int edge put 2.3 mV onto vn, which took the DAC sources about 1% off for a
+   microsecond and about 7 fC from each per edge (``blk_refkick`` at tt on 0932a9a). The
+   same kick moved the window's own thresholds, so ``string_high_mv`` taken 5 us after the
+   enable read 345.4 mV, against 344.3 mV once the kick was gone. The tails now draw from
+   avdd while disabled, which leaves 0.2 mV and under 1 fC per edge.
+
+Overload bench stop at tt
+   Once the window's tails were steered while disabled (19dee64), ``signoff sim
+   signoff/tabrel.toml overload --corner tt`` stopped with "timestep too small" (timestep
+   1.25e-20) at 37.26 us, about 6 ns after the strobe of the zero-input conversion after
+   -300 nA rose. That is where the known stops of the comparator's decision fall. The same
+   bench ran through at tt with the latch alone (218c2bb) and at ss_cold and ff_hot on 19dee64. The
+   steering moves vout by a few millivolts from then on, so the decision met another input.
+   The conversions before the stop read as before (no missed or false flag, at most 5.7 mV
+   across Cdl). No fix is in place.
