@@ -184,6 +184,7 @@ Carry-over after a long hold
    the carry-over flag and the next zero-input conversion was flagged after a 238-cycle
    hold. Such samples no longer flag the next conversion, and the model follows the same
    drift, where it had relaxed toward vmid and hidden the case from the logic bench.
+
 Slow clamp at large overloads
    With the hold taken from the synchronised trip, WE stayed free for 1 to 1.5 us after the
    window tripped. At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl then
