@@ -228,6 +228,7 @@ module tabrel_logic_bench;
     // Waits for ready, which must rise two edges after the conversion ended, and returns 1 ns
     // after that edge with the code and flag.
     localparam int LATENCY = 2;
+    int flagged;                   // conversions flagged in a run after one overload
     task automatic finish(input int g, input int o, input string label, output int result,
                           output bit flag);
         bit seen = 1'b0;
@@ -549,6 +550,29 @@ module tabrel_logic_bench;
         record(1, 4, -600.0, result, flag);
         finish(1, 4, "zero input after -600 nA at G 1, OSR 4", result, flag);
         record(1, 4, 0.0, result, flag);
+
+        // After a trip at G 1, OSR 4, every conversion that resumes integration within 72
+        // cycles of the hold is flagged, seventeen to nineteen of them as the trip falls, and the ones after are clear.
+        restart(1, 4, 1'b0, 1000.0);
+        finish(1, 4, "1 uA at G 1, OSR 4", result, flag);
+        record(1, 4, 1000.0, result, flag);
+        check(flag == 1'b1, $sformatf("1 uA at G 1, OSR 4 gave code %0d, ovr clear", result));
+        iin = 0.0;
+        flagged = 0;
+        begin
+            for (int k = 0; k < 22; k++) begin
+                finish(1, 4, $sformatf("zero input %0d after 1 uA at G 1, OSR 4", k + 1), result, flag);
+                judge(1, 4, 0.0, result, flag, CARRY,
+                      $sformatf("zero input %0d after 1 uA at G 1, OSR 4", k + 1));
+                flagged += flag;
+                if (k == 0)
+                    check(flag == 1'b1, "first zero input after 1 uA at G 1, OSR 4: ovr clear");
+                if (k == 21)
+                    check(flag == 1'b0, "zero input 22 after 1 uA at G 1, OSR 4: ovr set");
+            end
+            check(flagged >= 17 && flagged <= 19,
+                  $sformatf("%0d zero-input conversions flagged after 1 uA at G 1, OSR 4, not 17 to 19", flagged));
+        end
 
         // A trip in each of the last three cycles flags its own conversion. Through the
         // electrode's 1 us time constant, 8 uA stepped in on the edge that opens the cycle
