@@ -1,9 +1,11 @@
 .include rig.spice
 
 * SUPPLIES AND REFERENCES
+* A deck sets another electrode potential after this line.
+.param vref_level=1.5
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-vvref vref_source 0 1.5
+vvref vref_source 0 {vref_level}
 vvmid vmid_source 0 1.65
 vce ce 0 1.5
 vclk clk 0 pulse(0 {dvdd} 0 1n 1n 249n 500n)
