@@ -33,6 +33,17 @@ xmno2 o2 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches xmno1
 xmnh1 h1 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u $ clears the last decision from the injector nodes
 xmnh2 h2 stbb vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches xmnh1
 
+* LATCH NODE CAPACITANCE
+* The latch and injector nodes float once the reset devices let go, and with only about
+* 0.5 fF each the falling stbb pulled them 0.2 to 0.3 V below vss. Their charge then stayed
+* far under the charge tolerance, so the transient stepped across the regeneration and
+* stopped with "timestep too small". A PMOS gate to avdd gives each about 5 fF over the
+* whole swing.
+xmco1 avdd o1 avdd avdd sg13_hv_pmos w=1u l=1u $ node capacitance, 5 fF
+xmco2 avdd o2 avdd avdd sg13_hv_pmos w=1u l=1u $ matches xmco1
+xmch1 avdd h1 avdd avdd sg13_hv_pmos w=1u l=1u $ node capacitance, 5 fF
+xmch2 avdd h2 avdd avdd sg13_hv_pmos w=1u l=1u $ matches xmch1
+
 * OUTPUT LATCH ON DVDD
 * One inverter isolates the latch from the set devices, whose Miller charge would otherwise
 * favour the previous decision. The set devices are PMOS pull-ups from dvdd, so the
@@ -41,8 +52,12 @@ xmpu1 u1 o1 avdd avdd sg13_hv_pmos w=0.3u l=0.4u $ isolating inverter, minimum s
 xmnu1 u1 o1 vss vss sg13_hv_nmos w=0.3u l=0.45u $ isolating inverter, minimum size
 xmpu2 u2 o2 avdd avdd sg13_hv_pmos w=0.3u l=0.4u $ matches xmpu1
 xmnu2 u2 o2 vss vss sg13_hv_nmos w=0.3u l=0.45u $ matches xmnu1
-xmps q u1 dvdd dvdd sg13_hv_pmos w=8u l=0.4u $ set, overrides the keeper with 1.08 V of drive at ss_cold
-xmpr qb u2 dvdd dvdd sg13_hv_pmos w=8u l=0.4u $ reset, matches xmps
+xmps sq u1 dvdd dvdd sg13_hv_pmos w=8u l=0.4u $ set, overrides the keeper with 1.08 V of drive at ss_cold
+xmpr sqb u2 dvdd dvdd sg13_hv_pmos w=8u l=0.4u $ reset, matches xmps
+* With avdd absent u1 and u2 sit at 0 and would turn both set devices on against the
+* keepers, so each set path passes an NMOS gated by avdd.
+xmns q avdd sq vss sg13_hv_nmos w=2u l=0.45u $ opens the set path without avdd; 1.9 V of drive at ss_cold
+xmnr qb avdd sqb vss sg13_hv_nmos w=2u l=0.45u $ matches xmns
 xmlp1 q qb dvdd dvdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, overridden by the set and reset devices
 xmln1 q qb vss vss sg13_lv_nmos w=0.15u l=0.5u $ weak keeper
 xmlp2 qb q dvdd dvdd sg13_lv_pmos w=0.15u l=0.5u $ weak keeper

@@ -15,6 +15,9 @@ STOPS = re.compile(r"^stops = (\S+)\s*$", re.M)
 STOP_TIME = re.compile(r"^stop_us\s*=\s*(\S+)\s*$", re.M)
 CODE = re.compile(r"^code_(\d) = (\S+)\s*$", re.M)
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|no such vector|unable to open|could not find|is not a valid", re.I | re.M)
+# The Icarus bridge reports a step that ngspice takes back across an event and then goes on, so
+# that message is counted rather than fatal.
+REVERSAL = re.compile(r"^\s*error: time reversal .* in icarus shim vpi", re.I)
 
 
 def plan():
@@ -41,7 +44,8 @@ def parameters(run):
 
 def outcome(text, name):
     """Whether one run stopped, where, and its four codes when it ran to its end."""
-    if fatal := [line.strip() for line in text.split("\n") if FATAL.search(line)]:
+    reversals = sum(bool(REVERSAL.match(line)) for line in text.split("\n"))
+    if fatal := [line.strip() for line in text.split("\n") if FATAL.search(line) and not REVERSAL.match(line)]:
         raise BenchError(f"{name}: ngspice reported: {fatal[0][:160]}")
     stops = STOPS.findall(text)
     if len(stops) != 1 or stops[0] not in ("0", "1"):
@@ -55,14 +59,16 @@ def outcome(text, name):
         if sorted(codes) != [1, 2, 3, 4] or not all(re.fullmatch(r"\d+(\.0+)?", value) for value in codes.values()):
             raise BenchError(f"{name}: a run that ended gives no four whole codes")
         codes = {k: int(float(value)) for k, value in codes.items()}
-    return {"stopped": stopped, "stop_us": float(stop_time[0]), "codes": codes if not stopped else {}}
+    return {"stopped": stopped, "stop_us": float(stop_time[0]), "codes": codes if not stopped else {},
+            "reversals": reversals}
 
 
 def summary(runs, results):
     """The printed figures and the table of every run."""
     stopped = [run for run in runs if results[run["name"]]["stopped"]]
     lines = [f"runs = {len(runs)}", f"stopped_runs = {len(stopped)}",
-             f"decisions = {sum(DECISIONS[run['gain']] for run in runs)}"]
+             f"decisions = {sum(DECISIONS[run['gain']] for run in runs)}",
+             f"time_reversals = {sum(results[run['name']]['reversals'] for run in runs)}"]
     table = ["run gain vref input_0 input_1 input_2 input_3 stopped stop_us codes"]
     for run in runs:
         result = results[run["name"]]
@@ -94,6 +100,8 @@ def sweep(root, header, netlist, folder, pdk_root, jobs):
             if process.returncode != 0:
                 raise BenchError(f"{name}: ngspice exited with {process.returncode}")
             results[name] = outcome((place / "run.log").read_text(errors="replace"), name)
+            done = [run for run in runs if run["name"] in results]
+            (Path(folder) / "sweep_partial.txt").write_text("\n".join(sum(summary(done, results), [])) + "\n")
     return summary(runs, results)
 
 

@@ -10,7 +10,12 @@ CASES = Path("tests/cases/sweep")
 
 def test_a_run_that_ended_gives_its_codes():
     result = sweep.outcome((CASES / "ended.log").read_text(), "g1_00")
-    assert result == {"stopped": False, "stop_us": 106.0, "codes": {1: 3, 2: 41, 3: 20, 4: 57}}
+    assert result == {"stopped": False, "stop_us": 106.0, "codes": {1: 3, 2: 41, 3: 20, 4: 57}, "reversals": 0}
+
+
+def test_a_time_reversal_of_the_bridge_is_counted_not_fatal():
+    result = sweep.outcome((CASES / "reversal.log").read_text(), "g1_01")
+    assert not result["stopped"] and result["reversals"] == 1
 
 
 def test_a_stopped_run_counts_and_gives_no_codes():
@@ -37,11 +42,11 @@ def test_an_empty_log_fails():
 def test_stopped_runs_are_counted_in_either_order():
     runs = [{"name": "a", "gain": 1, "vref": 1.2, "inputs": (1.0, 1.0, 2.0, 3.0)},
             {"name": "b", "gain": 4, "vref": 1.8, "inputs": (-1.0, -1.0, 2.0, 3.0)}]
-    ended = {"stopped": False, "stop_us": 106.0, "codes": {1: 3, 2: 40, 3: 41, 4: 42}}
-    stopped = {"stopped": True, "stop_us": 50.0, "codes": {}}
+    ended = {"stopped": False, "stop_us": 106.0, "codes": {1: 3, 2: 40, 3: 41, 4: 42}, "reversals": 1}
+    stopped = {"stopped": True, "stop_us": 50.0, "codes": {}, "reversals": 0}
     for results in ({"a": ended, "b": stopped}, {"a": stopped, "b": ended}):
         lines, table = sweep.summary(runs, results)
-        assert lines == ["runs = 2", "stopped_runs = 1", f"decisions = {192 + 48}"]
+        assert lines == ["runs = 2", "stopped_runs = 1", f"decisions = {192 + 48}", "time_reversals = 1"]
         assert len(table) == 3
     lines, _ = sweep.summary(runs, {"a": stopped, "b": stopped})
     assert lines[1] == "stopped_runs = 2"

@@ -97,7 +97,7 @@ rvin vin_source vin 1k
 
 * STROBE THROUGH THE CLOCK DRIVER
 vstbi stb_s 0 pulse(0 {dvdd} 250n 1n 1n 249n 500n)
-xbstb stb_s stb_i dvdd 0 sg13g2_buf_2
+xbstb stb_i stb_s dvdd 0 sg13g2_buf_2
 vlow low 0 0
 xclkdrv avdd dvdd 0 low low low low low low stb_i
 + int intb rstwe_c rstweb_c rstp_c rstpb_c az_c azb_c up_c upb_c dn_c dnb_c stb stbb tabrel_clkdrv
@@ -107,7 +107,7 @@ xload dout d dvdd 0 sg13g2_buf_1
 
 .save v(d) v(stb)
 .control
-tran 1n 120u 0 10n
+tran 0.1n 120u 0 10n
 rusage all
 let stops = time[length(time)-1] lt 119.9u
 let stop_us = 1e6*time[length(time)-1]
