@@ -35,6 +35,10 @@ xcontrol_b low_b low_b low_b low_b low_b low_b low_b low_b low_b low_b
 + low_b low_b low_b low_b low_b low_b low_b low_b low_b d_b over_b int_b rstwe_b rstp_b az_b up_b dn_b stb_b
 + code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 code_b7 ready_b ovr_b dvdd_b 0 tabrel_control
 
+* The kit cells stopped with "timestep too small" in the dvdd ramp at ss_cold at the sign-off's
+* charge tolerance, so this deck runs at the tighter one, as the power deck does.
+.option chgtol=1e-14
+
 .save i(vavdd_a) i(vdvdd_a) i(vavdd_b) i(vdvdd_b)
 + v(xchannel_a.xdut.xcomparator.q) v(xchannel_a.xdut.xcomparator.qb)
 

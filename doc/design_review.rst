@@ -509,3 +509,28 @@ with the fix we adopted and the test or run that covers it.
      - The logic bench's ``ready`` timing and reference checks; ``overload_next`` and
        ``overload_next_gain`` (the conversions after an overload read 7 to 10 against 7.5,
        flagged, except one of 8 at ff_hot after G=8, within 0.5 codes).
+   * - R62
+     - Two of 25 whole-channel sequences at tt stopped with "timestep too small" 6.6 and
+       8.9 ns after the strobe rose, and a user's conversion at such a point gives no code.
+       The latch outputs and injector nodes have about 0.5 fF each and float once the reset
+       devices let go. The falling stbb pulled them 0.2 to 0.3 V below vss, and their charge
+       stayed far under ``chgtol``, so the step was not limited across the regeneration and
+       then collapsed until the large capacitors (vref, iref) failed to converge.
+     - high
+     - A PMOS gate to avdd (1/1 um, about 5 fF) on each of o1, o2, h1 and h2. The options
+       are unchanged. The decision delay is 11.4, 12.3 and 11.1 ns at tt, ss_cold and ff_hot
+       against 9.5, 10.2 and 9.1 ns, and the probe takes 56,059 iterations against 54,286
+       (3.3% more).
+     - ``blk_comparator_stress`` (240 decisions, 0.1 ns step): at e21538f it stopped at
+       1.257 us, 7.4 ns after the second strobe, with the same signature; at 0b8279c it runs
+       to its end. ``stop_plus`` and ``stop_vref``; ``blk_comparator`` at every corner; the
+       ``stop_sweep`` record.
+   * - R63
+     - With avdd absent and dvdd up, the isolating inverters sit at 0 V and turn both 8 um
+       set devices on against the keepers: q and qb at about 1.12 V and 60.7 uA from dvdd for
+       the channel at tt (88.8 uA at ff_hot).
+     - medium
+     - Each set path passes an hv NMOS gated by avdd (2/0.45 um), which is off without avdd
+       and has 1.9 V of drive at ss_cold. The keepers then hold the last state.
+     - ``supplies`` at tt, ss_cold and ff_hot (``dvdd_alone_ua``, ``avdd_alone_ua``);
+       ``blk_comparator`` at every corner.

@@ -167,3 +167,31 @@ Power bench with the window detector
    threshold string started from zero. A nodeset on the string's three nodes at their
    resting levels lets it converge. The power row then read 26.1 uW at tt, of which the
    detector takes about 2.6 uW.
+
+Decisions that stop the transient
+   Two of 25 whole-channel sequences at tt stopped with "timestep too small" (timestep
+   1.25e-20) 6.6 and 8.9 ns after the strobe rose, once the comparator drove 8 um PMOS set
+   devices from one isolating inverter. ``stop_plus`` and ``stop_vref`` rebuild both
+   sequences, stepping the input at ``ready``, and both ran through at e21538f, because the
+   stop hangs on the exact step history. The comparator testbench with 240 decisions in a
+   row through the clock driver's strobe (``blk_comparator_stress``, 0.1 ns step) stopped
+   the same way at e21538f, 7.4 ns after its second strobe, "trouble with node iref". The
+   waveform showed the cause: once stbb falls, o1, o2, h1 and h2 float with about 0.5 fF
+   each and sit 0.2 to 0.3 V below vss, and when the injectors turn on they move volts in a
+   few nanoseconds with a charge far under ``chgtol``, so the truncation error never limits
+   the step. Newton fails across the regeneration, the step collapses, and at steps near
+   1e-20 s the nodes with nF-scale capacitance no longer converge from rounding, which is
+   why ngspice names vref or iref. A PMOS gate of about 5 fF to avdd on each of the four
+   nodes removed the stop in that testbench, with the options unchanged.
+
+   Such stops come about once in a thousand decisions, so the ``stop_sweep`` record
+   (``python3 -m tabrel.sweep``, fifteen runs of three conversions, 2,592 decisions over
+   -250 to +250 nA, G of 1 and 4 and vref at 1.2, 1.5 and 1.8 V) counts the runs that stop.
+   At e21538f only its first three runs were completed (576 decisions, none stopped) before
+   the record was ended, and it has not yet been run on the fix.
+
+Dvdd current with avdd absent
+   With avdd at 0 and dvdd up, the isolating inverters sit at 0 V and turn both set devices
+   on against the keepers. The ``supplies`` deck at tt read 60.7 uA from dvdd for the whole
+   channel, q and qb at 1.12 V. An NMOS gated by avdd in each set path removed it (0.056 uA
+   at tt), and the keepers hold the last decision while avdd is absent.

@@ -26,7 +26,7 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 | Block | File | Contents |
 |---|---|---|
 | tabrel_integrator | `spice/tabrel_integrator.spice` | Telescopic-cascode amplifier less its input device, C1 (1 pF cap_cmim), plate switches |
-| tabrel_comparator | `spice/tabrel_comparator.spice` | Preamplifier, strobed regenerative latch, one isolating inverter, latch on dvdd set by PMOS pull-ups |
+| tabrel_comparator | `spice/tabrel_comparator.spice` | Preamplifier, strobed regenerative latch, one isolating inverter, latch on dvdd set by PMOS pull-ups through avdd-gated NMOS |
 | tabrel_window | `spice/tabrel_window.spice` | Continuous-time window detector on vout at about vmid ± 350 mV, enabled while integrating |
 | tabrel_dac | `spice/tabrel_dac.spice`, `layout/tabrel_dac.py` | Drawn core: reference mirrors, ±Iref sources with cascodes, 6-bit trims, steering switches, WE reset switch, amplifier input device, C2 and the auto-zero switch |
 | tabrel_bias | `spice/tabrel_bias.spice` | Cascode mirrors from vn for the integrator and the comparator |
