@@ -520,7 +520,7 @@ with the fix we adopted and the test or run that covers it.
      - A PMOS gate to avdd (1/1 um, about 5 fF) on each of o1, o2, h1 and h2. The options
        are unchanged. The decision delay is 11.4, 12.3 and 11.1 ns at tt, ss_cold and ff_hot
        against 9.5, 10.2 and 9.1 ns, and the probe takes 56,059 iterations against 54,286
-       (3.3% more).
+       (3.3% more). ``blk_comparator_offset`` reads 0.75 mV at every corner, as before.
      - ``blk_comparator_stress`` (240 decisions, 0.1 ns step): at e21538f it stopped at
        1.257 us, 7.4 ns after the second strobe, with the same signature; at 0b8279c it runs
        to its end. ``stop_plus`` and ``stop_vref``; ``blk_comparator`` at every corner; the
@@ -528,9 +528,10 @@ with the fix we adopted and the test or run that covers it.
    * - R63
      - With avdd absent and dvdd up, the isolating inverters sit at 0 V and turn both 8 um
        set devices on against the keepers: q and qb at about 1.12 V and 60.7 uA from dvdd for
-       the channel at tt (88.8 uA at ff_hot).
+       the channel at tt, 88.6 uA at ff_hot and 9.9 uA at ss_cold (``supplies`` at e21538f).
      - medium
      - Each set path passes an hv NMOS gated by avdd (2/0.45 um), which is off without avdd
        and has 1.9 V of drive at ss_cold. The keepers then hold the last state.
-     - ``supplies`` at tt, ss_cold and ff_hot (``dvdd_alone_ua``, ``avdd_alone_ua``);
+     - ``supplies`` at f047774: ``dvdd_alone_ua`` 0.056, 0.0043 and 1.75 at tt, ss_cold and
+       ff_hot, ``avdd_alone_ua`` 4.84, 4.87 and 4.80 (the bias, unchanged by the fix);
        ``blk_comparator`` at every corner.
