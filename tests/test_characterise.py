@@ -96,7 +96,8 @@ def test_leakage_rising_with_vref_and_of_either_sign():
 
 def test_leakage_is_taken_at_the_vref_of_the_conversion_decks():
     single = Path("bench/single.spice").read_text()
-    assert re.search(r"(?m)^vvref vref_source 0 (\S+)$", single)[1] == f"{characterise.VREF_V:g}"
+    assert re.search(r"(?m)^vvref vref_source 0 (\S+)$", single)[1] == "{vref_level}"
+    assert re.search(r"(?m)^\.param vref_level=(\S+)$", single)[1] == f"{characterise.VREF_V:g}"
     parameters = characterise.model_parameters(dac_table(TABLE), 1e-12, {"leakage": LEAKAGE})
     assert parameters["ileak"] == pytest.approx(5.50e-12)
     parameters = characterise.model_parameters(dac_table(TABLE), 1e-12, {"leakage": LEAKAGE}, vref=1.2)
