@@ -523,7 +523,7 @@ with the fix we adopted and the test or run that covers it.
        (3.3% more). ``blk_comparator_offset`` reads 0.75 mV at every corner, as before.
      - ``blk_comparator_stress`` (240 decisions, 0.1 ns step): at e21538f it stopped at
        1.257 us, 7.4 ns after the second strobe, with the same signature; at 0b8279c it runs
-       to its end. ``stop_plus`` and ``stop_vref``; ``blk_comparator`` at every corner; the
+       to its end at tt and ss_cold. ``stop_plus`` and ``stop_vref``; ``blk_comparator`` at every corner; the
        ``stop_sweep`` record.
    * - R63
      - With avdd absent and dvdd up, the isolating inverters sit at 0 V and turn both 8 um
