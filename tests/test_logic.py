@@ -125,6 +125,6 @@ def test_benches_pass_in_icarus(tmp_path):
     reset = logic.icarus_reset(Path.cwd(), tmp_path)
     assert bench["failures"] == 0, bench["failed"]
     assert bench["checks"] > 600
-    assert len(bench["conversions"]) == 125
+    assert len(bench["conversions"]) == 148
     assert reset["unknowns"] == 0, reset["unknown"]
     assert reset["samples"] > 100
