@@ -49,6 +49,9 @@ module tabrel_channel_model (
     int  seed        = 1;
 
     localparam real STEP = 10e-9; // divides the 250 ns half cycle, so edges fall between steps
+    localparam int CLAMP_STEPS = 9;  // window trip to WE switch, 90 ns
+    logic clamp;                  // the window's latch holds WE on vref
+    int   outside_steps;          // model steps since vout left the window
     localparam real LSB_CHARGE = 200e-15;
 
     real iplus, iminus;
@@ -218,7 +221,7 @@ module tabrel_channel_model (
     real inode;
 
     task automatic solve_step();
-        state = {saturated, int_on === 1'b1, az_n !== 1'b1, rstwe_n !== 1'b1, rstp_n !== 1'b1};
+        state = {saturated, int_on === 1'b1, az_n !== 1'b1, rstwe_n !== 1'b1 || clamp, rstp_n !== 1'b1};
         if (state !== solved_state) begin
             invert(state);
             solved_state = state;
@@ -242,6 +245,8 @@ module tabrel_channel_model (
         rail = 0.0;
         d = 1'b0;
         over = 1'b0;
+        clamp = 1'b0;
+        outside_steps = 0;
         #(STEP * 0.5e9);
         forever begin
             inode = iin + ileak + pending_charge / STEP;
@@ -267,7 +272,7 @@ module tabrel_channel_model (
             // from the hold start, flat at -1.34 V from vmid after 35 us). That run went below
             // vmid only; the drift above vmid is taken as its mirror image.
             // vout(t) = vout(hold) + sign(vout(hold)) * hold_slew * t, |vout| <= hold_rail
-            if (int_on === 1'b1 && rstwe_n === 1'b0 && rstp_n === 1'b1) begin
+            if (int_on === 1'b1 && (rstwe_n === 1'b0 || clamp) && rstp_n === 1'b1) begin
                 if (!drifting) begin
                     drifting = 1'b1;
                     drift_sign = v[OUTPUT] < 0.0 ? -1.0 : 1.0;
@@ -298,6 +303,16 @@ module tabrel_channel_model (
             for (int node = 0; node < NODES; node++)
                 v[node] = next[node];
             over = int_on === 1'b1 && (v[OUTPUT] > window_high || v[OUTPUT] < window_low);
+
+            // CLAMP LATCH
+            // The window's latch closes the WE reset switch about 90 ns after vout leaves the
+            // window (blk_window, 80 to 89 ns at every corner), ahead of the control's hold,
+            // and lets go only when the integrate switch opens.
+            outside_steps = over ? outside_steps + 1 : 0;
+            if (int_on !== 1'b1)
+                clamp = 1'b0;
+            else if (outside_steps >= CLAMP_STEPS)
+                clamp = 1'b1;
             #(STEP * 1e9);
         end
     end
