@@ -621,11 +621,32 @@ Limits of use
   resumes less than 36 us (four Rs·Cdl of a 30 kohm, 300 pF electrode) after the last hold
   began is flagged too, however many conversions fit in that time. A flagged code must be
   discarded.
-- The flag is certain once the excess charge, about (|u|-1)(OSR-1)·100 fC on 1 pF for an input
-  of u times full scale, passes the window. Between full scale and that bound lies a dead band
-  that narrows as 1/(OSR-1). At OSR=16 the overload rows set the flag at ±1.5 of full scale at
-  G=1 and at -1.26 of full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every
-  corner (overload and overload_gain benches in the clean-clone run on commit 5c539ef).
+- The flag is set once vout leaves the window while the integrate switch is still closed. The
+  excess charge, about (|u|-1)(OSR-1)·100 fC on 1 pF for an input of u times full scale, less
+  what the loop's lag leaves on Cdl, must pass the window before the last edge, so a dead band
+  lies beyond full scale that narrows with OSR. At G=1 and tt, from the ``overload_short`` deck
+  (5 us of reset with the input flowing, then one conversion, with the benches' 10 kohm,
+  100 pF electrode, run by ``signoff sim ... --at flag_input=...`` on commits 421c81d to
+  8cc5dc9, which hold the same circuits and control, before the window's latch and the
+  comparator change), the flag is set:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - OSR
+       - Positive input
+       - Negative input
+     * - 4
+       - from +600 nA (+3.0 of full scale); +500 nA is not flagged
+       - from -800 nA (-4.0 of full scale); -700 nA is not flagged
+     * - 16
+       - from +235 nA (+1.18 of full scale); +220 nA is not flagged
+       - from -200 nA (-1.0 of full scale); -190 nA is not flagged
+
+  At -200 nA and OSR=16 the flag is set although the input is at full scale, because the
+  negative end swings about 160 mV further than the positive one (``signoff/pending``). The
+  rows set the flag at ±1 uA at OSR=4, at ±1.5 of full scale at G=1, OSR=16 and at -1.26 of
+  full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every corner.
 - In those overloads the potential across Cdl moves by at most 5.1 mV in that run, against 22 and 62 mV
   before the detector. The WE pin still dips across Rs at each conversion start.
 - At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl moves by at most

@@ -9,8 +9,11 @@ read by one more reviewer, who had no part in them and saw the specification and
 plan, and whose findings are R30 to R38. The model, the trim search and the records on the
 model added R39 to R42. A review of the landed channel and conversions on transistors outside
 the benches added R43 to R52, and one more reviewer, who had no part in the overload change
-and saw the specification and the changed plan, found R53 to R57. Each finding is kept below
-with the fix we adopted and the test or run that covers it.
+and saw the specification and the changed plan, found R53 to R57. A review of the head with the window detector, with conversions on
+transistors outside the benches, added R58 to R64, and one more reviewer, who had no part in
+that change and saw the specification and the changed plan, found R65 to R67. The runs of
+the flag's bound added R68. Each finding is kept below with the fix we adopted and the test
+or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -601,3 +604,59 @@ with the fix we adopted and the test or run that covers it.
      - ``supplies`` at f047774: ``dvdd_alone_ua`` 0.056, 0.0043 and 1.75 at tt, ss_cold and
        ff_hot, ``avdd_alone_ua`` 4.84, 4.87 and 4.80 (the bias, unchanged by the fix);
        ``blk_comparator`` at every corner.
+   * - R61
+     - ``bench/swing.sp`` and ``bench/block/window.sp`` had no row, so an in-range trip with
+       the slowest electrode, the trip points, the detector's delay and the checks at the
+       enable edge were printed and judged by nothing, and the five mismatch samples that
+       R53 cites were drawn by no CI run. The swing deck also kept the larger excursion of
+       only two of its three conversions.
+     - medium
+     - Own rows at every corner: the swing deck's largest excursion within ±250 mV of vmid,
+       with no trip and no flag; the trip points between 250 and 450 mV from vmid, also at
+       five mismatch samples; no trip while disabled, at the enable edge or in range; the
+       clamp latch's checks. The two rows meet at 250 mV, so no in-range conversion with the
+       slowest electrode reaches a trip point. The overload deck follows its +150 nA, OSR=4
+       conversion with one at zero input.
+     - ``swing`` (79.5 and -179.1 mV at worst, ff_hot), ``blk_window`` (trip points 327 to
+       387 mV over the corners, 334.6 to 365.3 mV over five samples at tt) and
+       ``overload`` by ``signoff sim`` on 5ebbc37 and after; the clean-clone run.
+   * - R65
+     - The 72-cycle rule flagged only the conversion right after a short hold. At G=1,
+       OSR=4 with the 30 kohm, 300 pF electrode a trip in conversion k flags k+1, but k+2
+       resumes integration 5.5 cycles after the hold with 74% of the charge still on Cdl,
+       about 0.87 codes off for 5 mV across Cdl, and seventeen unflagged conversions start
+       inside the 72 cycles.
+     - medium
+     - The count of cycles since the last hold began runs across conversions, and every
+       conversion whose integration resumes before it reaches 72 is flagged.
+     - The logic bench's case of 1 uA at G=1, OSR=4 followed by 22 zero-input conversions:
+       19 flagged, each against the reference, the last ones clear (Icarus and Verilator).
+   * - R66
+     - At OSR=4 the codes run from 0 to 3 and the ideal code at zero input is 1.5, so the
+       G=64, OSR=4 row on the conversion after a long hold (within ±2 codes) cannot fail.
+     - medium
+     - Not built. The row stays as it stands, beside the rows on its flag and on Cdl. A row
+       on that conversion's residue-corrected code, as the trim bench takes it, would see
+       leftover charge; it is listed in ``signoff/pending``.
+     - None yet.
+   * - R67
+     - The model held WE only through the control's ``rstwe_n``, 1.0 to 1.5 us after the trip,
+       where the transistors hold it about 90 ns after it through the window's latch; at
+       ±5 uA that is about 5.8 pC more on Cdl in the model. Its hold drift above vmid is
+       taken as the mirror image of the one run below it.
+     - low
+     - The model carries the latch: WE is held 90 ns after vout leaves the window
+       (``blk_window``, 80 to 89 ns at every corner) until the integrate switch opens. The
+       drift above vmid stays an assumption, stated beside its equation.
+     - The logic bench on the model after the change (0 failures).
+   * - R68
+     - At G=1 and OSR=16 with the benches' electrode, a -200 nA input (full scale, inside
+       the range) converted right after a 5 us reset with its current flowing takes vout
+       359 mV above vmid and sets ``ovr``; -190 nA reaches 306 mV. The swing rows take the
+       slowest electrode with the inputs back to back, where the largest swing is 179 mV.
+     - medium
+     - Not fixed. The flag's bound at OSR=16 is stated from these runs in the datasheet, and
+       the case is listed in ``signoff/pending``. The negative end swings about 160 mV more
+       than the positive one, which the ideal first-order loop does not explain.
+     - ``overload_short`` at tt with ``--at flag_osr=16 --at flag_input=190n,200n``.
+

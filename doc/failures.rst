@@ -239,3 +239,18 @@ Dvdd current with avdd absent
    on against the keepers. The ``supplies`` deck at tt read 60.7 uA from dvdd for the whole
    channel, q and qb at 1.12 V. An NMOS gated by avdd in each set path removed it (0.056 uA
    at tt), and the keepers hold the last decision while avdd is absent.
+
+Carry-over of one conversion only
+   The 72-cycle rule flagged only the conversion right after a short hold, because the
+   count of the hold was cleared where integration resumed. At G=1, OSR=4 a conversion is
+   four cycles long, so the conversions after the flagged one started while Cdl still held
+   most of the excursion. The count now runs across conversions, and the logic bench flags
+   19 zero-input conversions after 1 uA at G=1, OSR=4, each against its reference.
+
+In-range flag at the negative end
+   At G=1, OSR=16 with the benches' electrode, -200 nA right after a reset with its current
+   flowing takes vout 359 mV above vmid and sets ``ovr``, and -190 nA reaches 306 mV, where
+   the positive end reaches 178 mV at +200 nA (``overload_short`` at tt with
+   ``--at flag_osr=16``). The swing rows take the slowest electrode with the inputs back to
+   back and read at most 179 mV. The cause is not yet found, and the case is listed in
+   ``signoff/pending``.
