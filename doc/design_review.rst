@@ -528,8 +528,12 @@ or run that covers it.
        reference is taken from the model's vout, and trips stepped into each of the last
        three cycles at G=128, OSR=4 flag their own conversion and leave the next clear. The
        ``ready`` latency of two cycles and its G·OSR spacing are checked at every conversion.
-       ``function`` at tt on 9fe3074 (0.5 codes). The overload decks of the G=1 case are
-       not yet moved to the later ``ready`` and were not run.
+       ``function`` at tt on 9fe3074 (0.5 codes). The overload decks read each code at its
+       own ``ready``. The flag's bound at G=1, tt, from ``overload_short`` with
+       ``--at flag_input``: at OSR=4 from +600 and -800 nA, at OSR=16 from +235 and -200 nA
+       (R68); the ``overload_flag_short`` row at ±1 uA, OSR=4, at every corner. The
+       -600 nA case stays unflagged at OSR=4, inside that bound, where vout reaches 304 mV
+       before the integrate switch opens.
    * - R59
      - Samples from the last cycles of a conversion that already held WE set the carry-over
        flag whatever the hold's length. At G=64, OSR=4 with +300 nA stepped in ten cycles
@@ -545,7 +549,10 @@ or run that covers it.
        1.34 V from vmid, as fitted to the same transistor run.
      - ``overload_g64`` at tt on 9fe3074 (overloaded conversion flagged, the next one clear
        with code 2, 0.5 codes from 1.5, cdl_max_mv 3.38); the logic bench's G=64, OSR=4 case
-       at 421c81d. The bench has no row yet.
+       at 421c81d. Rows ``overload_hold_flag``, ``overload_hold_next_flag``,
+       ``overload_hold_next`` and ``overload_hold_electrode`` at every corner (at ss_cold and
+       ff_hot by ``signoff sim`` on 8cc5dc9: flagged, next clear at 0.5 codes, at most
+       3.76 mV); R66 on what the code row can show.
    * - R60
      - At +5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl rose by about
        55 mV before WE was held on vref, because the trip reached the WE reset switch only
@@ -564,7 +571,8 @@ or run that covers it.
        tt; ``overload_clamp`` at tt, ss_cold and ff_hot (at most 17.9 mV, both conversions
        flagged); ``overload`` at tt on 218c2bb and at ss_cold and ff_hot on 19dee64; the probe's Newton
        iterations. At tt on 19dee64 the ``overload`` deck stopped inside a comparator decision
-       (``doc/failures.rst``).
+       (``doc/failures.rst``); with R62's fix it runs through at tt on bdeed3a (3.86 mV),
+       where ``overload_clamp`` reads 17.6 mV.
    * - R64
      - The window's enable switches sit between the input pairs and tails whose gate is vn,
        the DAC's reference gate. While disabled the tails' drains fell to vss, so each int

@@ -210,7 +210,9 @@ Overload bench stop at tt
    bench ran through at tt with the latch alone (218c2bb) and at ss_cold and ff_hot on 19dee64. The
    steering moves vout by a few millivolts from then on, so the decision met another input.
    The conversions before the stop read as before (no missed or false flag, at most 5.7 mV
-   across Cdl). No fix is in place.
+   across Cdl). With the comparator's latch nodes given their capacitance (below, "Decisions
+   that stop the transient") the bench runs through at tt on the merged head (bdeed3a, no
+   missed or false flag, 3.86 mV across Cdl).
 
 Decisions that stop the transient
    Two of 25 whole-channel sequences at tt stopped with "timestep too small" (timestep
