@@ -254,5 +254,8 @@ In-range flag at the negative end
    flowing takes vout 359 mV above vmid and sets ``ovr``, and -190 nA reaches 306 mV, where
    the positive end reaches 178 mV at +200 nA (``overload_short`` at tt with
    ``--at flag_osr=16``). The swing rows take the slowest electrode with the inputs back to
-   back and read at most 179 mV. The cause is not yet found, and the case is listed in
+   back and read at most 179 mV. With a 3 kohm, 30 pF electrode and vref at 1.8 V, -190 nA
+   swings 364 mV and sets ``ovr`` as well, while with the 30 kohm, 300 pF electrode it swings
+   57 mV (``overload_short`` at tt with ``--at electrode_rs``, ``electrode_cdl`` and
+   ``vref_level``, on 2bda00b). The cause is not yet found, and the case is listed in
    ``signoff/pending``.
