@@ -257,5 +257,5 @@ In-range flag at the negative end
    back and read at most 179 mV. With a 3 kohm, 30 pF electrode and vref at 1.8 V, -190 nA
    swings 364 mV and sets ``ovr`` as well, while with the 30 kohm, 300 pF electrode it swings
    57 mV (``overload_short`` at tt with ``--at electrode_rs``, ``electrode_cdl`` and
-   ``vref_level``, on 2bda00b). The cause is not yet found, and the case is listed in
+   ``vref_level``, with the circuits of bdeed3a). The cause is not yet found, and the case is listed in
    ``signoff/pending``.
