@@ -52,6 +52,12 @@ xnsource nsource ngate 0 0 sg13_hv_nmos w=3.68u l=80u
 xncascode ncascode ncasgate nsource 0 sg13_hv_nmos w=2u l=1u
 * No nodeset on we: we hangs on 100 Mohm, and a hint there stopped the first operating
 * point at ss_cold (gmin and source stepping failed, the transient fallback lost the servo).
+* BENCH-ONLY LATCH STATE
+* The window's clamp latch holds either state while int is high, and the operating point
+* settled in the set state, which closes the WE switch. In a chip int is low before every
+* integration, so 1 kohm to vss holds the latch's output in that reset state here.
+vlatch latch_reset 0 0
+rlatch latch_reset xnoise.xdut.xwindow.q 1k
 .nodeset v(xnoise.xdut.vout)=1.65 v(xnoise.xdut.g)=0.55 v(servo)=0.55
 
 .control

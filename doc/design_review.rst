@@ -600,8 +600,10 @@ or run that covers it.
        (3.3% more). ``blk_comparator_offset`` reads 0.75 mV at every corner, as before.
      - ``blk_comparator_stress`` (240 decisions, 0.1 ns step): at e21538f it stopped at
        1.257 us, 7.4 ns after the second strobe, with the same signature; at 0b8279c it runs
-       to its end at tt and ss_cold. ``stop_plus`` and ``stop_vref``; ``blk_comparator`` at every corner; the
-       ``stop_sweep`` record.
+       to its end at tt and ss_cold. ``stop_plus`` and ``stop_vref`` (rows at tt; both ran through before and after
+       the fix); ``blk_comparator`` at every corner; the ``stop_sweep`` record on bdeed3a:
+       15 runs, 2,592 decisions, none stopped (at e21538f only 3 runs, 576 decisions, none
+       stopped).
    * - R63
      - With avdd absent and dvdd up, the isolating inverters sit at 0 V and turn both 8 um
        set devices on against the keepers: q and qb at about 1.12 V and 60.7 uA from dvdd for

@@ -233,8 +233,20 @@ Decisions that stop the transient
    Such stops come about once in a thousand decisions, so the ``stop_sweep`` record
    (``python3 -m tabrel.sweep``, fifteen runs of three conversions, 2,592 decisions over
    -250 to +250 nA, G of 1 and 4 and vref at 1.2, 1.5 and 1.8 V) counts the runs that stop.
-   At e21538f only its first three runs were completed (576 decisions, none stopped) before
-   the record was ended, and it has not yet been run on the fix.
+   At e21538f only its first three runs were completed (576 decisions, none stopped, in two
+   sittings) before the record was ended, so the record before the fix is short of its
+   2,400 decisions; the stress testbench is what shows the stop there. On the fix (bdeed3a)
+   all fifteen runs, 2,592 decisions, ran to their ends (``signoff sim signoff/tabrel.toml
+   stop_sweep --corner tt``, three runs at once, about 70 minutes beside other runs).
+
+Noise bench with the clamp latch
+   With the window's clamp latch in the channel, the noise bench read 103.8 pA/rtHz at tt,
+   and the model, which takes its noise from that bench, read -5 codes against the
+   transistors. The noise bench holds int high in an operating point, where the latch holds
+   either state, and it settled in the set state, which closed the WE switch; nodesets on
+   the latch did not move it. In a chip int is low before every integration, so the bench
+   now holds the latch's output at its reset state through 1 kohm, and reads 0.285, 0.276
+   and 0.297 pA/rtHz at tt, ss_cold and ff_hot again.
 
 Dvdd current with avdd absent
    With avdd at 0 and dvdd up, the isolating inverters sit at 0 V and turn both set devices
