@@ -144,6 +144,7 @@ make model      # the channel model under the control, in Icarus and in Verilato
 make test       # unit tests, then signoff run on signoff/tabrel.toml and signoff/tabrel_dac.toml, whole
 make records    # records on the model at tt, kept in doc/records/
 make trim-transistors   # the trim search on transistors at tt (many hours)
+signoff sim signoff/tabrel.toml stop_sweep --corner tt   # 2,592 comparator decisions over inputs, G and vref, counted in runs that stop (about 70 minutes)
 make plots      # the layout picture and the records' plots, from the built GDS and a signoff run
 ```
 
