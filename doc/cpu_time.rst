@@ -496,3 +496,55 @@ leakage 5.509 against 5.500 pA; the power bench needed the tighter charge tolera
 trim slices, comparator and window detector changed too, offset_untrimmable reads 0.282 nA at
 tt, gain_modulation -1 code against 0 and function_typical 0.5 against 0.875 codes; those moves
 were not attributed to one change.
+
+Overload flag timing, clamp and decision path
+----------------------------------------------
+
+The benches added with the flag timing, the window's clamp latch, the comparator's latch
+capacitors and the supply-order fix took, run alone or two to four at once at tt
+(``signoff sim signoff/tabrel.toml BENCH --corner tt``, analysis time from ngspice's
+``rusage`` or the run folder's times):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated
+     - Time at tt
+   * - overload
+     - 55.7 us, seven conversions at G=1 with two long resets
+     - 4.7 min
+   * - overload_short
+     - two OSR=4 conversions and their zero-input followers
+     - 1.8 min
+   * - overload_clamp
+     - ±5 uA at G=1, OSR=16
+     - 2.3 min
+   * - overload_g64
+     - three conversions at G=64, OSR=4 (391.5 us)
+     - 6.6 min
+   * - swing
+     - three OSR=16 conversions with the slowest electrode
+     - 3.0 min
+   * - stop_plus, stop_vref
+     - the two former stops, 106 and 74 us at G=1 (tt only)
+     - 10.4 and 7.1 min
+   * - supplies
+     - two channels, one supply each, 60 us
+     - 3.8 min
+   * - blk_window
+     - the window block, at the corners and five samples
+     - 0.4 min a run
+   * - stop_sweep (not in CI)
+     - 15 runs of 192 or fewer decisions, three at once
+     - about 70 min of wall time beside other runs
+
+The clean-clone ``.ci/run`` on commit 47d7de5, alone on the machine, was started at the end
+of the session and had not finished when the session ended, so its total is not given here.
+Its eight trim jobs held every worker for the first part of the run, as before, but each
+OSR=256 conversion at tt took about 17 minutes under that load (the minus and zero
+conversions ended 37 minutes after the start, the characterisation included), against 31.8
+minutes for the whole tt job on 5c539ef. The probe counts only 3.3% more Newton iterations
+with the comparator's capacitors and 0.4% more with the latch, so most of the rise is not
+explained by the iteration count, and the cause was not found. The trim bench's time-out is
+110 minutes so that the ss_cold job, near 90 minutes at that rate, is not cut off.
