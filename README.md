@@ -118,6 +118,8 @@ Offset and gain before and after trim:
 | tt, sample 5 | -0.13 | -0.41% | 31, 31 | -0.5 (-0.34) | -0.13% (-0.23%) | +0.55 nA, +0.26% |
 <!-- end of results -->
 
+The table above is from the clean-clone run on 5c539ef, before the later publication of the code, the window's clamp latch, the comparator's latch capacitors and the supply-order fix. The rows added with them (window trip points and latch, in-range swing, the flag of short conversions, the long hold at G=64, the clamp at ±5 uA, the former stops and the supplies) are not in it yet. Their figures so far come from single bench runs and are given with their runs in `doc/design_review.rst` (R58 to R68).
+
 The planted faults are `[[fault]]` entries of the two configurations, each run by `signoff run` on a patched copy of the project:
 
 | Fault | Patch | Row that catches it |
