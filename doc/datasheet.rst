@@ -472,6 +472,11 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
 
 .. end of results
 
+The table above is from the clean-clone run on 5c539ef. The rows added since, with the later
+publication of the code, the window's clamp latch, the comparator's latch capacitors and the
+supply-order fix, are not in it yet. Their figures from single bench runs are given with
+their runs in ``doc/design_review.rst`` (R58 to R68) and in the limits of use below.
+
 Trim
 ----
 
