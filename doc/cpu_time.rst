@@ -542,9 +542,10 @@ capacitors and the supply-order fix took, run alone or two to four at once at tt
 The clean-clone ``.ci/run`` on commit 47d7de5, alone on the machine, was started at the end
 of the session and had not finished when the session ended, so its total is not given here.
 Its eight trim jobs held every worker for the first part of the run, as before, but each
-OSR=256 conversion at tt took about 17 minutes under that load (the minus and zero
-conversions ended 37 minutes after the start, the characterisation included), against 31.8
-minutes for the whole tt job on 5c539ef. The probe counts only 3.3% more Newton iterations
+OSR=256 conversion at tt took about 17 minutes under that load. The trim jobs at tt, ff_hot
+and the five samples ended after 49.6 to 51.5 minutes, against 31.8 minutes at tt on
+5c539ef, and the ss_cold job was in its last conversion 58 minutes in. The noise bench read
+0.285, 0.276 and 0.297 pA/rtHz in that run. The probe counts only 3.3% more Newton iterations
 with the comparator's capacitors and 0.4% more with the latch, so most of the rise is not
 explained by the iteration count, and the cause was not found. The trim bench's time-out is
 110 minutes so that the ss_cold job, near 90 minutes at that rate, is not cut off.
