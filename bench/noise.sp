@@ -60,6 +60,11 @@ vlatch latch_reset 0 0
 rlatch latch_reset xnoise.xdut.xwindow.q 1k
 .nodeset v(xnoise.xdut.vout)=1.65 v(xnoise.xdut.g)=0.55 v(servo)=0.55
 
+* MATRIX SOLVER
+* The sign-off runs KLU, which refuses nodesets such as the ones above (the stability deck
+* aborted on them), so this deck takes Sparse 1.3.
+.options sparse
+
 .control
 * +IREF ON WE
 op

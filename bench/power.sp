@@ -30,9 +30,6 @@ xcontrol clk rst_n
 + setting_low d_c over_c int_c rstwe_c rstp_c az_c up_c dn_c stb_c
 + code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 ready ovr dvdd 0 tabrel_control
 
-* The window's string starts from its resting levels, because the operating point of this
-* deck did not converge from zero once the window was in the channel.
-.nodeset v(xchannel.xdut.xwindow.vhi)=1.99 v(xchannel.xdut.xwindow.vlo)=1.31 v(xchannel.xdut.xwindow.pd)=2.4
 
 .save i(vavdd) i(vdvdd) v(avdd) v(dvdd) v(ready)
 

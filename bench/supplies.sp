@@ -36,8 +36,12 @@ xcontrol_b low_b low_b low_b low_b low_b low_b low_b low_b low_b low_b
 + code_b0 code_b1 code_b2 code_b3 code_b4 code_b5 code_b6 code_b7 ready_b ovr_b dvdd_b 0 tabrel_control
 
 * The kit cells stopped with "timestep too small" in the dvdd ramp at ss_cold at the sign-off's
-* charge tolerance, so this deck runs at the tighter one, as the power deck does.
-.option chgtol=1e-14
+* charge tolerance, so this deck runs at the tighter one, as the power deck does. With the
+* window's clamp latch in the channel it stopped there again, with dvdd between 0.3 and 0.5 V,
+* on ramps of 0.2, 2 and 10 us, and at tt on a 20 ns ramp: the unpowered avdd circuits leave
+* their nodes on leakage alone. rshunt puts 1 Tohm from every node to ground, 1 pA at 1 V,
+* which adds about 3 nA to the dvdd current of the whole channel at ss_cold.
+.option chgtol=1e-14 rshunt=1e12
 
 .save i(vavdd_a) i(vdvdd_a) i(vavdd_b) i(vdvdd_b)
 + v(xchannel_a.xdut.xcomparator.q) v(xchannel_a.xdut.xcomparator.qb)

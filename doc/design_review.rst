@@ -12,7 +12,8 @@ the benches added R43 to R52, and one more reviewer, who had no part in the over
 and saw the specification and the changed plan, found R53 to R57. A review of the head with the window detector, with conversions on
 transistors outside the benches, added R58 to R64, and one more reviewer, who had no part in
 that change and saw the specification and the changed plan, found R65 to R67. The runs of
-the flag's bound added R68. Each finding is kept below with the fix we adopted and the test
+the flag's bound added R68, and the clean-clone CI run of 47d7de5 at ss_cold added R69 and
+R70, and the bound's runs on R70's fix R71. Each finding is kept below with the fix we adopted and the test
 or run that covers it.
 
 .. list-table::
@@ -669,4 +670,49 @@ or run that covers it.
        the case is listed in ``signoff/pending``. The negative end swings about 160 mV more
        than the positive one, which the ideal first-order loop does not explain.
      - ``overload_short`` at tt with ``--at flag_osr=16 --at flag_input=190n,200n``.
+   * - R69
+     - At ss_cold the operating point of the ``overload_gain`` deck, with -31.5 nA flowing at
+       t=0, did not converge (gmin and source stepping failed), so its three rows gave no
+       value in the clean-clone CI run of 47d7de5. A 1 Gohm from the NOR's inner node wp to
+       vss, or WE gates fed from fixed levels in place of the latch, let it converge; 1 Gohm
+       on the latch's own inner nodes did not. The solver settled the clamp latch set, where
+       wp floats.
+     - medium
+     - The circuit's operating point is the one that int low forces (q low, qn high), and a
+       nodeset there converged too, so the circuit is right and the solver's path is not.
+       The sign-off now runs KLU in place of Sparse 1.3 (``[spice] options``), with which the
+       same deck converged without a hint; KLU refuses nodesets, so none is kept in the
+       circuit, and the stability and noise decks, which need theirs, take Sparse 1.3. KLU
+       also cut an OSR=256 conversion's analysis time by 17% with the same fine code to
+       1e-4 codes (``doc/cpu_time.rst``).
+     - ``overload_gain`` at ss_cold with KLU and the window of R70 and R71: both conversions
+       flagged as the rows want, 0 codes, 1.32 mV across Cdl (``signoff sim
+       signoff/tabrel.toml overload_gain --corner ss_cold``).
+   * - R70
+     - At ss_cold, -1 uA at G=1, OSR=4 (five times full scale) read code 0 with ``ovr`` low,
+       and so did the zero-input conversion after it: vout crossed the 386 mV trip point
+       about 140 ns before the integrate switch opened and reached 434 mV, but the detector,
+       with 106 nA tails, did not trip before it was disabled (``overload_flag_short`` failed
+       at ss_cold in the clean-clone CI run of 47d7de5).
+     - high
+     - Each tail of the window doubled to 212 nA (0.9 against 0.65 uA from avdd, 2.99 against
+       2.15 uW at tt). The detector's delay on a 100 mV step fell from 85 to 46 to 50 ns and
+       the clamp's from 80 to 89 ns to 38 to 41 ns at the three corners; the trip points
+       moved by under 3 mV. The model takes the clamp delay from ``blk_window`` at each
+       corner in place of a fixed 90 ns.
+     - ``overload_short`` at ss_cold on the fix: both inputs flagged, 427 and -432 mV of
+       swing; ``blk_window`` at tt, ss_cold and ff_hot, all rows met; the logic bench on the
+       model, 0 failures.
+   * - R71
+     - With the tails of R70, +235 nA at G=1, OSR=16 (``overload_short --at flag_osr=16
+       --at flag_input=235n`` at tt) stopped with "timestep too small" at 12.63 us, 126 ns
+       after a clock edge, while trip rose over about 75 ns and the clamp latch began to
+       regenerate. The latch's nodes are minimum devices with under 1 fF each, the case of
+       the comparator's latch in R62.
+     - high
+     - A 1/1 um PMOS gate (about 5 fF) on q and on qn. The same on the inner nodes qs and qp
+       as well also ran through, but kept the operating point of the ``overload_gain`` deck
+       at ss_cold from converging, so those two have none.
+     - The same run on the fix, with KLU: both inputs flagged, 366 and -368 mV; ``overload_gain``
+       and ``overload_short`` at ss_cold met.
 

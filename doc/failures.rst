@@ -271,3 +271,29 @@ In-range flag at the negative end
    57 mV (``overload_short`` at tt with ``--at electrode_rs``, ``electrode_cdl`` and
    ``vref_level``, with the circuits of bdeed3a). The cause is not yet found, and the case is listed in
    ``signoff/pending``.
+
+Operating point with the clamp latch at ss_cold
+   The clean-clone CI run of 47d7de5 gave no value for the ``overload_gain`` rows at ss_cold:
+   the deck's operating point, with -31.5 nA flowing at t=0, failed in gmin and source
+   stepping. Variants of the same deck showed the cause: with the WE gates fed from fixed
+   levels, or 1 Gohm from the NOR's inner node wp to vss, it converged. The solver settled
+   the latch set, where wp has no path to a rail. A nodeset on q and qn, the state that int
+   low forces, fixed it, and so did KLU in place of Sparse 1.3 with no hint. KLU refuses
+   nodesets (the stability deck aborted its ac analyses on them), so the sign-off now runs
+   KLU, the circuit holds no nodeset, and the stability and noise decks take Sparse 1.3.
+
+Run stopped in the clamp latch
+   With the tails doubled (below), +235 nA at G=1, OSR=16 stopped with "timestep too small"
+   at tt as the clamp latch regenerated on a trip edge about 75 ns long. The latch nodes
+   held under 1 fF each. A 1/1 um PMOS gate on q and on qn fixed it; the same gates on the
+   inner nodes qs and qp as well kept the ``overload_gain`` deck's operating point at
+   ss_cold from converging, so they were left off.
+
+Overload unflagged at ss_cold
+   In the same run, -1 uA at G=1, OSR=4 read code 0 with ``ovr`` low at ss_cold. vout crossed
+   the 386 mV trip point about 140 ns before the integrate switch opened, and the detector,
+   slowest at ss_cold with 106 nA tails and a small overdrive, did not trip before it was
+   disabled. Doubling each tail to 212 nA halved the detector's delay (46 to 50 ns on a
+   100 mV step) and flagged both inputs at ss_cold; lowering the trip points by 12% also
+   flagged them, but takes margin from the in-range swing, and was not kept.
+

@@ -46,10 +46,11 @@ module tabrel_channel_model (
     real window_low  = -0.35;     // vout below vmid where the window detector trips
     real hold_slew   = 22.2e3;    // V/s, vout away from vmid while WE is held and C1 is in the loop
     real hold_rail   = 1.34;      // vout from vmid where that drift ends
+    real clamp_delay = 40e-9;     // window trip to the WE switch through the window's latch
     int  seed        = 1;
 
     localparam real STEP = 10e-9; // divides the 250 ns half cycle, so edges fall between steps
-    localparam int CLAMP_STEPS = 9;  // window trip to WE switch, 90 ns
+    int   clamp_steps;            // clamp_delay in model steps, at least one
     logic clamp;                  // the window's latch holds WE on vref
     int   outside_steps;          // model steps since vout left the window
     localparam real LSB_CHARGE = 200e-15;
@@ -103,6 +104,8 @@ module tabrel_channel_model (
         window_low  = plusarg("window_low", window_low);
         hold_slew   = plusarg("hold_slew", hold_slew);
         hold_rail   = plusarg("hold_rail", hold_rail);
+        clamp_delay = plusarg("clamp_delay", clamp_delay);
+        clamp_steps = (clamp_delay / STEP < 1.0) ? 1 : int'(clamp_delay / STEP);
         seed     = int'(plusarg("seed", seed));
         if (trim_p < 0 || trim_p > 63 || trim_n < 0 || trim_n > 63)
             $fatal(1, "trim codes %0d and %0d are outside 0 to 63", trim_p, trim_n);
@@ -305,13 +308,13 @@ module tabrel_channel_model (
             over = int_on === 1'b1 && (v[OUTPUT] > window_high || v[OUTPUT] < window_low);
 
             // CLAMP LATCH
-            // The window's latch closes the WE reset switch about 90 ns after vout leaves the
-            // window (blk_window, 80 to 89 ns at every corner), ahead of the control's hold,
+            // The window's latch closes the WE reset switch clamp_delay after vout leaves the
+            // window (blk_window's clamp_delay_ns at the corner), ahead of the control's hold,
             // and lets go only when the integrate switch opens.
             outside_steps = over ? outside_steps + 1 : 0;
             if (int_on !== 1'b1)
                 clamp = 1'b0;
-            else if (outside_steps >= CLAMP_STEPS)
+            else if (outside_steps >= clamp_steps)
                 clamp = 1'b1;
             #(STEP * 1e9);
         end

@@ -22,22 +22,22 @@ xmns3 nsink vn vss vss sg13_hv_nmos w=0.57u l=20u            $ third copy
 
 * HIGH SIDE
 * outh falls when vout rises above vhi.
-xmh1 dh vhi th vss sg13_hv_nmos w=2u l=2u                    $ input pair, 50 nA a side in weak inversion
+xmh1 dh vhi th vss sg13_hv_nmos w=2u l=2u                    $ input pair, 106 nA a side
 xmh2 outh vout th vss sg13_hv_nmos w=2u l=2u                 $ matches xmh1
 xmhl1 dh dh avdd avdd sg13_hv_pmos w=1u l=2u                 $ mirror load
 xmhl2 outh dh avdd avdd sg13_hv_pmos w=1u l=2u               $ matches xmhl1
 xmhe th int hs vss sg13_hv_nmos w=0.5u l=0.45u               $ enable, closed with the integrate switch
-xmht hs vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 106 nA tail
+xmht hs vn vss vss sg13_hv_nmos w=1.14u l=20u                $ 212 nA tail; at 106 nA -1 uA at OSR=4 went unflagged at ss_cold
 xmhu outh int avdd avdd sg13_hv_pmos w=0.3u l=0.4u           $ holds outh high while disabled
 
 * LOW SIDE
 * outl falls when vout drops below vlo.
-xml1 dl vout tl vss sg13_hv_nmos w=2u l=2u                   $ input pair, 50 nA a side in weak inversion
+xml1 dl vout tl vss sg13_hv_nmos w=2u l=2u                   $ input pair, 106 nA a side
 xml2 outl vlo tl vss sg13_hv_nmos w=2u l=2u                  $ matches xml1
 xmll1 dl dl avdd avdd sg13_hv_pmos w=1u l=2u                 $ mirror load
 xmll2 outl dl avdd avdd sg13_hv_pmos w=1u l=2u               $ matches xmll1
 xmle tl int ls vss sg13_hv_nmos w=0.5u l=0.45u               $ enable, closed with the integrate switch
-xmlt ls vn vss vss sg13_hv_nmos w=0.57u l=20u                $ 106 nA tail
+xmlt ls vn vss vss sg13_hv_nmos w=1.14u l=20u                $ 212 nA tail, matches xmht
 xmlu outl int avdd avdd sg13_hv_pmos w=0.3u l=0.4u           $ holds outl high while disabled
 
 * EITHER SIDE
@@ -66,6 +66,12 @@ xmck qn q qs vss sg13_hv_nmos w=0.3u l=0.45u                 $ keeps the set sta
 xmce qs int vss vss sg13_hv_nmos w=0.3u l=0.45u              $ at the bottom, so qs stays at vss while enabled
 xmqp q qn avdd avdd sg13_hv_pmos w=0.3u l=0.4u               $ latch inverter, minimum size
 xmqn q qn vss vss sg13_hv_nmos w=0.3u l=0.45u                $ latch inverter, minimum size
+* q and qn each hold a 1/1 um PMOS gate, about 5 fF against under 1 fF of their own: with
+* minimum devices alone a slow trip edge stopped a run with "timestep too small" as the latch
+* regenerated, as the comparator's latch nodes did (R62). The same gates on the inner nodes
+* qs and qp kept the operating point of a deck at ss_cold from converging, so they have none.
+xmcapq avdd q avdd avdd sg13_hv_pmos w=1u l=1u                $ node capacitance, 5 fF
+xmcapqn avdd qn avdd avdd sg13_hv_pmos w=1u l=1u              $ node capacitance, 5 fF
 
 * WE SWITCH GATES
 * The switch is closed while rstwe_in or q is high. Both gates go through two stages, so the

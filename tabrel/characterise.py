@@ -19,7 +19,7 @@ BLOCKS = {
     "leakage": ("bench/block/leakage.sp", ("leak_we_1v2_pa", "leak_we_1v5_pa", "leak_we_1v8_pa")),
     "comparator": ("bench/block/comparator_offset.sp", ("offset_mv",)),
     "noise": ("bench/noise.sp", ("density_1k_pa",)),
-    "window": ("bench/block/window.sp", ("trip_high_mv", "trip_low_mv")),
+    "window": ("bench/block/window.sp", ("trip_high_mv", "trip_low_mv", "clamp_delay_ns")),
 }
 
 # Electrode of every bench, and the model's estimates of the amplifier's own capacitances.
@@ -173,7 +173,18 @@ def model_parameters(table, c1, blocks, vref=VREF_V):
         parameters["noise"] = blocks["noise"]["density_1k_pa"] * 1e-12
     if "window" in blocks:
         parameters["window_high"], parameters["window_low"] = window_trips(blocks["window"])
+        parameters["clamp_delay"] = clamp_delay(blocks["window"])
     return parameters
+
+
+def clamp_delay(figures):
+    """The delay from a step beyond the window to the WE switch closing through the latch, in s."""
+    value = figures.get("clamp_delay_ns")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"window: clamp_delay_ns {value!r} is not a number")
+    if not 0 < value < 500:
+        raise BenchError(f"window: clamp_delay_ns {value!r} is outside 0 to 500 ns, one half cycle")
+    return value * 1e-9
 
 
 def window_trips(figures):

@@ -142,10 +142,11 @@ def test_swing_from_the_saturation_margins():
 
 
 def test_window_trips_from_the_block_run():
-    blocks = {"window": {"trip_high_mv": 362.4, "trip_low_mv": -341.7}}
+    blocks = {"window": {"trip_high_mv": 362.4, "trip_low_mv": -341.7, "clamp_delay_ns": 40.2}}
     parameters = characterise.model_parameters(dac_table(TABLE), 1e-12, blocks)
     assert parameters["window_high"] == pytest.approx(0.3624)
     assert parameters["window_low"] == pytest.approx(-0.3417)
+    assert parameters["clamp_delay"] == pytest.approx(40.2e-9)
     assert "window_high" not in characterise.model_parameters(dac_table(TABLE), 1e-12, {})
 
 
@@ -159,6 +160,18 @@ def test_window_trips_from_the_block_run():
 def test_missing_garbled_or_swapped_window_trips_are_refused(figures, says):
     with pytest.raises(BenchError, match=says):
         characterise.window_trips(figures)
+
+
+@pytest.mark.parametrize("figures, says", [
+    ({}, "clamp_delay_ns None is not a number"),
+    ({"clamp_delay_ns": math.inf}, "not a number"),
+    ({"clamp_delay_ns": True}, "not a number"),
+    ({"clamp_delay_ns": -3.0}, "outside 0 to 500 ns"),
+    ({"clamp_delay_ns": 750.0}, "outside 0 to 500 ns"),
+])
+def test_missing_or_impossible_clamp_delays_are_refused(figures, says):
+    with pytest.raises(BenchError, match=says):
+        characterise.clamp_delay(figures)
 
 
 # MODEL RUNS
