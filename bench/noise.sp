@@ -61,8 +61,9 @@ rlatch latch_reset xnoise.xdut.xwindow.q 1k
 .nodeset v(xnoise.xdut.vout)=1.65 v(xnoise.xdut.g)=0.55 v(servo)=0.55
 
 * MATRIX SOLVER
-* The sign-off runs KLU, which refuses nodesets such as the ones above (the stability deck
-* aborted on them), so this deck takes Sparse 1.3.
+* The sign-off runs KLU, with which ngspice runs no .noise analysis ("Noise simulation is not
+* (yet) supported with 'option KLU'") and refuses nodesets such as the ones above, so this
+* deck takes Sparse 1.3.
 .options sparse
 
 .control

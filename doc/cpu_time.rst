@@ -541,6 +541,7 @@ capacitors and the supply-order fix took, run alone or two to four at once at tt
 
 The clean-clone ``.ci/run`` on commit 47d7de5, alone on the machine, was started at the end
 of the session and had not finished when the session ended, so its total is not given here.
+The same commit's CI run on submission took 6,452 s in all and failed at ss_cold (R69, R70).
 Its eight trim jobs held every worker for the first part of the run, as before, but each
 OSR=256 conversion at tt took about 17 minutes under that load. The trim jobs at tt, ff_hot
 and the five samples ended after 49.6 to 51.5 minutes, against 31.8 minutes at tt on
@@ -549,3 +550,63 @@ and the five samples ended after 49.6 to 51.5 minutes, against 31.8 minutes at t
 with the comparator's capacitors and 0.4% more with the latch, so most of the rise is not
 explained by the iteration count, and the cause was not found. The trim bench's time-out is
 110 minutes so that the ss_cold job, near 90 minutes at that rate, is not cut off.
+
+Where the window's cost went, and the KLU solver
+------------------------------------------------
+
+To find why the conversions got slower, the ``minus`` conversion of the trim job at tt from
+the clean-clone run on 47d7de5 (5 us of reset, one OSR=4 conversion, then the OSR=256
+conversion at -150 nA, trim codes as that job found them) was run by hand, with its netlist
+as it was and with the window, comparator and channel of 5c539ef put back, side by side with
+six to eight other ngspice runs on the machine. ngspice's own counts (``rusage all``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Newton iterations
+     - Time points
+     - Analysis time
+     - Fine code
+   * - window, comparator and channel of 5c539ef
+     - 352,802
+     - 96,294
+     - 586.5 s
+     - 31.7251
+   * - as on 47d7de5
+     - 364,754
+     - 101,455
+     - 664.8 s (+13%)
+     - 31.6852
+   * - as on 47d7de5, KLU in place of Sparse 1.3
+     - 364,855
+     - 101,470
+     - 551.5 s (-17%)
+     - 31.6851
+   * - as on 47d7de5, maximum step 50 ns in place of 10 ns
+     - 342,345
+     - 91,772
+     - 572.4 s (-14%)
+     - 31.7500
+   * - both
+     - 342,441
+     - 91,812
+     - 517.1 s (-22%)
+     - 31.7469
+
+On the first 40 us of the same deck, the window of 47d7de5 with the comparator of 5c539ef
+took 188.4 s and the reverse 170.4 s, against 192.5 s with both new and 163.6 s with both
+old, so most of the 13% is the window, whose latch, WE switch gates and steered tails took it
+from 34 to 56 devices, each evaluated at every time point (58 with the latch capacitors of
+R71). About 83% of the analysis time is device evaluation ("matrix load"), and
+of about 270 time points a clock cycle about 45 are the 10 ns cap between the clock edges
+and about 160 fall in the 3 ns after the two edges. These runs do not reproduce the 15 to 17
+minutes a conversion of the clean-clone run on 47d7de5 against about 9 on 5c539ef; they
+give 13% for the circuit change.
+
+KLU gives the same fine code to 1e-4 codes, and the sign-off now runs it (``[spice]
+options``). KLU refuses nodesets ("KLU mode cannot create a new element"), and the
+stability deck then aborted its ac analyses, and ngspice runs no .noise analysis under it,
+so the stability and noise decks and the DAC block deck take Sparse 1.3 (``.options
+sparse``); the power deck runs without its nodeset under KLU. The 50 ns step moved the fine code by 0.065 codes, and was not taken.
+

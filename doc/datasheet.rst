@@ -619,7 +619,8 @@ Limits of use
 -------------
 
 - ``ovr`` is set by a window detector on vout, enabled while the integrate switch is closed,
-  at about vmid ± 350 mV (±322 mV at ff_hot, ±380 mV at ss_cold, ``blk_window``). Once it trips,
+  at about vmid ± 353 mV (±324 mV at ff_hot, ±384 mV at ss_cold, ``blk_window`` with the
+  tails of R70). Once it trips,
   a latch in the detector closes the WE reset switch within about 40 ns, and WE is held on
   vref to the end of the conversion, which keeps its length of G·OSR cycles. A trip in the
   last cycles of a conversion flags that conversion. Every conversion whose integration
@@ -631,9 +632,8 @@ Limits of use
   what the loop's lag leaves on Cdl, must pass the window before the last edge, so a dead band
   lies beyond full scale that narrows with OSR. At G=1 and tt, from the ``overload_short`` deck
   (5 us of reset with the input flowing, then one conversion, with the benches' 10 kohm,
-  100 pF electrode, run by ``signoff sim ... --at flag_input=...`` on commits 421c81d to
-  8cc5dc9, which hold the same circuits and control, before the window's latch and the
-  comparator change), the flag is set:
+  100 pF electrode, run by ``signoff sim ... --at flag_input=...`` on commit 702ce35), the
+  flag is set:
 
   .. list-table::
      :header-rows: 1
@@ -642,14 +642,15 @@ Limits of use
        - Positive input
        - Negative input
      * - 4
-       - from +600 nA (+3.0 of full scale); +500 nA is not flagged
-       - from -800 nA (-4.0 of full scale); -700 nA is not flagged
+       - from +550 nA (+2.75 of full scale); +500 nA is not flagged
+       - from -800 nA (-4.0 of full scale); -750 nA is not flagged
      * - 16
        - from +235 nA (+1.18 of full scale); +220 nA is not flagged
-       - from -200 nA (-1.0 of full scale); -190 nA is not flagged
+       - from -210 nA (-1.05 of full scale); -200 nA is not flagged
 
-  At -200 nA and OSR=16 the flag is set although the input is at full scale, because the
-  negative end swings about 160 mV further than the positive one (``signoff/pending``). The
+  At -200 nA and OSR=16, full scale, vout comes within 18 mV of the 353 mV trip point,
+  because the negative end swings about 135 mV further than the positive one
+  (``signoff/pending``). The
   rows set the flag at ±1 uA at OSR=4, at ±1.5 of full scale at G=1, OSR=16 and at -1.26 of
   full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every corner.
 - In those overloads the potential across Cdl moves by at most 5.1 mV in that run, against 22 and 62 mV

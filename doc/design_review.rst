@@ -668,8 +668,11 @@ or run that covers it.
      - medium
      - Not fixed. The flag's bound at OSR=16 is stated from these runs in the datasheet, and
        the case is listed in ``signoff/pending``. The negative end swings about 160 mV more
-       than the positive one, which the ideal first-order loop does not explain.
-     - ``overload_short`` at tt with ``--at flag_osr=16 --at flag_input=190n,200n``.
+       than the positive one, which the ideal first-order loop does not explain. With the
+       faster detector of R70 (702ce35), -200 nA reaches 336 mV and is not flagged at tt,
+       and -210 nA is.
+     - ``overload_short`` at tt with ``--at flag_osr=16 --at flag_input=190n,200n``, and on
+       702ce35 with ``--at flag_input=200n,210n,220n,235n``.
    * - R69
      - At ss_cold the operating point of the ``overload_gain`` deck, with -31.5 nA flowing at
        t=0, did not converge (gmin and source stepping failed), so its three rows gave no
@@ -682,7 +685,8 @@ or run that covers it.
        nodeset there converged too, so the circuit is right and the solver's path is not.
        The sign-off now runs KLU in place of Sparse 1.3 (``[spice] options``), with which the
        same deck converged without a hint; KLU refuses nodesets, so none is kept in the
-       circuit, and the stability and noise decks, which need theirs, take Sparse 1.3. KLU
+       circuit, and the stability and noise decks, which need theirs, and the DAC block
+       deck, whose .noise analyses KLU does not run, take Sparse 1.3. KLU
        also cut an OSR=256 conversion's analysis time by 17% with the same fine code to
        1e-4 codes (``doc/cpu_time.rst``).
      - ``overload_gain`` at ss_cold with KLU and the window of R70 and R71: both conversions

@@ -280,7 +280,8 @@ Operating point with the clamp latch at ss_cold
    the latch set, where wp has no path to a rail. A nodeset on q and qn, the state that int
    low forces, fixed it, and so did KLU in place of Sparse 1.3 with no hint. KLU refuses
    nodesets (the stability deck aborted its ac analyses on them), so the sign-off now runs
-   KLU, the circuit holds no nodeset, and the stability and noise decks take Sparse 1.3.
+   KLU, the circuit holds no nodeset, and the stability, noise and DAC block decks take
+   Sparse 1.3 (ngspice runs no .noise analysis under KLU).
 
 Run stopped in the clamp latch
    With the tails doubled (below), +235 nA at G=1, OSR=16 stopped with "timestep too small"

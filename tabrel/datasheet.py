@@ -27,7 +27,13 @@ SOURCE = {"model_agreement": "model against transistors, extracted core",
           "flow_setup_slack": "routed control", "flow_hold_slack": "routed control",
           "flow_drc": "routed control", "flow_antenna": "routed control",
           "release_charge": "extracted tabrel_dac alone", "dac_imbalance": "DAC block, extracted core",
-          "trim_step_monotonic": "DAC block, extracted core"}
+          "trim_step_monotonic": "DAC block, extracted core",
+          "trim_reach_low": "DAC block, extracted core", "trim_reach_high": "DAC block, extracted core",
+          "trim_step_mean_high": "DAC block, extracted core", "trim_step_mean_low": "DAC block, extracted core",
+          **{name: "window block, schematic" for name in (
+              "window_trip_high", "window_trip_low", "window_trip_high_mismatch", "window_trip_low_mismatch",
+              "window_false_trips", "window_clamp_missed", "window_clamp_dropped", "window_clamp_stuck",
+              "window_false_clamps", "window_switch_pass")}}
 TRANSISTORS = "transistors, extracted core"
 # Folders whose content makes the figures. A run made on a commit where any of them differs
 # from the head does not describe the head, and its tables are refused.

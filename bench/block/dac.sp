@@ -87,6 +87,11 @@ xcomparator avddl dvdd 0 vout vmid ibcmp stb stbb d tabrel_comparator
 cw_vout vout 0 10f $ wire, integrator to comparator
 cw_bias ibamp 0 10f $ wire
 
+* MATRIX SOLVER
+* The sign-off runs KLU, with which ngspice runs no .noise analysis ("Noise simulation is not
+* (yet) supported with 'option KLU'"), so this deck takes Sparse 1.3.
+.options sparse
+
 .control
 * IDLE, BOTH SOURCES ON THE SHUNT
 op

@@ -58,7 +58,7 @@ Positive input current flows out of the electrode into `we` and raises the code.
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives every result with its limit, margin and run, the offset and gain before and after trim, and the main curves. The table below is written from the same run by `python3 -m tabrel.datasheet`, from the spec folders that `signoff run` leaves in `build/signoff/`. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only). The integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14`.
+The datasheet, `doc/datasheet.rst`, gives every result with its limit, margin and run, the offset and gain before and after trim, and the main curves. The table below is written from the same run by `python3 -m tabrel.datasheet`, from the spec folders that `signoff run` leaves in `build/signoff/`. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only). The integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14` with the KLU matrix solver, except the stability, noise and DAC block decks, which take Sparse 1.3 for their nodesets and noise analyses.
 
 <!-- results: written by python3 -m tabrel.datasheet -->
 Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,386 s, SIGNOFF PASS for both configurations).
