@@ -42,6 +42,9 @@ xcontrol_b low_b low_b low_b low_b low_b low_b low_b low_b low_b low_b
 * their nodes on leakage alone. rshunt puts 1 Tohm from every node to ground, 1 pA at 1 V,
 * which adds about 3 nA to the dvdd current of the whole channel at ss_cold.
 .option chgtol=1e-14 rshunt=1e12
+* The sign-off runs KLU; on this deck it ran past 16 minutes at ss_cold and ff_hot where
+* Sparse 1.3 took about 3, so this deck takes Sparse 1.3.
+.options sparse
 
 .save i(vavdd_a) i(vdvdd_a) i(vavdd_b) i(vdvdd_b)
 + v(xchannel_a.xdut.xcomparator.q) v(xchannel_a.xdut.xcomparator.qb)

@@ -11,8 +11,9 @@ conversions that are recorded.
 
 Every table and figure below comes from one run of the ``records`` bench,
 ``signoff sim signoff/tabrel.toml records --corner tt`` (``make records``), with the model
-characterised on the extracted core at tt. It took about 7 minutes on one core, of which 6 min
-went to the block runs and about 70 s to 3,250 model conversions. The bench writes its tables as CSV files,
+characterised on the extracted core at tt, on commit 82c7388 (the window detector with its
+clamp latch in the model, KLU). It took about 6 minutes on one core, of which 4.6 min went to
+the block runs and 91 s to 3,250 model conversions. The bench writes its tables as CSV files,
 and the copies in ``doc/records/`` are the ones plotted here by ``python3 -m tabrel.plots``
 (``make plots``).
 
@@ -30,24 +31,23 @@ and the last transition (codes 1 and 255). The LSB is the step of that line.
    * - Figure
      - Value
    * - LSB (ideal 1.5686 nA)
-     - 1.5574 nA
-   * - INL of largest size (``inl_max_lsb``, code 78)
-     - +0.94 LSB
-   * - Largest DNL (``dnl_max_lsb``, code 215)
-     - +0.85 LSB
-   * - Smallest DNL (``dnl_min_lsb``, code 216)
-     - -0.91 LSB
+     - 1.5673 nA
+   * - INL of largest size (``inl_max_lsb``, code 96)
+     - +1.01 LSB
+   * - Largest DNL (``dnl_max_lsb``, code 52)
+     - +0.71 LSB
+   * - Smallest DNL (``dnl_min_lsb``, code 110)
+     - -0.82 LSB
    * - Missing codes
      - none
    * - Steps of 1 nA where the code fell by one
-     - 5 (at 48, 62, 70, 87 and 132 nA)
+     - 2 (at -116 and -80 nA)
 
 The code is not monotonic. The loop lag leaves the charge of the last decisions on C1 and Cdl,
-and that residue moves the integer code by up to about one count either way, so 39 of the 254
+and that residue moves the integer code by up to about one count either way, so 42 of the 254
 codes have a DNL of more than 0.5 LSB in size. The fine code (code less the last decision plus
-the residue) rose at every step of the sweep and stayed within -0.82 and +0.69 codes of the ideal
-code. Its slope is a gain error of about +0.6%, close to the +0.54% that the trim bench reads
-residue-corrected on transistors.
+the residue) rose at every step of the sweep and stayed within -0.11 and -0.02 codes of the ideal
+code. The LSB gives a gain error of +0.08%. No input of the sweep set ``ovr``.
 
 .. image:: records_transfer.png
 
@@ -62,7 +62,7 @@ Range against G
 
 For each setting we searched, on each side, the largest input magnitude that still converts with
 ``ovr`` low, to 0.05% of the ideal full scale Iref/G. The offset is the fine code at zero input
-less the ideal code, first with the leakage characterised at tt (0.013 pA) and then with the
+less the ideal code, first with the leakage characterised at tt (0.005 pA) and then with the
 50 pA of the charge budget.
 
 .. list-table:: Range and offset, tt
@@ -78,79 +78,80 @@ less the ideal code, first with the leakage characterised at tt (0.013 pA) and t
    * - 1
      - 256
      - 200 nA
-     - 0.994 (1)
-     - 0.984 (254)
-     - -0.044 (-70)
-     - -0.013
+     - 1.014 (0)
+     - 1.004 (255)
+     - -0.049 (-77.3)
+     - -0.017
    * - 2
      - 256
      - 100 nA
-     - 1.078 (1)
-     - 0.986 (254)
-     - -0.027 (-21)
-     - +0.037
+     - 1.005 (1)
+     - 1.006 (255)
+     - -0.028 (-22.1)
+     - +0.036
    * - 4
      - 256
      - 50 nA
-     - 1.177 (1)
-     - 0.987 (254)
-     - -0.015 (-5.7)
-     - +0.120
+     - 1.007 (1)
+     - 1.007 (255)
+     - -0.015 (-5.9)
+     - +0.113
    * - 8
      - 256
      - 25 nA
-     - 1.260 (1)
-     - 0.987 (254)
-     - -0.014 (-2.7)
-     - +0.241
+     - 1.007 (1)
+     - 1.007 (255)
+     - -0.021 (-4.2)
+     - +0.234
    * - 16
      - 256
      - 12.5 nA
-     - 1.192 (1)
-     - 0.987 (254)
-     - -0.050 (-4.9)
-     - +0.466
+     - 1.007 (1)
+     - 1.007 (255)
+     - -0.051 (-5.0)
+     - +0.459
    * - 32
      - 256
      - 6.25 nA
-     - 1.074 (1)
-     - 0.986 (254)
-     - +0.026 (+1.3)
-     - +1.052
+     - 1.007 (1)
+     - 1.007 (255)
+     - +0.019 (+0.9)
+     - +1.039
    * - 64
      - 256
      - 3.125 nA
-     - 0.998 (1)
-     - 0.986 (254)
-     - +0.046 (+1.1)
-     - +2.098
+     - 1.015 (0)
+     - 1.006 (255)
+     - +0.039 (+0.9)
+     - +2.078
    * - 128
      - 256
      - 1.5625 nA
-     - 0.999 (1)
-     - 0.986 (254)
-     - -0.001 (0.0)
-     - +4.102
+     - 1.014 (0)
+     - 1.006 (255)
+     - -0.009 (-0.1)
+     - +4.069
    * - 256
      - 256
      - 0.78125 nA
-     - 0.996 (1)
-     - 0.988 (254)
-     - -0.202 (-1.2)
-     - +8.006
+     - 1.013 (0)
+     - 1.008 (255)
+     - -0.204 (-1.2)
+     - +7.954
    * - 256
      - 16
      - 0.78125 nA
-     - 0.983 (1)
-     - 0.874 (14)
-     - -0.103 (-11)
-     - +0.383
+     - 1.224 (0)
+     - 1.118 (15)
+     - -0.101 (-10.5)
+     - +0.379
 
-The positive side ends 1.2 to 1.6% short of full scale at OSR=256, about two LSB, mostly
-because of the model's gain error of +0.7% (an LSB of 1.5574 nA against 1.5686 nA). A code can
-also read up to one count above the ideal code (the function bench reads 56 for 55.125 at
-+150 nA, OSR=64), so the top code and ``ovr`` can arrive one LSB early. At OSR=16 that LSB is
-13% of full scale, and only 0.874 of full scale converts with ``ovr`` low.
+``ovr`` now comes from the window detector on vout, as on transistors, and no longer from the
+code. At OSR=256 every G converts with ``ovr`` low up to 0.5 to 1.5% beyond full scale on both
+sides, where the code has reached 0 or 255: an input must carry vout past the window before
+the last edge, so the limit lies in the flag's dead band beyond full scale (datasheet, limits
+of use). At G=256, OSR=16 the band is wider, 1.22 of full scale below and 1.12 above, and
+codes 0 and 15 read there with ``ovr`` low.
 
 The offset at zero input stays within 0.21 codes at every G. With the whole 50 pA leakage budget
 it grows with G to 8.0 codes at G=256, OSR=256, which is 6% of half scale (R6, R25).
@@ -165,7 +166,7 @@ with the code at the nominal 10 kohm and 100 pF. Because one code moves by a who
 its input sits near a transition, each input was also converted at eight points spread over one
 LSB around it, and the mean change over those points is given in parentheses.
 
-.. list-table:: Code at +150 nA, G=1, OSR=64, tt (nominal code 56)
+.. list-table:: Code at +150 nA, G=1, OSR=64, tt (nominal code 55)
    :header-rows: 1
 
    * - Rs
@@ -175,49 +176,49 @@ LSB around it, and the mean change over those points is given in parentheses.
      - 300 pF
      - 1 nF
    * - 1 kohm
-     - 56 (-0.62)
-     - 55 (-0.88)
-     - 55 (-0.75)
-     - 57 (-0.12)
-     - 57 (+0.50)
+     - 56 (-0.50)
+     - 55 (-1.00)
+     - 55 (-1.00)
+     - 55 (-0.50)
+     - 57 (+0.38)
    * - 3 kohm
      - 56 (-0.62)
-     - 55 (-0.88)
-     - 55 (-0.38)
-     - 57 (+0.25)
-     - 56 (+0.12)
+     - 55 (-1.00)
+     - 55 (-0.62)
+     - 56 (+0.38)
+     - 56 (0)
    * - 10 kohm
-     - 56 (-0.12)
-     - 56 (-0.62)
-     - 56 (0)
-     - 56 (0)
-     - 53 (-3.38)
-   * - 30 kohm
-     - 56 (-0.12)
-     - 56 (0)
-     - 56 (-0.12)
-     - 53 (-2.88)
-     - 44 (-11.62)
-   * - 100 kohm
-     - 56 (-0.12)
      - 56 (-0.25)
+     - 56 (-0.38)
+     - 55 (0)
+     - 56 (-0.12)
      - 52 (-3.50)
-     - 44 (-11.50)
-     - 37 (-19.50)
+   * - 30 kohm
+     - 56 (-0.25)
+     - 56 (-0.25)
+     - 56 (-0.25)
+     - 53 (-3.00)
+     - 44 (-11.75)
+   * - 100 kohm
+     - 56 (-0.38)
+     - 56 (-0.50)
+     - 52 (-3.62)
+     - 44 (-11.75)
+     - 36 (-19.62)
 
 The change follows the product Rs·Cdl:
 
-- up to 3 us (the nominal electrode is 1 us), the code moves by at most one count and the mean
-  by at most 1.1 codes;
+- up to 3 us (the nominal electrode is 1 us), the code moves by at most two counts (57 at
+  1 kohm with 1 nF) and the mean by at most 1.0 codes;
 - near 10 us (10 kohm with 1 nF, 30 kohm with 300 pF, 100 kohm with 100 pF) the code at
-  +150 nA loses 2.9 to 3.5 codes;
-- at 30 us it loses 11.5 codes, and at 100 us 19.5 codes.
+  +150 nA loses 3.0 to 3.6 codes;
+- at 30 us it loses 11.75 codes, and at 100 us 19.6 codes.
 
 The code at -150 nA moves by the same amount the other way (up to +19), and the code at zero
 input stays within one count of 32 over the whole grid, so the slow electrode shows as a loss of
 gain. Charge on Cdl that has not reached C1 at the end of the window is not counted.
 
-Over 3 to 30 kohm and 30 to 300 pF the model reads 53 to 57 at +150 nA. The electrode bench on
+Over 3 to 30 kohm and 30 to 300 pF the model reads 53 to 56 at +150 nA. The electrode bench on
 transistors read 55 to 58 over 2 to 30 kohm and 30 to 300 pF (tt, schematic core), so at the slow
 end of that range (30 kohm, 300 pF) the model sits 2 codes below the lowest transistor code.
 
@@ -236,28 +237,28 @@ eight inputs spread over one LSB is given in parentheses.
 
    * - Previous input
      - OSR=4 (code 3)
-     - OSR=16 (code 15)
+     - OSR=16 (code 14)
      - OSR=64 (code 56)
    * - -200 nA
      - -1 (-0.50)
-     - -2 (-0.88)
+     - -1 (-1.12)
      - -1 (-1.00)
    * - -150 nA
-     - -1 (-0.75)
-     - -2 (-0.88)
+     - -1 (-0.88)
+     - -1 (-1.12)
      - -1 (-0.75)
    * - 0
-     - 0 (0)
-     - -2 (-0.50)
-     - -1 (-0.50)
+     - 0 (-0.12)
+     - -1 (-1.00)
+     - -1 (-0.75)
    * - +200 nA
      - 0 (0)
-     - -1 (+0.38)
+     - 0 (-0.12)
      - 0 (+0.25)
    * - +300 nA (overload)
      - 0 (0)
-     - 0 (+1.38)
-     - +7 (+7.25)
+     - 0 (+0.25)
+     - 0 (+0.75)
 
 .. list-table:: First conversion at 0 nA after the previous input, tt
    :header-rows: 1
@@ -267,54 +268,46 @@ eight inputs spread over one LSB is given in parentheses.
      - OSR=16 (code 7)
      - OSR=64 (code 32)
    * - -200 nA
+     - -1 (-0.62)
+     - +1 (-0.88)
      - -1 (-0.75)
-     - +1 (-0.75)
-     - -1 (-0.50)
    * - -150 nA
-     - -1 (-1.12)
-     - +1 (-0.75)
-     - 0 (-0.38)
+     - -1 (-0.75)
+     - +1 (-0.88)
+     - -1 (-0.75)
    * - +150 nA
-     - +1 (+0.88)
-     - +2 (+1.12)
-     - +1 (+0.50)
+     - +1 (+1.12)
+     - +2 (+0.25)
+     - +1 (+1.00)
    * - +200 nA
-     - +1 (+0.88)
-     - +2 (+0.75)
-     - 0 (+0.62)
+     - +1 (+1.12)
+     - +2 (+0.38)
+     - +1 (+0.50)
    * - +300 nA (overload)
+     - +1 (+1.12)
+     - +2 (+0.88)
      - +1 (+0.88)
-     - +2 (+1.62)
-     - +9 (+8.62)
 
 Within full scale the mean change is at most about 1.1 codes at every OSR, and its sign follows
 the previous input. At OSR=64 a step from -150 to +150 nA reads 1 code low, as on transistors
-(history bench, tt, schematic core). After the +300 nA overload the first conversion reads 1.4
-to 1.6 codes high (mean) at OSR=16. At OSR=64 the overload drives vout to its swing end, the
-excess charge stays on Cdl, and the first conversion after it reads 7 to 9 codes high (63, the
-top code, with ``ovr`` set, at +150 nA). The second and third are within one count of their
-reference at every OSR. At OSR=4 a +150 nA input reads 3, the top code, whatever came before.
+(history bench, tt, schematic core). The +300 nA conversion sets ``ovr`` at OSR=16 and 64 (at
+OSR=4 it lies inside the flag's dead band, below +550 nA) and the window's clamp holds WE, so
+the excess charge no longer waits on Cdl: the first conversion after it reads within 2 codes of
+its reference at every OSR (mean at most +0.88), and so do the second and third. The records
+give the codes of the following conversions, not their flags; by the hold rule those that
+resume integration within 72 cycles of the hold are flagged as well. At OSR=4 a +150 nA input
+reads 3, the top code, whatever came before.
 
 .. image:: records_history.png
 
 Results out of line
 -------------------
 
-- **Negative overload without ovr.** At G=2 to G=32 an input beyond negative full scale still
-  reads code 1 with ``ovr`` low, down to 1.26 times full scale at G=8 (-31.5 nA). The one is
-  the first decision, which follows the fixed positive first DAC pulse while the lagging loop
-  has not yet brought the input's charge to vout. A negative overload of up to a quarter of full
-  scale is then read as a valid code near -Iref/G. This has not been checked on transistors.
-- **False ovr at OSR=16.** Back-to-back conversions of +150 nA (0.75 of full scale) at G=1,
-  OSR=16 read 15, 14 and 14 after the conversion at +150 nA, so one valid conversion in three
-  reads the top code with ``ovr`` set. The OSR=16 column of the history table is taken against
-  that reference of 15, which is why it shows -2 at +150 nA.
-- **Overload carry-over unlike the transistors'.** The model holds vout at the swing ends that
-  the stability bench gives. After a +300 nA conversion at OSR=64 it reads the next conversion
-  at +150 nA 7 codes high (63, with ``ovr`` set) and the two after it on target, where the
-  transistors read +2, +2 and +1 with ``ovr`` low (history bench). The rule that two
-  conversions after one with ``ovr`` set are discarded rests on the transistor record, not on
-  this one.
+- **Codes 0 and 255 with ovr low.** Inputs just beyond full scale read the end codes with
+  ``ovr`` low, up to the limits of the range table (0.5 to 1.5% at OSR=256, up to 22% at
+  G=256, OSR=16). The excess charge is too small to carry vout past the window before the last
+  edge. The code-based flag of earlier records, which set ``ovr`` at the top code even at 0.75
+  of full scale, OSR=16, is gone.
 - **Slow electrode.** At 30 kohm and 300 pF the model reads 53, 2 codes below the lowest code
   of the electrode bench on transistors. The transistor code at exactly this point is not in
   the project's records, so the two have not been compared point by point.

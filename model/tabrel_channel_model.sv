@@ -11,7 +11,7 @@ module tabrel_channel_model (
     input  logic stb,
     input  real  iin,             // Faradaic current out of the electrode into we, A
     output logic d,               // 1 when vout is below vmid
-    output logic over             // window detector, 1 while vout is outside it and int_on is high
+    output logic over             // window detector, 1 from vout leaving it until int_on falls
 );
 
     // PARAMETERS, DEFAULTS AT TT
@@ -52,6 +52,8 @@ module tabrel_channel_model (
     localparam real STEP = 10e-9; // divides the 250 ns half cycle, so edges fall between steps
     int   clamp_steps;            // clamp_delay in model steps, at least one
     logic clamp;                  // the window's latch holds WE on vref
+    logic latched;                // the window's latch is set
+    logic outside;                // vout outside the window while int_on is high
     int   outside_steps;          // model steps since vout left the window
     localparam real LSB_CHARGE = 200e-15;
 
@@ -249,6 +251,8 @@ module tabrel_channel_model (
         d = 1'b0;
         over = 1'b0;
         clamp = 1'b0;
+        latched = 1'b0;
+        outside = 1'b0;
         outside_steps = 0;
         #(STEP * 0.5e9);
         forever begin
@@ -305,17 +309,24 @@ module tabrel_channel_model (
             end
             for (int node = 0; node < NODES; node++)
                 v[node] = next[node];
-            over = int_on === 1'b1 && (v[OUTPUT] > window_high || v[OUTPUT] < window_low);
+            outside = int_on === 1'b1 && (v[OUTPUT] > window_high || v[OUTPUT] < window_low);
 
             // CLAMP LATCH
-            // The window's latch closes the WE reset switch clamp_delay after vout leaves the
-            // window (blk_window's clamp_delay_ns at the corner), ahead of the control's hold,
-            // and lets go only when the integrate switch opens.
-            outside_steps = over ? outside_steps + 1 : 0;
-            if (int_on !== 1'b1)
+            // The window's latch sets as vout leaves the window and holds over high until the
+            // integrate switch opens, after vout has come back. It closes the WE reset switch
+            // clamp_delay after vout leaves the window (blk_window's clamp_delay_ns at the
+            // corner), ahead of the control's hold, and lets go when the integrate switch opens.
+            outside_steps = outside ? outside_steps + 1 : 0;
+            if (int_on !== 1'b1) begin
                 clamp = 1'b0;
-            else if (outside_steps >= clamp_steps)
-                clamp = 1'b1;
+                latched = 1'b0;
+            end else begin
+                if (outside)
+                    latched = 1'b1;
+                if (outside_steps >= clamp_steps)
+                    clamp = 1'b1;
+            end
+            over = outside || latched;
             #(STEP * 1e9);
         end
     end

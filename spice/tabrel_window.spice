@@ -47,9 +47,13 @@ xman trip outh nand vss sg13_hv_nmos w=0.3u l=0.45u          $ NAND stack
 xmbn nand outl vss vss sg13_hv_nmos w=0.3u l=0.45u           $ NAND stack
 
 * OUTPUT ON DVDD
-* Thick-oxide inverter on dvdd takes the avdd-level gate, so no level shifter is needed going down.
-xmop overb trip dvdd dvdd sg13_hv_pmos w=1u l=0.4u           $ wide, its gate drive is only dvdd
-xmon overb trip vss vss sg13_hv_nmos w=0.3u l=0.45u          $ minimum size
+* A thick-oxide NOR of trip and the clamp latch's q on dvdd takes the avdd-level gates, so no
+* level shifter is needed going down. over rises with trip and stays high while the latch
+* holds, to the end of the integration: once the latch has closed the WE switch, vout comes
+* back inside the window, and a trip shorter than a clock cycle went unseen by the control's
+* synchroniser at ff_hot.
+xmop overb trip op dvdd sg13_hv_pmos w=2u l=0.4u             $ NOR, series PMOS, wide as its gate drive is only dvdd
+xmon overb trip vss vss sg13_hv_nmos w=0.3u l=0.45u          $ NOR, minimum size
 xmlp over overb dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u        $ output inverter, drives one kit buffer
 xmln over overb vss vss sg13_lv_nmos w=0.4u l=0.13u          $ output inverter
 
@@ -96,6 +100,11 @@ xmgbn rstweb bn vss vss sg13_hv_nmos w=0.6u l=0.45u           $ PMOS switch gate
 * other devices, so that the window's mismatch draws stay as they were.
 xmhk hs int avdd avdd sg13_hv_pmos w=0.3u l=0.4u             $ high tail while disabled, minimum size
 xmlk ls int avdd avdd sg13_hv_pmos w=0.3u l=0.4u             $ low tail while disabled, minimum size
+
+* FLAG HELD BY THE LATCH
+* The other half of the output NOR, placed here so that the mismatch draws before it stay.
+xmoq op q dvdd dvdd sg13_hv_pmos w=2u l=0.4u                 $ NOR, series PMOS at the rail, matches xmop
+xmon2 overb q vss vss sg13_hv_nmos w=0.3u l=0.45u            $ NOR, minimum size
 
 * WIRES
 cwvhi vhi vss 5f                                             $ wire

@@ -33,7 +33,7 @@ SOURCE = {"model_agreement": "model against transistors, extracted core",
           **{name: "window block, schematic" for name in (
               "window_trip_high", "window_trip_low", "window_trip_high_mismatch", "window_trip_low_mismatch",
               "window_false_trips", "window_clamp_missed", "window_clamp_dropped", "window_clamp_stuck",
-              "window_false_clamps", "window_switch_pass")}}
+              "window_false_clamps", "window_switch_pass", "window_flag_dropped")}}
 TRANSISTORS = "transistors, extracted core"
 # Folders whose content makes the figures. A run made on a commit where any of them differs
 # from the head does not describe the head, and its tables are refused.

@@ -26,8 +26,12 @@ rvin vin_source vout 100k
 cvout vout 0 10f $ wire to the integrator output
 
 * ENABLE
-* The integrate switch is closed from 3 to 135 us, 150 to 163 us and 168 to 181 us.
-vint ints 0 pwl(0 0 3u 0 3.001u {vdd} 135u {vdd} 135.001u 0 150u 0 150.001u {vdd}
+* The integrate switch is closed from 3 to 135 us, 150 to 163 us and 168 to 181 us. over holds
+* while the clamp latch does, so the switch also opens for 0.5 us at 61, 113 and 122.5 us,
+* with vout at vmid, to clear the latch before each trip that is timed.
+vint ints 0 pwl(0 0 3u 0 3.001u {vdd} 61u {vdd} 61.001u 0 61.5u 0 61.501u {vdd}
++ 113u {vdd} 113.001u 0 113.5u 0 113.501u {vdd} 122.5u {vdd} 122.501u 0 123u 0 123.001u {vdd}
++ 135u {vdd} 135.001u 0 150u 0 150.001u {vdd}
 + 163u {vdd} 163.001u 0 168u 0 168.001u {vdd} 181u {vdd} 181.001u 0)
 rint2 ints wint 100
 
@@ -118,16 +122,23 @@ let set_first = thigh + 1u
 meas tran set_1 find closed at=$&set_first
 meas tran set_2 find closed at=156u
 meas tran set_3 find closed at=174u
-meas tran held_1 min closed from=$&set_first to=134.9u
+meas tran held_1 min closed from=$&set_first to=60.9u
 meas tran held_2 min closed from=156u to=162.9u
 meas tran held_3 min closed from=174u to=180.9u
-meas tran clear_1 find closed at=135.3u
+meas tran clear_1 find closed at=61.3u
 meas tran clear_2 find closed at=163.3u
 meas tran clear_3 find closed at=181.3u
 let clamp_missed = (set_1 lt 0.5) + (set_2 lt 0.5) + (set_3 lt 0.5)
 let clamp_dropped = (held_1 lt 0.5) + (held_2 lt 0.5) + (held_3 lt 0.5)
 let clamp_stuck = (clear_1 gt -0.5) + (clear_2 gt -0.5) + (clear_3 gt -0.5)
 print clamp_missed clamp_dropped clamp_stuck
+
+* over holds while the latch does, after vout has come back inside the window
+meas tran flag_1 min v(over) from=$&set_first to=60.9u
+meas tran flag_2 min v(over) from=156u to=162.9u
+meas tran flag_3 min v(over) from=174u to=180.9u
+let flag_dropped = (flag_1 lt halfd) + (flag_2 lt halfd) + (flag_3 lt halfd)
+print flag_dropped
 
 * never set while disabled or at an enable edge
 meas tran az_1 max closed from=1.6u to=3u
