@@ -621,8 +621,9 @@ Limits of use
 - ``ovr`` is set by a window detector on vout, enabled while the integrate switch is closed,
   at about vmid ± 353 mV (±324 mV at ff_hot, ±384 mV at ss_cold, ``blk_window`` with the
   tails of R70). Once it trips,
-  a latch in the detector closes the WE reset switch within about 40 ns, and WE is held on
-  vref to the end of the conversion, which keeps its length of G·OSR cycles. A trip in the
+  a latch in the detector closes the WE reset switch within about 40 ns and holds the
+  detector's output high until the integrate switch opens, and WE is held on vref to the end
+  of the conversion, which keeps its length of G·OSR cycles. A trip in the
   last cycles of a conversion flags that conversion. Every conversion whose integration
   resumes less than 36 us (four Rs·Cdl of a 30 kohm, 300 pF electrode) after the last hold
   began is flagged too, however many conversions fit in that time. A flagged code must be

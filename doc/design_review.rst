@@ -13,7 +13,7 @@ and saw the specification and the changed plan, found R53 to R57. A review of th
 transistors outside the benches, added R58 to R64, and one more reviewer, who had no part in
 that change and saw the specification and the changed plan, found R65 to R67. The runs of
 the flag's bound added R68, and the clean-clone CI run of 47d7de5 at ss_cold added R69 and
-R70, and the bound's runs on R70's fix R71. Each finding is kept below with the fix we adopted and the test
+R70, the bound's runs on R70's fix R71, and the corner runs on it R72. Each finding is kept below with the fix we adopted and the test
 or run that covers it.
 
 .. list-table::
@@ -719,4 +719,18 @@ or run that covers it.
        at ss_cold from converging, so those two have none.
      - The same run on the fix, with KLU: both inputs flagged, 366 and -368 mV; ``overload_gain``
        and ``overload_short`` at ss_cold met.
+   * - R72
+     - With the faster detector of R70, -31.5 nA at G=8, OSR=16 (``overload_gain``) read code 4
+       with ``ovr`` low at ff_hot: the window tripped 24 us into the integration, the latch
+       closed the WE switch about 40 ns later, vout came back inside the window, and ``over``
+       fell again before the control's synchroniser sampled it at a clock edge.
+     - high
+     - ``over`` is the NOR of trip and the latch's q on dvdd, so it stays high from the trip to
+       the end of the integration, while the latch holds. The model holds its ``over`` the same
+       way. The window bench opens the integrate switch for 0.5 us before each timed trip to
+       clear the latch, and a new row, ``window_flag_dropped``, counts the times ``over`` falls
+       while the latch holds.
+     - ``overload_gain`` at ff_hot, tt and ss_cold on the fix: flagged as the rows want;
+       ``blk_window`` at the three corners, every row met; the logic bench on the model, 0
+       failures.
 

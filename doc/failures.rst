@@ -298,3 +298,9 @@ Overload unflagged at ss_cold
    100 mV step) and flagged both inputs at ss_cold; lowering the trip points by 12% also
    flagged them, but takes margin from the in-range swing, and was not kept.
 
+Flag lost to the clamp at ff_hot
+   Once the detector was faster, -31.5 nA at G=8, OSR=16 read code 4 with ``ovr`` low at
+   ff_hot. The window tripped, the latch closed the WE switch within about 40 ns, vout came
+   back inside the window, and the trip ended before the control sampled it at the next clock
+   edge. ``over`` is now held by the latch until the integrate switch opens.
+
