@@ -237,7 +237,10 @@ Decisions that stop the transient
    sittings) before the record was ended, so the record before the fix is short of its
    2,400 decisions; the stress testbench is what shows the stop there. On the fix (bdeed3a)
    all fifteen runs, 2,592 decisions, ran to their ends (``signoff sim signoff/tabrel.toml
-   stop_sweep --corner tt``, three runs at once, about 70 minutes beside other runs).
+   stop_sweep --corner tt``, three runs at once, about 70 minutes beside other runs). On
+   702ce35, with the window's doubled tails and latch capacitors and KLU in place of Sparse
+   1.3, all fifteen runs, 2,592 decisions, ran to their ends again (the same command, about
+   45 minutes beside other runs).
 
 Noise bench with the clamp latch
    With the window's clamp latch in the channel, the noise bench read 103.8 pA/rtHz at tt,
@@ -303,4 +306,13 @@ Flag lost to the clamp at ff_hot
    ff_hot. The window tripped, the latch closed the WE switch within about 40 ns, vout came
    back inside the window, and the trip ended before the control sampled it at the next clock
    edge. ``over`` is now held by the latch until the integrate switch opens.
+
+One stop under KLU at ss_cold
+   On 702ce35 the model bench's agreement deck at ss_cold (five OSR=64 conversions on
+   transistors) stopped with "timestep too small" at 48.76 us, 13 ns after a falling clock
+   edge, inside a comparator decision. The same deck with Sparse 1.3 ran through, and on
+   70fb630 (the window's held flag) the model bench at ss_cold ran through with KLU and met
+   ``model_agreement`` (1 code). It is the one stop met under KLU in these runs; the sweep's
+   2,592 decisions at tt stopped none, and the sweep runs at tt only, so the rate at ss_cold
+   is not known. KLU was kept for its 17%, and the cause of this stop was not found.
 
