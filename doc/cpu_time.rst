@@ -610,3 +610,84 @@ stability deck then aborted its ac analyses, and ngspice runs no .noise analysis
 so the stability and noise decks and the DAC block deck take Sparse 1.3 (``.options
 sparse``); the power deck runs without its nodeset under KLU. The 50 ns step moved the fine code by 0.065 codes, and was not taken.
 
+
+Whole sign-off on c0f9318, with KLU
+------------------------------------
+
+The clean-clone ``.ci/run`` of 24 December 2026 on commit c0f9318, alone on the 8-core machine
+with ``../shared`` beside it and an empty HOME, took 4,827 s (80.5 minutes) in all and ended
+SIGNOFF PASS for both configurations. ``signoff run signoff/tabrel.toml`` spent 4,527 s in its
+spec check (62 of 62 items) and 125 s on its three planted faults, the unit tests 113 s, and
+``signoff run signoff/tabrel_dac.toml`` about 50 s. Wall time of each run, from its run
+folder's command file to its log, with one ngspice process a worker (573 core-minutes in all,
+against about 490 on 5c539ef, with fourteen more benches and rows at every corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (limit)
+     - tt
+     - ss_cold
+     - ff_hot
+     - 5 samples at tt
+   * - trim (110 min)
+     - 36.6 min
+     - 37.9 min
+     - 37.2 min
+     - 35.7 to 36.9 min
+   * - model (90 min)
+     - 21.4 min
+     - 22.6 min
+     - 21.8 min
+     -
+   * - power (60 min)
+     - 22.0 min
+     -
+     -
+     -
+   * - shunted, function, gainmod (60 min)
+     - 10.3, 10.0, 7.4 min
+     - 11.3, 10.8, 7.7 min
+     - 10.2, 10.5, 7.6 min
+     -
+   * - stop_plus, stop_vref (60 min)
+     - 8.7, 6.1 min
+     -
+     -
+     -
+   * - overload_g64, overload, overload_gain (60 min)
+     - 5.0, 4.4, 3.3 min
+     - 5.1, 4.5, 3.6 min
+     - 5.1, 4.9, 3.6 min
+     -
+   * - supplies, swing, overload_clamp, overload_short
+     - 3.5, 2.8, 2.4, 1.5 min
+     - 4.2, 2.5, 2.0, 1.4 min
+     - 2.7, 2.7, 2.1, 1.6 min
+     -
+   * - startup, noise, stability
+     - 1.8, 0.5, 0.3 min
+     - 2.0, 0.8, 0.4 min
+     - 1.9, 0.4, 0.3 min
+     -
+   * - blk_dac, blk_window
+     - 0.9, 0.4 min
+     - 1.8, 0.3 min
+     - 0.8, 0.3 min
+     - 0.7 to 0.9, 0.4 to 0.5 min each
+   * - flow (two threads), logic
+     - 1.5, 2.1 min
+     -
+     -
+     -
+
+The trim jobs, which start first and hold every worker, now end after 36 to 38 minutes
+against 50 to 58 in the clean-clone run on 47d7de5, and the longest bench against its limit
+is the trim job at ss_cold, 37.9 of 110 minutes (34%). The power deck took 22.0 minutes
+against 17.3 on 5c539ef with Sparse 1.3; like the supplies deck, it holds the control as kit
+cells, and KLU was slower on it (not measured side by side). The run folders' times show
+that signoff started the benches in the order in which their first rows appear, the locked
+rows first, then the project's own: the two stop benches, whose rows come near the end of the file,
+started 67 and 68 minutes in, and stop_plus ended last, 75.4 minutes in, with most workers
+idle over its last minutes. The 80 minutes set for this stage are missed by 27 s, and the 60
+aimed at are not met; ``simulation_time`` stays in ``signoff/pending``.

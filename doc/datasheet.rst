@@ -144,15 +144,15 @@ blocks, the window detector among them, as schematics with estimated wire loads.
 estimate from ``.noise`` in the integrate phase, because ngspice has no periodic noise
 analysis. The logic and flow rows run once, on RTL and on the routed control.
 
-In the clean-clone run on commit 5c539ef, power at tt is 21.0 µW from avdd and 5.4 µW from dvdd, with the control as kit cells from
-Yosys over one conversion; the window detector takes about 2.6 µW of it. The OpenROAD flow's
+In the clean-clone run on commit c0f9318, power at tt is 21.5 µW from avdd and 6.2 µW from dvdd, with the control as kit cells from
+Yosys over one conversion; the window detector takes about 3.0 µW of it (``blk_window`` at tt). The OpenROAD flow's
 own report for the routed control gives 13.4 µW at its fast corner (1.32 V, -40 C), with
 OpenSTA's default switching activity rather than the control's own, so it does not stand for
 the power row.
 
 .. results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,386 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,827 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - ±4 codes
      - 0.5
      - -0.5
-     - 0.5
+     - -0.5
      -
      - 3.5
      - transistors, extracted core
@@ -199,19 +199,19 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - transistors, extracted core
    * - offset_untrimmable
      - ±1 nA
-     - 0.2815
-     - 0.2234
-     - 0.3903
+     - 0.3515
+     - 0.2816
+     - 0.4706
      -
-     - 0.6097
+     - 0.5294
      - transistors, extracted core
    * - gain_modulation
      - ±2 codes
-     - -1
-     - -1
-     - -1
+     - 0
+     - 0
+     - 0
      -
-     - 1
+     - 2
      - transistors, extracted core
    * - noise
      - ≤ 1 pA/rtHz
@@ -231,23 +231,23 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - transistors, extracted core
    * - power
      - ≤ 35 uW
-     - 26.44
+     - 27.69
      -
      -
      -
-     - 8.562
+     - 7.312
      - transistors, extracted core
    * - function_typical
      - ±3 codes
-     - 0.5
+     - 0.875
      -
      -
      -
-     - 2.5
+     - 2.125
      - transistors, extracted core
    * - function
      - ±3 codes
-     - 0.5
+     - 0.875
      - 0.875
      - 0.875
      -
@@ -271,16 +271,16 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - transistors, extracted core
    * - startup
      - ≤ 50 us
-     - 35.23
-     - 36.24
-     - 35.04
+     - 35.57
+     - 36.58
+     - 35.37
      -
-     - 13.76
+     - 13.42
      - transistors, extracted core
    * - model_agreement
      - ±2 codes
      - -1
-     - -1
+     - 1
      - -1
      -
      - 1
@@ -344,7 +344,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
    * - dac_imbalance
      - ±6 %
      - 0.001904
-     - 2.19e-05
+     - 2.185e-05
      - 0.02475
      -
      - 5.975
@@ -356,7 +356,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - -8.257
      -
      - 0.2498
-     - transistors, extracted core
+     - DAC block, extracted core
    * - trim_reach_high
      - ≥ 7.75 %
      - 8.05
@@ -364,7 +364,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - 7.995
      -
      - 0.2323
-     - transistors, extracted core
+     - DAC block, extracted core
    * - trim_step_mean_high
      - ≤ 0.275 %
      - 0.2601
@@ -372,7 +372,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - 0.2631
      -
      - 0.01191
-     - transistors, extracted core
+     - DAC block, extracted core
    * - trim_step_mean_low
      - ≥ 0.225 %
      - 0.2598
@@ -380,7 +380,7 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - 0.258
      -
      - 0.03265
-     - transistors, extracted core
+     - DAC block, extracted core
    * - amplifier_dc_gain
      - ≥ 80 dB
      - 91.5
@@ -447,19 +447,227 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - transistors, extracted core
    * - overload_electrode
      - ≤ 50 mV
-     - 4.788
-     - 4.586
-     - 5.119
+     - 3.874
+     - 3.392
+     - 4.298
      -
-     - 44.88
+     - 45.7
      - transistors, extracted core
    * - overload_electrode_gain
      - ≤ 50 mV
-     - 1.193
-     - 1.11
-     - 1.293
+     - 1.422
+     - 1.318
+     - 1.553
      -
-     - 48.71
+     - 48.45
+     - transistors, extracted core
+   * - window_trip_high
+     - 250 to 450 mV
+     - 352.7
+     - 383.6
+     - 324.1
+     -
+     - 66.42
+     - window block, schematic
+   * - window_trip_low
+     - -450 to -250 mV
+     - -353.4
+     - -384.6
+     - -324.3
+     -
+     - 65.37
+     - window block, schematic
+   * - window_trip_high_mismatch
+     - 250 to 450 mV
+     -
+     -
+     -
+     - 332.4 to 362.9
+     - 82.42
+     - window block, schematic
+   * - window_trip_low_mismatch
+     - -450 to -250 mV
+     -
+     -
+     -
+     - -356.6 to -349
+     - 93.44
+     - window block, schematic
+   * - window_false_trips
+     - ≤ 0 trips
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - window block, schematic
+   * - swing_high
+     - ≤ 250 mV
+     - 65.48
+     - 73.03
+     - 81.86
+     -
+     - 168.1
+     - transistors, extracted core
+   * - swing_low
+     - ≥ -250 mV
+     - -196.7
+     - -176.2
+     - -219
+     -
+     - 31.03
+     - transistors, extracted core
+   * - swing_trips
+     - ≤ 0 trips
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - swing_flags
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - overload_flag_short
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - overload_hold_flag
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - overload_hold_next_flag
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - overload_hold_next
+     - ≤ 2 codes
+     - 0.5
+     - 0.5
+     - 0.5
+     -
+     - 1.5
+     - transistors, extracted core
+   * - overload_hold_electrode
+     - ≤ 50 mV
+     - 3.594
+     - 3.58
+     - 3.622
+     -
+     - 46.38
+     - transistors, extracted core
+   * - overload_clamp_electrode
+     - ≤ 50 mV
+     - 16.66
+     - 16.98
+     - 16.99
+     -
+     - 33.01
+     - transistors, extracted core
+   * - overload_clamp_flag
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - window_clamp_missed
+     - ≤ 0 events
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - window block, schematic
+   * - window_clamp_dropped
+     - ≤ 0 events
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - window block, schematic
+   * - window_clamp_stuck
+     - ≤ 0 events
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - window block, schematic
+   * - window_flag_dropped
+     - ≤ 0 events
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - window block, schematic
+   * - window_false_clamps
+     - ≤ 0 events
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - window block, schematic
+   * - window_switch_pass
+     - ≤ 0 events
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - window block, schematic
+   * - stops_plus
+     - ≤ 0 runs
+     - 0
+     -
+     -
+     -
+     - 0
+     - transistors, extracted core
+   * - stops_vref
+     - ≤ 0 runs
+     - 0
+     -
+     -
+     -
+     - 0
+     - transistors, extracted core
+   * - supply_dvdd_alone
+     - ≤ 5 uA
+     - 0.0658
+     - 0.007836
+     - 1.931
+     -
+     - 3.069
+     - transistors, extracted core
+   * - supply_avdd_alone
+     - ≤ 10 uA
+     - 5.324
+     - 5.353
+     - 5.289
+     -
+     - 4.647
      - transistors, extracted core
    * - release_charge
      - ±0.5 fC
@@ -472,10 +680,6 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
 
 .. end of results
 
-The table above is from the clean-clone run on 5c539ef. The rows added since, with the later
-publication of the code, the window's clamp latch, the comparator's latch capacitors and the
-supply-order fix, are not in it yet. Their figures from single bench runs are given with
-their runs in ``doc/design_review.rst`` (R58 to R68) and in the limits of use below.
 
 Trim
 ----
@@ -488,7 +692,7 @@ is the trim condition.
 
 .. trim results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,386 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,827 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -504,58 +708,58 @@ Figures from the clean-clone .ci/run of 23 December 2026 on commit 5c539ef (4,38
      - -0.04
      - -0.04%
      - 32, 32
-     - +0.5 (-0.41)
-     - +0.39% (-0.13%)
-     - +0.59 nA, +0.09%
+     - +0.5 (-0.42)
+     - +0.39% (-0.09%)
+     - +0.60 nA, +0.05%
    * - ss_cold
      - -0.06
      - -0.03%
      - 32, 32
      - -0.5 (-0.45)
-     - +0.39% (-0.12%)
+     - +0.39% (-0.08%)
      -
    * - ff_hot
      - -0.05
      - -0.04%
      - 32, 32
-     - +0.5 (-0.33)
-     - +0.39% (-0.15%)
+     - -0.5 (-0.35)
+     - +0.39% (-0.10%)
      -
    * - tt, sample 1
-     - -0.58
-     - +0.51%
+     - -0.61
+     - +0.44%
      - 36, 32
      - +0.5 (-0.25)
-     - -0.13% (-0.03%)
-     - +0.49 nA, +0.04%
+     - -0.13% (-0.11%)
+     - +0.47 nA, +0.05%
    * - tt, sample 2
-     - +0.06
-     - +0.27%
-     - 33, 33
-     - -0.5 (-0.36)
-     - +0.39% (-0.10%)
-     - +0.66 nA, +0.11%
+     - +0.18
+     - +0.28%
+     - 32, 33
+     - -0.5 (-0.38)
+     - +0.39% (+0.11%)
+     - +0.64 nA, +0.06%
    * - tt, sample 3
-     - -0.04
-     - -0.02%
-     - 32, 32
-     - +0.5 (-0.33)
-     - +0.39% (-0.09%)
-     - +0.46 nA, +0.08%
+     - -0.15
+     - -0.14%
+     - 33, 32
+     - -0.5 (-0.32)
+     - +0.39% (-0.35%)
+     - +0.54 nA, +0.07%
    * - tt, sample 4
-     - -0.03
-     - -0.22%
-     - 32, 32
-     - +0.5 (-0.36)
-     - +0.39% (-0.30%)
-     - +0.51 nA, +0.08%
+     - +0.28
+     - +0.16%
+     - 31, 33
+     - -0.5 (-0.33)
+     - +0.39% (+0.11%)
+     - +0.49 nA, +0.03%
    * - tt, sample 5
-     - -0.13
-     - -0.41%
-     - 31, 31
-     - -0.5 (-0.34)
-     - -0.13% (-0.23%)
-     - +0.55 nA, +0.26%
+     - -0.51
+     - +0.64%
+     - 36, 33
+     - +0.5 (-0.36)
+     - +0.39% (-0.06%)
+     - +0.48 nA, +0.07%
 
 .. end of trim results
 
@@ -654,12 +858,11 @@ Limits of use
   (``signoff/pending``). The
   rows set the flag at ±1 uA at OSR=4, at ±1.5 of full scale at G=1, OSR=16 and at -1.26 of
   full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every corner.
-- In those overloads the potential across Cdl moves by at most 5.1 mV in that run, against 22 and 62 mV
-  before the detector. The WE pin still dips across Rs at each conversion start.
+- In those overloads the potential across Cdl moves by at most 4.3 mV in the clean-clone run
+  on c0f9318, against 22 and 62 mV before the detector. The WE pin still dips across Rs at each conversion start.
 - At ±5 uA (25 times full scale), G=1, OSR=16 the potential across Cdl moves by at most
-  8.8 mV at +5 uA and 18.0 mV at -5 uA over tt, ss_cold and ff_hot (``overload_clamp`` deck on
-  commit 19dee64, run alone and not in the clean-clone run), most of it while vout is still
-  inside the window.
+  7.8 mV at +5 uA and 17.0 mV at -5 uA over tt, ss_cold and ff_hot (``overload_clamp`` deck in
+  the clean-clone run on c0f9318), most of it while vout is still inside the window.
 - A reset shorter than 36 us right after an overload clears the hold and does not flag the
   next conversion.
 - A short ``rst_n`` clears no charge on Cdl.

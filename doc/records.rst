@@ -11,9 +11,9 @@ conversions that are recorded.
 
 Every table and figure below comes from one run of the ``records`` bench,
 ``signoff sim signoff/tabrel.toml records --corner tt`` (``make records``), with the model
-characterised on the extracted core at tt, on commit 82c7388 (the window detector with its
-clamp latch in the model, KLU). It took about 6 minutes on one core, of which 4.6 min went to
-the block runs and 91 s to 3,250 model conversions. The bench writes its tables as CSV files,
+characterised on the extracted core at tt, on commit f74cb48 (the window detector with its
+clamp latch and held flag in the model, KLU). It took about 6.5 minutes on one core, of which 4.7 min went to
+the block runs and 107 s to 3,250 model conversions. The bench writes its tables as CSV files,
 and the copies in ``doc/records/`` are the ones plotted here by ``python3 -m tabrel.plots``
 (``make plots``).
 
@@ -53,9 +53,10 @@ code. The LSB gives a gain error of +0.08%. No input of the sweep set ``ovr``.
 
 The five points at OSR=64 in the plot come from the ``model`` bench
 (``signoff sim signoff/tabrel.toml model --corner tt``, extracted core), read from its
-``command.log``. The model and the transistors both read 8, 20, 32, 44 and 56 at -150, -75, 0,
-+75 and +150 nA, so its ``error_codes`` was 0, and its zero-input offset at G=256, OSR=256 was
-the same -0.2018 codes as in the range table below.
+``command.log`` in the clean-clone run on c0f9318. At -150, -75, 0, +75 and +150 nA the
+transistors read 8, 19, 32, 44 and 55 and the model 8, 19, 32, 43 and 56, so its
+``error_codes`` was -1, and its zero-input offset at G=256, OSR=256 was the same -0.2044
+codes as in the range table below.
 
 Range against G
 ---------------
@@ -120,7 +121,7 @@ less the ideal code, first with the leakage characterised at tt (0.005 pA) and t
    * - 64
      - 256
      - 3.125 nA
-     - 1.015 (0)
+     - 1.014 (0)
      - 1.006 (255)
      - +0.039 (+0.9)
      - +2.078
