@@ -732,5 +732,10 @@ or run that covers it.
        while the latch holds.
      - ``overload_gain`` at ff_hot, tt and ss_cold on the fix: flagged as the rows want;
        ``blk_window`` at the three corners, every row met; the logic bench on the model, 0
-       failures.
+       failures. Conversions outside the benches on c0f9318 (``overload_short`` with
+       ``--at``): ±350 nA at OSR=8, vref 1.2 V, 3 kohm and 30 pF, tt, both flagged (codes 7
+       and 1) with the zero-input conversions after them; ±400 nA at OSR=32, vref 1.8 V,
+       30 kohm and 300 pF, ss_cold, both flagged (31 and 2) with those after them; ±180 nA at
+       OSR=16, ff_hot, none flagged (15 and 2), swing -160 and +242 mV against the ±324 mV
+       trip points.
 
