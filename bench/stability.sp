@@ -97,10 +97,10 @@ xreplica draincopy gatecopy 0 0 sg13_hv_nmos w=88u l=1.5u ng=11
 
 .param vac=0 iac=0
 .nodeset v(gatei)=0.55 v(vouti)=1.65 v(gatea)=0.55 v(vouta)=0.55 v(servo)=0.55
++ v(gateg)=0.55 v(voutg)=1.65 v(servog)=0.55
 * The sign-off runs KLU, which refuses these nodesets ("KLU mode cannot create a new
 * element") and then aborts the ac analyses, so this deck takes Sparse 1.3.
 .options sparse
-+ v(gateg)=0.55 v(voutg)=1.65 v(servog)=0.55
 
 .control
 set wr_singlescale

@@ -604,7 +604,7 @@ and about 160 fall in the 3 ns after the two edges. These runs do not reproduce 
 minutes a conversion of the clean-clone run on 47d7de5 against about 9 on 5c539ef; they
 give 13% for the circuit change.
 
-KLU gives the same fine code to 1e-4 codes, and the sign-off now runs it (``[spice]
+On that conversion KLU gave the same fine code to 1e-4 codes, and the sign-off now runs it (``[spice]
 options``). KLU refuses nodesets ("KLU mode cannot create a new element"), and the
 stability deck then aborted its ac analyses, and ngspice runs no .noise analysis under it,
 so the stability and noise decks and the DAC block deck take Sparse 1.3 (``.options
@@ -691,3 +691,10 @@ rows first, then the project's own: the two stop benches, whose rows come near t
 started 67 and 68 minutes in, and stop_plus ended last, 75.4 minutes in, with most workers
 idle over its last minutes. The 80 minutes set for this stage are missed by 27 s, and the 60
 aimed at are not met; ``simulation_time`` stays in ``signoff/pending``.
+
+After that run, the stability deck's ``.options sparse`` line was found to sit inside the
+continuation of its ``.nodeset`` line, so the last three nodesets had been read as options.
+With the line moved, ``signoff sim signoff/tabrel.toml stability --corner tt,ss_cold,ff_hot``
+gave the same five figures at every corner as the run on c0f9318 (112.8 to 119.9 and 74.8 to
+75.1 deg, 83.2 to 92.8 dB). A second clean-clone ``.ci/run`` on the mended head was started
+at the end of the session and had not finished when it ended, so its time is not given.

@@ -823,9 +823,10 @@ Limits of use
 -------------
 
 - ``ovr`` is set by a window detector on vout, enabled while the integrate switch is closed,
-  at about vmid ± 353 mV (±324 mV at ff_hot, ±384 mV at ss_cold, ``blk_window`` with the
-  tails of R70). Once it trips,
-  a latch in the detector closes the WE reset switch within about 40 ns and holds the
+  at about vmid ± 353 mV (±324 mV at ff_hot, ±384 mV at ss_cold, ``blk_window`` in the
+  clean-clone run on c0f9318). Once it trips,
+  a latch in the detector closes the WE reset switch within about 40 ns (38 to 41 ns in
+  ``signoff sim signoff/tabrel.toml blk_window`` at the three corners on 70fb630) and holds the
   detector's output high until the integrate switch opens, and WE is held on vref to the end
   of the conversion, which keeps its length of G·OSR cycles. A trip in the
   last cycles of a conversion flags that conversion. Every conversion whose integration

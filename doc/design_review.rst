@@ -666,8 +666,10 @@ or run that covers it.
        359 mV above vmid and sets ``ovr``; -190 nA reaches 306 mV. The swing rows take the
        slowest electrode with the inputs back to back, where the largest swing is 179 mV.
      - medium
-     - Not fixed. The flag's bound at OSR=16 is stated from these runs in the datasheet, and
-       the case is listed in ``signoff/pending``. The negative end swings about 160 mV more
+     - Not fixed. The flag's bound at OSR=16 is stated from these runs in the datasheet. The
+       case was listed in ``signoff/pending`` until the faster detector of R70, after which
+       -200 nA is no longer flagged at tt; it was not run at ss_cold or ff_hot, and the cause
+       of the larger negative swing is not found. The negative end swings about 160 mV more
        than the positive one, which the ideal first-order loop does not explain. With the
        faster detector of R70 (702ce35), -200 nA reaches 336 mV and is not flagged at tt,
        and -210 nA is.
@@ -686,8 +688,8 @@ or run that covers it.
        The sign-off now runs KLU in place of Sparse 1.3 (``[spice] options``), with which the
        same deck converged without a hint; KLU refuses nodesets, so none is kept in the
        circuit, and the stability and noise decks, which need theirs, and the DAC block
-       deck, whose .noise analyses KLU does not run, take Sparse 1.3. KLU
-       also cut an OSR=256 conversion's analysis time by 17% with the same fine code to
+       deck, whose .noise analyses KLU does not run, take Sparse 1.3, and so does the
+       supplies deck, which ran far slower under KLU. KLU also cut one OSR=256 conversion's analysis time by 17% with the same fine code to
        1e-4 codes (``doc/cpu_time.rst``).
      - ``overload_gain`` at ss_cold with KLU and the window of R70 and R71: both conversions
        flagged as the rows want, 0 codes, 1.32 mV across Cdl (``signoff sim
@@ -700,7 +702,8 @@ or run that covers it.
        at ss_cold in the clean-clone CI run of 47d7de5).
      - high
      - Each tail of the window doubled to 212 nA (0.9 against 0.65 uA from avdd, 2.99 against
-       2.15 uW at tt). The detector's delay on a 100 mV step fell from 85 to 46 to 50 ns and
+       2.15 uW at tt; ``signoff sim signoff/tabrel.toml blk_window`` before and after, the
+       three corners after). The detector's delay on a 100 mV step fell from 85 to 46 to 50 ns and
        the clamp's from 80 to 89 ns to 38 to 41 ns at the three corners; the trip points
        moved by under 3 mV. The model takes the clamp delay from ``blk_window`` at each
        corner in place of a fixed 90 ns.

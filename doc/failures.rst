@@ -298,7 +298,8 @@ Overload unflagged at ss_cold
    the 386 mV trip point about 140 ns before the integrate switch opened, and the detector,
    slowest at ss_cold with 106 nA tails and a small overdrive, did not trip before it was
    disabled. Doubling each tail to 212 nA halved the detector's delay (46 to 50 ns on a
-   100 mV step) and flagged both inputs at ss_cold; lowering the trip points by 12% also
+   100 mV step, ``blk_window`` at the three corners) and flagged both inputs at ss_cold
+   (``overload_short`` at ss_cold); lowering the trip points by 12% also
    flagged them, but takes margin from the in-range swing, and was not kept.
 
 Flag lost to the clamp at ff_hot

@@ -179,23 +179,23 @@ def model_parameters(table, c1, blocks, vref=VREF_V):
 
 def clamp_delay(figures):
     """The delay from a step beyond the window to the WE switch closing through the latch, in s."""
-    value = figures.get("clamp_delay_ns")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BenchError(f"window: clamp_delay_ns {value!r} is not a number")
+    value = window_figure(figures, "clamp_delay_ns")
     if not 0 < value < 500:
-        raise BenchError(f"window: clamp_delay_ns {value!r} is outside 0 to 500 ns, one half cycle")
+        raise BenchError(f"window: clamp_delay_ns {value!r} is outside 0 to 500 ns, one clock cycle")
     return value * 1e-9
+
+
+def window_figure(figures, name):
+    """One printed figure of the window bench, which must be a finite number."""
+    value = figures.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BenchError(f"window: {name} {value!r} is not a number")
+    return value
 
 
 def window_trips(figures):
     """The window detector's trip points in V from vmid, above and below it."""
-    trips = []
-    for name in ("trip_high_mv", "trip_low_mv"):
-        value = figures.get(name)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BenchError(f"window: {name} {value!r} is not a number")
-        trips.append(value * 1e-3)
-    high, low = trips
+    high, low = (window_figure(figures, name) * 1e-3 for name in ("trip_high_mv", "trip_low_mv"))
     if not low < 0 < high:
         raise BenchError(f"window: the trip points {high:+.4f} V and {low:+.4f} V do not lie either side of vmid")
     return high, low
