@@ -696,5 +696,8 @@ After that run, the stability deck's ``.options sparse`` line was found to sit i
 continuation of its ``.nodeset`` line, so the last three nodesets had been read as options.
 With the line moved, ``signoff sim signoff/tabrel.toml stability --corner tt,ss_cold,ff_hot``
 gave the same five figures at every corner as the run on c0f9318 (112.8 to 119.9 and 74.8 to
-75.1 deg, 83.2 to 92.8 dB). A second clean-clone ``.ci/run`` on the mended head was started
-at the end of the session and had not finished when it ended, so its time is not given.
+75.1 deg, 83.2 to 92.8 dB). A clean-clone ``.ci/run`` on the mended head (dcffa3b) was started
+at the end of the session. Its install, unit tests and builds passed, but an earlier
+clean-clone run on 36a4497, meant to have been stopped, ran beside it for its first 37
+minutes, so its trim jobs ran two to a core; it had not finished when the session ended, and
+its time is neither valid nor given.
