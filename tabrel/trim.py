@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from tabrel import trimsearch
@@ -130,49 +131,74 @@ def bench(deck, root, header, netlist, folder, pdk_root):
             + [f"parameter_{name} = {value:.6g}" for name, value in sorted(parameters.items())])
 
 
-def on_transistors(deck, root, header, netlist, folder, pdk_root, log):
-    """A fine_code for the trim search that converts on transistors, one deck a call, each in
-    its own folder and written to log as it ends."""
+def input_name(input_na):
+    return "plus" if input_na > 0 else "minus" if input_na < 0 else "zero"
 
-    done = {}
 
-    def fine(trim_p, trim_n, input_na):
-        if (trim_p, trim_n, input_na) in done:
-            return done[trim_p, trim_n, input_na]
-        name = f"p{trim_p}_n{trim_n}_{'plus' if input_na > 0 else 'minus' if input_na < 0 else 'zero'}"
+def on_transistors(deck, root, header, netlist, folder, pdk_root, log, jobs):
+    """A fine_codes for the trim search in rounds that converts on transistors: the conversions
+    of one call run at once, at most jobs of them, each in its own folder with one ngspice
+    thread, and each is written to log as it ends. Returns fine_codes and the figures of every
+    conversion by its (trim_p, trim_n, input_na)."""
+    done, rounds = {}, [0]
+
+    def one(point):
+        trim_p, trim_n, input_na = point
+        name = f"p{trim_p}_n{trim_n}_{input_name(input_na)}"
         start = time.time()
         figures, retries = run_inputs(deck, root, header, netlist, folder, pdk_root, {name: input_na},
                                       [f".param trim_plus={trim_p} trim_minus={trim_n}"])
-        value = fine_code(figures[name])
-        log.write(f"{name} code {int(figures[name]['code_measured'])} fine {value:.4f} "
-                  f"retried {retries} seconds {time.time() - start:.0f}\n")
-        log.flush()
-        done[trim_p, trim_n, input_na] = value
-        return value
+        return name, figures[name], retries, time.time() - start
 
-    return fine
+    def fine_codes(points):
+        todo = [point for point in dict.fromkeys(points) if point not in done]
+        if todo:
+            rounds[0] += 1
+            with ThreadPoolExecutor(max_workers=min(jobs, len(todo))) as pool:
+                for point, (name, figures, retries, seconds) in zip(todo, pool.map(one, todo)):
+                    done[point] = {**figures, "retried": retries}
+                    log.write(f"round {rounds[0]} {name} code {int(figures['code_measured'])} "
+                              f"fine {fine_code(figures):.4f} retried {retries} seconds {seconds:.0f}\n")
+            log.flush()
+        return [fine_code(done[point]) for point in points]
+
+    return fine_codes, done
 
 
-def search_on_transistors(deck, root, header, netlist, folder, pdk_root):
-    """The trim search itself on transistors, at the corner that signoff gives."""
+def search_on_transistors(deck, root, header, netlist, folder, pdk_root, jobs):
+    """The trim search itself on transistors, at the corner that signoff gives, in rounds of
+    conversions run at once; then the trim bench's three conversions at the codes found."""
     with open(Path(folder) / "search.log", "w") as log:
-        trim_p, trim_n, record = trimsearch.trim(on_transistors(deck, root, header, netlist, folder, pdk_root, log))
-    return trimsearch.describe(trim_p, trim_n, record)
+        fine_codes, done = on_transistors(deck, root, header, netlist, folder, pdk_root, log, jobs)
+        trim_p, trim_n, record, rounds = trimsearch.trim_in_rounds(fine_codes)
+        fine_codes([(trim_p, trim_n, current) for current in INPUTS_NA.values()])
+    figures = {name: done[trim_p, trim_n, current] for name, current in INPUTS_NA.items()}
+    lines = report(figures) + trimsearch.describe(trim_p, trim_n, record)
+    for step, searched in enumerate(rounds, 1):
+        lines += [f"search_{step}_round_{number}_codes = {','.join(map(str, codes))}"
+                  for number, codes in enumerate(searched, 1)]
+    return lines + [f"conversions = {len(done)}",
+                    f"retried_conversions = {sum(values['retried'] for values in done.values())}"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tabrel.trim")
     parser.add_argument("deck", help="the deck of one conversion, with .param iin for its input")
     parser.add_argument("--transistors", action="store_true",
-                        help="search on transistor conversions in place of the model, and convert nothing more")
+                        help="search on transistor conversions in place of the model, in rounds of conversions "
+                             "run at once")
+    parser.add_argument("--jobs", type=int, default=9,
+                        help="with --transistors, the most conversions run at once (a round holds up to nine)")
     args = parser.parse_args(argv)
     try:
         needed = {name: os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT")}
         if missing := [name for name, value in needed.items() if not value]:
             raise BenchError(f"{', '.join(missing)} not set; the bench runs under signoff")
-        run = search_on_transistors if args.transistors else bench
-        lines = run(args.deck, Path.cwd(), needed["SIGNOFF_HEADER"], needed["SIGNOFF_NETLIST"],
-                    needed["SIGNOFF_DIR"], needed["PDK_ROOT"])
+        if args.jobs < 1:
+            raise BenchError(f"--jobs {args.jobs}: at least one conversion must run")
+        given = (args.deck, Path.cwd(), needed["SIGNOFF_HEADER"], needed["SIGNOFF_NETLIST"], needed["SIGNOFF_DIR"],
+                 needed["PDK_ROOT"])
+        lines = search_on_transistors(*given, args.jobs) if args.transistors else bench(*given)
     except (BenchError, RecordError, trimsearch.SearchError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -145,3 +145,52 @@ def test_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert trim.main(["bench/trim.sp"]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# THE SEARCH ON TRANSISTORS, IN ROUNDS
+def channel(trim_p, trim_n, input_na):
+    """A conversion of a channel with +Iref 3 nA low and -Iref 4 nA high at mid-scale, both
+    arrays 0.5 nA a step, as check_log gives its figures."""
+    iplus = 197.0 + 0.5 * (trim_p - 32)
+    iminus = 204.0 + 0.5 * (trim_n - 32)
+    fine = 255 * (input_na + iplus) / (iplus + iminus)
+    return conversion(int(fine), fine - int(fine), 0, iplus=200.0, iminus=200.0)
+
+
+def test_search_on_transistors_runs_rounds_at_once_and_converts_at_the_codes_found(tmp_path, monkeypatch):
+    import threading
+    started, most, lock = [0], [0], threading.Lock()
+    release = threading.Barrier(4, timeout=60)
+
+    def run_inputs(deck, root, header, netlist, folder, pdk_root, inputs, extra):
+        (name, current), = inputs.items()
+        codes = dict(pair.split("=") for pair in extra[0].split()[1:])
+        with lock:
+            started[0] += 1
+            calls = started[0]
+        if calls <= 4:
+            release.wait()  # the first four conversions can only pass when all four are under way
+            most[0] = 4
+        return {name: channel(int(codes["trim_plus"]), int(codes["trim_minus"]), current)}, name.endswith("p0_n32_zero")
+
+    monkeypatch.setattr(trim, "run_inputs", run_inputs)
+    lines = trim.search_on_transistors("deck", tmp_path, "header", "netlist", tmp_path, "pdk", jobs=4)
+    values = dict(line.split(" = ") for line in lines)
+    serial = trim.trimsearch.trim(lambda p, n, current: trim.fine_code(channel(p, n, current)))
+    assert (int(values["trim_p"]), int(values["trim_n"])) == serial[:2] == (39, 25)
+    assert most[0] == 4
+    assert int(values["retried_conversions"]) == 1
+    log = (tmp_path / "search.log").read_text().split("\n")
+    assert len([line for line in log if line]) == int(values["conversions"])
+    assert log[0].startswith("round 1 ")
+    # the six rounds of the three searches, then the bench's three inputs at the codes found
+    assert max(int(line.split()[1]) for line in log if line) == 7
+    assert values["search_1_round_1_codes"] == "0,7,15,23,31,39,47,55,63"
+    assert abs(float(values["offset_fine_codes"])) < 0.35
+
+
+def test_search_on_transistors_needs_a_job(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "PDK_ROOT"):
+        monkeypatch.setenv(name, "x")
+    assert trim.main(["bench/trim.sp", "--transistors", "--jobs", "0"]) == 1
+    assert "at least one conversion" in capsys.readouterr().err

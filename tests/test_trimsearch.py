@@ -4,7 +4,7 @@ import pytest
 
 from tabrel import trimsearch
 from tabrel.codes import ideal_code
-from tabrel.trimsearch import SearchError, read_parameters, search, trim
+from tabrel.trimsearch import SearchError, read_parameters, search, search_in_rounds, trim, trim_in_rounds
 
 CASES = Path("tests/cases/trimsearch")
 
@@ -83,6 +83,95 @@ def test_describe_prints_codes_and_residues():
                                          ("offset", 37, 0.0547, False)])
     assert "trim_p = 37" in lines and "trim_n = 36" in lines
     assert "search_2_gain_code = 36" in lines and "search_2_nonmonotonic = 1" in lines
+
+
+# THE SEARCH IN ROUNDS
+def counted(error):
+    """errors(codes) for search_in_rounds from error(code), and the codes it was asked for."""
+    asked = []
+
+    def errors(codes):
+        asked.extend(codes)
+        return {code: error(code) for code in codes}
+
+    return errors, asked
+
+
+def serial_and_in_rounds(error, rising):
+    errors, asked = counted(error)
+    in_rounds, rounds = search_in_rounds(errors, rising)
+    assert len(asked) == len(set(asked)), "a code was converted twice"
+    return search(error, rising), in_rounds, rounds
+
+
+@pytest.mark.parametrize("zero_at", [0.2, 0.5, 3.0, 17.6, 31.0, 31.5, 32.0, 40.2, 55.0, 62.5, 62.9])
+@pytest.mark.parametrize("rising", [True, False])
+def test_rounds_give_the_serial_answer_on_a_monotonic_transfer(zero_at, rising):
+    # 31.0, 32.0 and 55.0 put an error of exactly zero on a code, 31.0 and 55.0 on a code that
+    # the bisection decides at; 31.5 and 62.5 a tie between two codes; 0.2 and 62.9 the ends
+    sign = 1 if rising else -1
+    serial, in_rounds, rounds = serial_and_in_rounds(lambda code: sign * 0.5 * (code - zero_at), rising)
+    assert in_rounds == serial
+    assert len(rounds) == 2
+    assert all(len(codes) <= 9 for codes in rounds)
+    assert {0, 63} <= set(rounds[0])
+
+
+def test_rounds_give_the_serial_answer_on_a_non_monotonic_step():
+    steps = {code: code - 32.4 for code in range(64)}
+    steps[33] = -0.9
+    serial, in_rounds, rounds = serial_and_in_rounds(steps.__getitem__, True)
+    assert in_rounds == serial and serial[2]
+    assert len(rounds) == 2
+
+
+@pytest.mark.parametrize("boundary", [8, 23, 39, 47, 56])
+def test_rounds_reach_the_neighbours_outside_the_second_interval(boundary):
+    # the answer just inside an interval that the first round leaves, so that the closing
+    # comparison takes a code outside it
+    serial, in_rounds, rounds = serial_and_in_rounds(lambda code: code - boundary - 0.45, True)
+    assert in_rounds == serial
+    assert len(rounds) == 2
+
+
+@pytest.mark.parametrize("error, says", [(lambda code: code + 1.0, "already"), (lambda code: code - 70.0, "still")])
+def test_rounds_refuse_out_of_range_after_one_round(error, says):
+    errors, asked = counted(error)
+    with pytest.raises(SearchError, match=says):
+        search_in_rounds(errors, rising=True)
+    assert len(asked) == 9
+
+
+def test_rounds_refuse_a_not_a_number_on_the_path_only():
+    on_path = lambda code: float("nan") if code == 31 else code - 31.4
+    with pytest.raises(SearchError, match="not a number"):
+        search_in_rounds(counted(on_path)[0], rising=True)
+    # 7 is converted in the first round but never asked for on the way to 31
+    off_path = lambda code: float("nan") if code == 7 else code - 31.4
+    assert search_in_rounds(counted(off_path)[0], rising=True)[0] == search(off_path, True)
+
+
+def test_a_round_that_gives_other_codes_is_refused():
+    with pytest.raises(SearchError, match="gave errors for"):
+        search_in_rounds(lambda codes: {code + 1: 0.0 for code in codes}, rising=True)
+
+
+def test_three_searches_in_rounds_match_the_serial_trim():
+    def fine_code(trim_p, trim_n, input_na):
+        iplus = 197.0 + 0.5 * (trim_p - 32)
+        iminus = 204.0 + 0.5 * (trim_n - 32)
+        return 255 * (input_na + iplus) / (iplus + iminus)
+
+    batches = []
+
+    def fine_codes(points):
+        batches.append(points)
+        return [fine_code(*point) for point in points]
+
+    trim_p, trim_n, record, rounds = trim_in_rounds(fine_codes)
+    assert (trim_p, trim_n, record) == trim(fine_code)
+    assert len(batches) == 6 and [len(searched) for searched in rounds] == [2, 2, 2]
+    assert all(len(points) <= 9 for points in batches)
 
 
 # PARAMETER FILES
