@@ -41,7 +41,10 @@ xcalibrate calibrate 0 cap_cmim w=25.77u l=25.77u
 + PLUS_SHUNT_CURRENT MINUS_SHUNT_CURRENT
 
 .control
-tran 10n 136.8u
+* The step is held to 50 ns between the clock edges. On the zero-input conversion at tt this
+* took 8.5% less analysis time than 10 ns and moved the fine code by 0.01 codes against a
+* run held to 5 ns, where 10 and 20 ns moved it by 0.0004 (doc/cpu_time.rst).
+tran 10n 136.8u 0 50n
 let threshold = 0.5*v(dvdd)
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
 + +8*(code3 gt threshold)+4*(code2 gt threshold)+2*(code1 gt threshold)+(code0 gt threshold)
