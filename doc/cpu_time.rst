@@ -701,3 +701,57 @@ at the end of the session. Its install, unit tests and builds passed, but an ear
 clean-clone run on 36a4497, meant to have been stopped, ran beside it for its first 37
 minutes, so its trim jobs ran two to a core; it had not finished when the session ended, and
 its time is neither valid nor given.
+
+Step cap of the trim conversions, and the order of the own rows
+----------------------------------------------------------------
+
+The zero-input OSR=256 conversion of the trim job at tt, taken from the run folder of the
+clean-clone run on c0f9318 (trim codes as that job found them, KLU), was run by hand four
+times side by side, with the unit tests running beside them for two of their fifteen minutes
+and nothing else, with the transient's maximum step at 5, 10, 20 and 50 ns. ngspice's own counts (``rusage all``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Newton iterations
+     - Accepted time points
+     - Analysis time
+     - Residue, codes
+   * - 5 ns
+     - 404,452
+     - 90,516
+     - 888.7 s
+     - -0.91874
+   * - 10 ns (as run until now)
+     - 383,441
+     - 78,715
+     - 857.3 s
+     - -0.91837
+   * - 20 ns
+     - 373,849
+     - 73,338
+     - 816.6 s (-4.8%)
+     - -0.91906
+   * - 50 ns
+     - 368,986
+     - 70,972
+     - 784.4 s (-8.5%)
+     - -0.92849
+
+Every run read code 128 with the last decision low, so the fine codes differ by the residue
+alone. Against the run held to 5 ns, 10 and 20 ns moved the fine code by 0.0004 and 0.0003
+codes and 50 ns by 0.0098 codes (2 fC, 0.015 nA over the conversion), against the ±4 codes
+and ±2% that the trim rows allow. The trim deck now holds its step to 50 ns. The saving is
+smaller than the 14% that the same change gave on the ``minus`` conversion of 47d7de5
+(above), where most time points also fall in the few ns after the clock edges. The other
+conversion decks keep 10 ns: the shunted bench reads an offset in nA where 0.015 nA is 3% of
+its reading, and the model agreement row compares whole codes.
+
+In the run on c0f9318, the stop benches started 67 and 68 minutes in, because their rows
+came last in the file. The own rows of ``signoff/tabrel.toml`` are now in sections ordered by
+their benches' run time in that run, longest first (stop_plus, stop_vref, overload_short,
+overload_g64, overload, overload_gain, supplies, then the window, swing, clamp, DAC block and
+amplifier rows). The locked rows come first whatever the order of the project's file, so the
+trim, shunted, gainmod, noise, power, function, stability, start-up and model benches keep
+their places.
