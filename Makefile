@@ -103,7 +103,8 @@ records: build
 	signoff sim $(CONFIG) records --corner tt
 	cp build/signoff/tabrel.sim.records/spec/records/tt/*.csv doc/records/
 
-# The trim search on transistors at tt takes many hours; its log is build/signoff/trim_transistors.
+# The trim search on transistors at tt, in rounds of up to nine conversions at once: about an
+# hour and a half on 8 cores with nothing else running; its log is build/signoff/trim_transistors.
 trim-transistors: build
 	signoff sim $(CONFIG) trim_transistors --corner tt --out build/signoff/trim_transistors
 

@@ -174,9 +174,10 @@ def search_on_transistors(deck, root, header, netlist, folder, pdk_root, jobs):
         fine_codes([(trim_p, trim_n, current) for current in INPUTS_NA.values()])
     figures = {name: done[trim_p, trim_n, current] for name, current in INPUTS_NA.items()}
     lines = report(figures) + trimsearch.describe(trim_p, trim_n, record)
+    # the codes of each round are in search.log; the figures are numbers
     for step, searched in enumerate(rounds, 1):
-        lines += [f"search_{step}_round_{number}_codes = {','.join(map(str, codes))}"
-                  for number, codes in enumerate(searched, 1)]
+        lines += [f"search_{step}_rounds = {len(searched)}"]
+        lines += [f"search_{step}_round_{number}_conversions = {len(codes)}" for number, codes in enumerate(searched, 1)]
     return lines + [f"conversions = {len(done)}",
                     f"retried_conversions = {sum(values['retried'] for values in done.values())}"]
 

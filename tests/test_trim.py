@@ -185,7 +185,9 @@ def test_search_on_transistors_runs_rounds_at_once_and_converts_at_the_codes_fou
     assert log[0].startswith("round 1 ")
     # the six rounds of the three searches, then the bench's three inputs at the codes found
     assert max(int(line.split()[1]) for line in log if line) == 7
-    assert values["search_1_round_1_codes"] == "0,7,15,23,31,39,47,55,63"
+    assert values["search_1_rounds"] == "2" and values["search_1_round_1_conversions"] == "9"
+    assert sorted(int(line.split()[2].split("_")[0][1:]) for line in log if line.startswith("round 1 ")) == \
+        [0, 7, 15, 23, 31, 39, 47, 55, 63]
     assert abs(float(values["offset_fine_codes"])) < 0.35
 
 
