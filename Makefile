@@ -104,7 +104,8 @@ records: build
 	cp build/signoff/tabrel.sim.records/spec/records/tt/*.csv doc/records/
 
 # The trim search on transistors at tt, in rounds of up to nine conversions at once: about an
-# hour and a half on 8 cores with nothing else running; its log is build/signoff/trim_transistors.
+# hour and a half on 8 cores with nothing else running (89 minutes on 985c384); its log is
+# build/signoff/trim_transistors.
 trim-transistors: build
 	signoff sim $(CONFIG) trim_transistors --corner tt --out build/signoff/trim_transistors
 
