@@ -139,45 +139,285 @@ changes were not run together outside the clean-clone sign-off run.
 On transistors
 --------------
 
-``make trim-transistors`` runs the same search on transistor conversions at tt
-(``python3 -m tabrel.trim bench/trim.sp --transistors``), one OSR=256 conversion for each
-code that the search asks for, and logs each conversion to
+``make trim-transistors`` runs the same three searches on transistor conversions at tt
+(``python3 -m tabrel.trim bench/trim.sp --transistors --jobs 9``, extracted core, the trim
+deck's OSR=256 conversion with its input and codes set), and logs each conversion to
 ``build/signoff/trim_transistors/spec/trim_transistors/tt/search.log`` as it ends.
 
-One run was started on 22 December 2026 with the rest of the development running beside it,
-and stopped by hand after three conversions, to free the machine for the sign-off run. Each
-conversion took 15 to 18 minutes of wall time, so the whole search, about thirty conversions
-at one a time, would take eight to nine hours. The first search (offset with the PMOS array,
-NMOS array at 32) had these points:
+One conversion at a time, the serial search needs 27 conversions (two ends of the range, six
+bisection steps and the closing comparison, for each of three searches) of 12 to 15 minutes
+each. The search therefore runs in rounds (``trimsearch.search_in_rounds``): each round
+converts at once every code that the bisection can ask for in its next three steps from
+where it stands (the midpoint, the two quarter points and the four eighth points of the
+interval still open), and in the first round both ends of the range, and in the second the
+two codes just outside the interval, which the closing comparison may take. The serial search
+itself then runs on the errors known, and a code that it asks for and that no round has
+given starts the next round; so the codes, residues and order checks are the serial search's
+by construction. Every search ends in two rounds of up to nine conversions, whatever the
+transfer, since after the first round the interval is at most eight codes wide
+(``tests/test_trimsearch.py``: rising and falling transfers with the zero at both ends of
+the range, on a code and between two codes, a non-monotonic step, neighbours outside the
+second interval, out-of-range and not-a-number errors, and the three searches against the
+serial ``trim``). A seventh round converts the trim bench's -150 and +150 nA at the codes
+found; the conversion at zero input is the last search's. Each conversion runs in its own
+folder with one ngspice thread, and one that stops with "timestep too small" is rerun once at
+ngspice's default charge tolerance (``retried_conversions``).
+
+The run
+~~~~~~~
+
+``make trim-transistors`` on commit 985c384 ran to its end on 24 December 2026, with nothing
+else on the 8-core machine but a few seconds of unit tests, in 89 minutes of wall time: 56
+conversions in seven rounds, nine at once in the first six, none of them rerun. A zero-input
+conversion took 816 to 868 s of wall time with nine running, a +150 nA conversion 686 to
+735 s, and the last two 564 s each. The next commit changed only how the command prints the
+rounds (as counts, with their codes in the search log); the deck, the search and the circuit
+are the same on the head.
+
+The decisions of the serial search, in its order, each with its conversion (round, code and
+fine code as the log gives them; the error is the fine code less the ideal code, 127.5 at
+zero input and 223.125 at +150 nA). The other 27 conversions of the rounds were on codes
+that the bisection did not take:
 
 .. list-table::
    :header-rows: 1
 
-   * - trim_p
-     - Code at zero input
+   * - Search
+     - Code tried
+     - Input, nA
+     - Round
+     - Code
      - Fine code
-     - Offset, fine code less 127.5
-     - Wall time
-   * - 0
-     - 123
-     - 122.113
-     - -5.39
-     - 1,105 s
-   * - 63
+     - Error, codes
+   * - 1, offset (trim_n 32)
+     - 0
+     - 0
+     - 1
+     - 122
+     - 121.5497
+     - -5.9503
+   * - 1, offset (trim_n 32)
+     - 63
+     - 0
+     - 1
      - 132
-     - 131.540
-     - +4.04
-     - 883 s
-   * - 31
+     - 131.9953
+     - +4.4953
+   * - 1, offset (trim_n 32)
+     - 31
+     - 0
+     - 1
+     - 128
+     - 126.9023
+     - -0.5977
+   * - 1, offset (trim_n 32)
+     - 47
+     - 0
+     - 1
+     - 130
+     - 129.4791
+     - +1.9791
+   * - 1, offset (trim_n 32)
+     - 39
+     - 0
+     - 1
+     - 129
+     - 128.2296
+     - +0.7296
+   * - 1, offset (trim_n 32)
+     - 35
+     - 0
+     - 2
+     - 128
+     - 127.4548
+     - -0.0452
+   * - 1, offset (trim_n 32)
+     - 37
+     - 0
+     - 2
+     - 129
+     - 127.8797
+     - +0.3797
+   * - 1, offset (trim_n 32)
+     - 36
+     - 0
+     - 2
+     - 128
+     - 127.7662
+     - +0.2662
+   * - 1, offset (trim_n 32)
+     - 34
+     - 0
+     - 2
+     - 128
+     - 127.3197
+     - -0.1803
+   * - 2, gain (trim_p 35)
+     - 0
+     - +150
+     - 3
+     - 234
+     - 232.6142
+     - +9.4892
+   * - 2, gain (trim_p 35)
+     - 63
+     - +150
+     - 3
+     - 215
+     - 214.3904
+     - -8.7346
+   * - 2, gain (trim_p 35)
+     - 31
+     - +150
+     - 3
+     - 224
+     - 223.2430
+     - +0.1180
+   * - 2, gain (trim_p 35)
+     - 47
+     - +150
+     - 3
+     - 220
+     - 218.8223
+     - -4.3027
+   * - 2, gain (trim_p 35)
+     - 39
+     - +150
+     - 3
+     - 222
+     - 221.0079
+     - -2.1171
+   * - 2, gain (trim_p 35)
+     - 35
+     - +150
+     - 4
+     - 223
+     - 222.0694
+     - -1.0556
+   * - 2, gain (trim_p 35)
+     - 33
+     - +150
+     - 4
+     - 224
+     - 222.5787
+     - -0.5463
+   * - 2, gain (trim_p 35)
+     - 32
+     - +150
+     - 4
+     - 224
+     - 222.8498
+     - -0.2752
+   * - 2, gain (trim_p 35)
+     - 30
+     - +150
+     - 4
+     - 225
+     - 223.5166
+     - +0.3916
+   * - 3, offset (trim_n 31)
+     - 0
+     - 0
+     - 5
+     - 122
+     - 121.8352
+     - -5.6648
+   * - 3, offset (trim_n 31)
+     - 63
+     - 0
+     - 5
+     - 133
+     - 132.3471
+     - +4.8471
+   * - 3, offset (trim_n 31)
+     - 31
+     - 0
+     - 5
      - 127
-     - 126.920
-     - -0.58
-     - 896 s
+     - 127.2198
+     - -0.2802
+   * - 3, offset (trim_n 31)
+     - 47
+     - 0
+     - 5
+     - 130
+     - 129.8073
+     - +2.3073
+   * - 3, offset (trim_n 31)
+     - 39
+     - 0
+     - 5
+     - 129
+     - 128.5535
+     - +1.0535
+   * - 3, offset (trim_n 31)
+     - 35
+     - 0
+     - 6
+     - 129
+     - 127.8739
+     - +0.3739
+   * - 3, offset (trim_n 31)
+     - 33
+     - 0
+     - 6
+     - 128
+     - 127.5260
+     - +0.0260
+   * - 3, offset (trim_n 31)
+     - 32
+     - 0
+     - 6
+     - 128
+     - 127.3547
+     - -0.1453
+   * - 3, offset (trim_n 31)
+     - 34
+     - 0
+     - 6
+     - 129
+     - 127.7123
+     - +0.2123
 
-The points put the offset's zero near code 35 or 36 on transistors. The model at
-the same condition put it at 32 (``search_1_offset_code`` of the trim bench at tt), because
-the model reads the fine offset at mid-scale 0.45 codes (0.7 nA) above the transistors; the
-trim bench prints that difference as ``model_offset_error_na`` (+0.67 nA at tt and +0.56 to
-+0.82 nA at the five samples in the clean-clone run of 23 December 2026, against the 2 nA
-budget). The search on transistors did not finish, so it gave no codes, and it stays in
-``signoff/pending``.
+The first search lands on trim_p 35 (error -0.045 codes against +0.266 at 36), the second on
+trim_n 31 (+0.118 against -0.275 at 32) and the third on trim_p 33 (+0.026 against -0.145 at
+32). No search saw a non-monotonic step. Near the answers the offset moves 0.166 codes a step
+of trim_p (codes 31 to 39) and the code at +150 nA 0.279 codes a step of trim_n.
+
+Codes on transistors against the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes (trim_p, trim_n)
+     - Where found
+     - Codes at -150, 0, +150 nA
+     - Offset, codes (fine)
+     - Gain error, % (fine)
+   * - 33, 31
+     - transistors, this run
+     - 32, 128, 224
+     - +0.5 (+0.026)
+     - +0.39 (-0.140)
+   * - 32, 32
+     - model at tt, trim bench of the clean-clone run on c0f9318
+     - 32, 128, 224
+     - +0.5 (-0.418)
+     - +0.39 (-0.093)
+
+The whole codes are the same at both sets of trim codes; the residue-corrected figures show
+the difference. The codes differ by one to three steps because the model reads the offset at
+mid-scale about 0.4 codes (0.6 nA, ``model_offset_error_na`` 0.60 at tt on c0f9318) above the
+transistors: 0.4 codes is 2.4 steps of trim_p, so the first search on transistors lands on 35
+where the model's lands on 32. With trim_p at 35 the code at +150 nA sits 0.12 codes above its
+ideal value at trim_n 31 and 0.28 below at 32, so the gain search takes 31; the model, at
+trim_p 32, takes 32. The last offset search then returns trim_p to 33. At the transistors'
+codes the residue-corrected offset is +0.03 codes and the gain error -0.14%; at the model's,
+-0.42 codes (0.66 nA) and -0.09%. The model's codes leave 0.66 nA of offset on transistors,
+inside the 2 nA that the trim needs of the model, and both sets meet the ±4 codes and ±2% of
+the trim rows with wide margins.
+
+The figures at the model's codes come from the trim bench of the clean-clone run on c0f9318,
+whose conversions were held to a 10 ns step; the transistors' were held to 50 ns. On the
+zero-input conversion at tt the two steps differ by 0.01 codes (``doc/cpu_time.rst``).
