@@ -797,6 +797,11 @@ Before trim on transistors, with both codes at 32, from the clean-clone sign-off
      - +0.92 to +1.44% (+0.25 to +0.66%)
      - -0.67 to +0.54%
 
+The search itself, run once on transistors at tt (``make trim-transistors`` on commit 985c384,
+``doc/trim.rst``), found trim_p 33 and trim_n 31, where the model at tt finds 32 and 32. At the
+transistors' codes the channel read codes 32, 128 and 224 at -150, 0 and +150 nA, an offset of
++0.5 codes (+0.03 residue-corrected) and a gain error of +0.39% (-0.14% residue-corrected).
+
 Noise
 -----
 
