@@ -755,3 +755,102 @@ overload_g64, overload, overload_gain, supplies, then the window, swing, clamp, 
 amplifier rows). The locked rows come first whatever the order of the project's file, so the
 trim, shunted, gainmod, noise, power, function, stability, start-up and model benches keep
 their places.
+
+Whole sign-off on 6f14b7c
+-------------------------
+
+The clean-clone ``.ci/run`` of 24 December 2026 on commit 6f14b7c, with the trim deck's step
+held to 50 ns and the own rows in the order above, alone on the 8-core machine with
+``../shared`` beside it and an empty HOME, took 4,400 s (73.3 minutes) in all and ended SIGNOFF
+PASS for both configurations. ``signoff run signoff/tabrel.toml`` spent 4,117 s (68.6
+minutes) in its spec check (62 of 62 items) and 133 s on its three planted faults, the unit
+tests 97 s (329 passed), and ``signoff run signoff/tabrel_dac.toml`` about 45 s. Wall time of
+each run, from its run folder's command file to its log, and when it started after the spec
+check's start (541 core-minutes in all, against 573 on c0f9318):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - 5 samples at tt
+     - Started at
+   * - trim
+     - 34.4 min
+     - 35.3 min
+     - 35.6 min
+     - 33.6 to 34.8 min
+     - 0 min
+   * - model
+     - 19.9 min
+     - 21.2 min
+     - 19.6 min
+     -
+     - 45 min
+   * - power
+     - 20.6 min
+     -
+     -
+     -
+     - 36 min
+   * - shunted, function, gainmod
+     - 10.2, 9.2, 7.9 min
+     - 10.8, 9.3, 8.3 min
+     - 9.9, 9.6, 8.1 min
+     -
+     - 34 to 43 min
+   * - stop_plus, stop_vref
+     - 9.0, 6.4 min
+     -
+     -
+     -
+     - 47, 48 min
+   * - overload_g64, overload, overload_gain
+     - 4.9, 4.4, 2.8 min
+     - 4.9, 4.3, 2.9 min
+     - 4.6, 4.3, 3.0 min
+     -
+     - 54 to 61 min
+   * - supplies, swing, overload_clamp, overload_short
+     - 3.5, 2.4, 2.0, 1.4 min
+     - 4.0, 2.4, 2.1, 1.4 min
+     - 2.6, 2.4, 2.1, 1.5 min
+     -
+     - 52 to 65 min
+   * - startup, noise, stability
+     - 1.4, 0.5, 0.2 min
+     - 1.4, 0.9, 0.3 min
+     - 1.3, 0.4, 0.2 min
+     -
+     - 35 to 44 min
+   * - blk_window, blk_dac
+     - 0.4, 0.7 min
+     - 0.4, 1.6 min
+     - 0.4, 0.7 min
+     - 0.3 to 0.4, 0.7 to 0.8 min each
+     - 63 to 67 min
+   * - logic, flow (two threads)
+     - 2.1, 1.5 min
+     -
+     -
+     -
+     - 46 min
+
+The trim jobs ended 1.7 to 2.8 minutes earlier than on c0f9318 (33.6 to 35.6 against 35.7 to
+37.9 minutes), about the 8.5% that the step cap saved on one conversion. The stop benches now
+start 47 and 48 minutes in, against 67 and 68, and the last runs to end are short ones (the
+DAC block at ss_cold, 68.6 minutes in). The model bench at ss_cold, which starts 45 minutes in
+because its locked row comes after the start-up row, ends 66.3 minutes in and is now the
+longest path after the trim jobs. The 80 minutes set for this stage are met with 6.7 minutes
+in hand; the 30 minutes that the specification aims at are not, and ``simulation_time`` stays
+in ``signoff/pending``.
+
+Against the run on c0f9318, every row's worst figure is the same but one: the worst
+``offset_trimmed_mismatch`` reads -0.5 codes at sample 1 against +0.5 codes at sample 1, the
+whole code of one conversion having moved by one count with the step cap; the five samples
+still read -0.5 to +0.5 codes against ±4, and ``offset_trimmed`` at ff_hot reads +0.5 against
+-0.5 codes. At tt the trim bench read fine codes of 31.7628,
+127.0715 and 222.7588 against 31.6792, 127.0816 and 222.7523 on c0f9318 (offset -0.4285
+against -0.4184 codes, gain error -0.133 against -0.093%, residue-corrected).

@@ -152,7 +152,7 @@ the power row.
 
 .. results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,827 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,400 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +169,7 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
      - ±4 codes
      - 0.5
      - -0.5
-     - -0.5
+     - 0.5
      -
      - 3.5
      - transistors, extracted core
@@ -333,77 +333,61 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
      -
      - 0
      - routed control
-   * - trim_step_monotonic
-     - ≥ 0 LSB
+   * - stops_plus
+     - ≤ 0 runs
+     - 0
      -
      -
      -
-     - 0.3874 to 0.9427
-     - 0.3874
-     - DAC block, extracted core
-   * - dac_imbalance
-     - ±6 %
-     - 0.001904
-     - 2.185e-05
-     - 0.02475
-     -
-     - 5.975
-     - DAC block, extracted core
-   * - trim_reach_low
-     - ≤ -8 %
-     - -8.319
-     - -8.25
-     - -8.257
-     -
-     - 0.2498
-     - DAC block, extracted core
-   * - trim_reach_high
-     - ≥ 7.75 %
-     - 8.05
-     - 7.982
-     - 7.995
-     -
-     - 0.2323
-     - DAC block, extracted core
-   * - trim_step_mean_high
-     - ≤ 0.275 %
-     - 0.2601
-     - 0.2614
-     - 0.2631
-     -
-     - 0.01191
-     - DAC block, extracted core
-   * - trim_step_mean_low
-     - ≥ 0.225 %
-     - 0.2598
-     - 0.2577
-     - 0.258
-     -
-     - 0.03265
-     - DAC block, extracted core
-   * - amplifier_dc_gain
-     - ≥ 80 dB
-     - 91.5
-     - 92.78
-     - 83.18
-     -
-     - 3.182
+     - 0
      - transistors, extracted core
-   * - amplifier_swing_low
-     - ≥ 0 mV
-     - 141.9
-     - 138.2
-     - 147.7
+   * - stops_vref
+     - ≤ 0 runs
+     - 0
      -
-     - 138.2
+     -
+     -
+     - 0
      - transistors, extracted core
-   * - amplifier_swing_high
-     - ≥ 0 mV
-     - 141.3
-     - 118.1
-     - 147.2
+   * - overload_flag_short
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
      -
-     - 118.1
+     - 0
+     - transistors, extracted core
+   * - overload_hold_flag
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - overload_hold_next_flag
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
+     - transistors, extracted core
+   * - overload_hold_next
+     - ≤ 2 codes
+     - 0.5
+     - 0.5
+     - 0.5
+     -
+     - 1.5
+     - transistors, extracted core
+   * - overload_hold_electrode
+     - ≤ 50 mV
+     - 3.594
+     - 3.58
+     - 3.622
+     -
+     - 46.38
      - transistors, extracted core
    * - overload_flag
      - ≤ 0 conversions
@@ -460,6 +444,22 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
      - 1.553
      -
      - 48.45
+     - transistors, extracted core
+   * - supply_dvdd_alone
+     - ≤ 5 uA
+     - 0.0658
+     - 0.007836
+     - 1.931
+     -
+     - 3.069
+     - transistors, extracted core
+   * - supply_avdd_alone
+     - ≤ 10 uA
+     - 5.324
+     - 5.353
+     - 5.289
+     -
+     - 4.647
      - transistors, extracted core
    * - window_trip_high
      - 250 to 450 mV
@@ -533,46 +533,6 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
      -
      - 0
      - transistors, extracted core
-   * - overload_flag_short
-     - ≤ 0 conversions
-     - 0
-     - 0
-     - 0
-     -
-     - 0
-     - transistors, extracted core
-   * - overload_hold_flag
-     - ≤ 0 conversions
-     - 0
-     - 0
-     - 0
-     -
-     - 0
-     - transistors, extracted core
-   * - overload_hold_next_flag
-     - ≤ 0 conversions
-     - 0
-     - 0
-     - 0
-     -
-     - 0
-     - transistors, extracted core
-   * - overload_hold_next
-     - ≤ 2 codes
-     - 0.5
-     - 0.5
-     - 0.5
-     -
-     - 1.5
-     - transistors, extracted core
-   * - overload_hold_electrode
-     - ≤ 50 mV
-     - 3.594
-     - 3.58
-     - 3.622
-     -
-     - 46.38
-     - transistors, extracted core
    * - overload_clamp_electrode
      - ≤ 50 mV
      - 16.66
@@ -637,37 +597,77 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
      -
      - 0
      - window block, schematic
-   * - stops_plus
-     - ≤ 0 runs
-     - 0
+   * - trim_step_monotonic
+     - ≥ 0 LSB
      -
      -
      -
-     - 0
+     - 0.3874 to 0.9427
+     - 0.3874
+     - DAC block, extracted core
+   * - dac_imbalance
+     - ±6 %
+     - 0.001904
+     - 2.185e-05
+     - 0.02475
+     -
+     - 5.975
+     - DAC block, extracted core
+   * - trim_reach_low
+     - ≤ -8 %
+     - -8.319
+     - -8.25
+     - -8.257
+     -
+     - 0.2498
+     - DAC block, extracted core
+   * - trim_reach_high
+     - ≥ 7.75 %
+     - 8.05
+     - 7.982
+     - 7.995
+     -
+     - 0.2323
+     - DAC block, extracted core
+   * - trim_step_mean_high
+     - ≤ 0.275 %
+     - 0.2601
+     - 0.2614
+     - 0.2631
+     -
+     - 0.01191
+     - DAC block, extracted core
+   * - trim_step_mean_low
+     - ≥ 0.225 %
+     - 0.2598
+     - 0.2577
+     - 0.258
+     -
+     - 0.03265
+     - DAC block, extracted core
+   * - amplifier_dc_gain
+     - ≥ 80 dB
+     - 91.5
+     - 92.78
+     - 83.18
+     -
+     - 3.182
      - transistors, extracted core
-   * - stops_vref
-     - ≤ 0 runs
-     - 0
+   * - amplifier_swing_low
+     - ≥ 0 mV
+     - 141.9
+     - 138.2
+     - 147.7
      -
-     -
-     -
-     - 0
+     - 138.2
      - transistors, extracted core
-   * - supply_dvdd_alone
-     - ≤ 5 uA
-     - 0.0658
-     - 0.007836
-     - 1.931
+   * - amplifier_swing_high
+     - ≥ 0 mV
+     - 141.3
+     - 118.1
+     - 147.2
      -
-     - 3.069
-     - transistors, extracted core
-   * - supply_avdd_alone
-     - ≤ 10 uA
-     - 5.324
-     - 5.353
-     - 5.289
-     -
-     - 4.647
+     - 118.1
      - transistors, extracted core
    * - release_charge
      - ±0.5 fC
@@ -692,7 +692,7 @@ is the trim condition.
 
 .. trim results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,827 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,400 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -708,9 +708,9 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
      - -0.04
      - -0.04%
      - 32, 32
-     - +0.5 (-0.42)
-     - +0.39% (-0.09%)
-     - +0.60 nA, +0.05%
+     - +0.5 (-0.43)
+     - +0.39% (-0.13%)
+     - +0.62 nA, +0.10%
    * - ss_cold
      - -0.06
      - -0.03%
@@ -722,44 +722,44 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
      - -0.05
      - -0.04%
      - 32, 32
-     - -0.5 (-0.35)
-     - +0.39% (-0.10%)
+     - +0.5 (-0.37)
+     - +0.39% (-0.15%)
      -
    * - tt, sample 1
      - -0.61
      - +0.44%
      - 36, 32
-     - +0.5 (-0.25)
-     - -0.13% (-0.11%)
-     - +0.47 nA, +0.05%
+     - -0.5 (-0.24)
+     - -0.13% (-0.12%)
+     - +0.46 nA, +0.05%
    * - tt, sample 2
      - +0.18
      - +0.28%
      - 32, 33
-     - -0.5 (-0.38)
+     - +0.5 (-0.38)
      - +0.39% (+0.11%)
-     - +0.64 nA, +0.06%
+     - +0.64 nA, +0.07%
    * - tt, sample 3
      - -0.15
      - -0.14%
      - 33, 32
-     - -0.5 (-0.32)
-     - +0.39% (-0.35%)
-     - +0.54 nA, +0.07%
+     - +0.5 (-0.33)
+     - +0.39% (-0.34%)
+     - +0.56 nA, +0.07%
    * - tt, sample 4
      - +0.28
      - +0.16%
      - 31, 33
-     - -0.5 (-0.33)
-     - +0.39% (+0.11%)
-     - +0.49 nA, +0.03%
+     - +0.5 (-0.30)
+     - +0.39% (+0.05%)
+     - +0.45 nA, +0.08%
    * - tt, sample 5
      - -0.51
      - +0.64%
      - 36, 33
-     - +0.5 (-0.36)
-     - +0.39% (-0.06%)
-     - +0.48 nA, +0.07%
+     - +0.5 (-0.34)
+     - +0.39% (-0.05%)
+     - +0.46 nA, +0.06%
 
 .. end of trim results
 

@@ -401,23 +401,24 @@ Codes on transistors against the model
      - +0.5 (+0.026)
      - +0.39 (-0.140)
    * - 32, 32
-     - model at tt, trim bench of the clean-clone run on c0f9318
+     - model at tt, trim bench of the clean-clone run on 6f14b7c
      - 32, 128, 224
-     - +0.5 (-0.418)
-     - +0.39 (-0.093)
+     - +0.5 (-0.429)
+     - +0.39 (-0.133)
 
 The whole codes are the same at both sets of trim codes; the residue-corrected figures show
 the difference. The codes differ by one to three steps because the model reads the offset at
-mid-scale about 0.4 codes (0.6 nA, ``model_offset_error_na`` 0.60 at tt on c0f9318) above the
-transistors: 0.4 codes is 2.4 steps of trim_p, so the first search on transistors lands on 35
+mid-scale about 0.4 codes (0.62 nA, ``model_offset_error_na`` 0.615 at tt on 6f14b7c) above
+the transistors: 0.4 codes is 2.4 steps of trim_p, so the first search on transistors lands on 35
 where the model's lands on 32. With trim_p at 35 the code at +150 nA sits 0.12 codes above its
 ideal value at trim_n 31 and 0.28 below at 32, so the gain search takes 31; the model, at
 trim_p 32, takes 32. The last offset search then returns trim_p to 33. At the transistors'
 codes the residue-corrected offset is +0.03 codes and the gain error -0.14%; at the model's,
--0.42 codes (0.66 nA) and -0.09%. The model's codes leave 0.66 nA of offset on transistors,
+-0.43 codes (0.67 nA) and -0.13%. The model's codes leave 0.67 nA of offset on transistors,
 inside the 2 nA that the trim needs of the model, and both sets meet the ±4 codes and ±2% of
 the trim rows with wide margins.
 
-The figures at the model's codes come from the trim bench of the clean-clone run on c0f9318,
-whose conversions were held to a 10 ns step; the transistors' were held to 50 ns. On the
-zero-input conversion at tt the two steps differ by 0.01 codes (``doc/cpu_time.rst``).
+The figures at the model's codes come from the trim bench at tt of the clean-clone run on
+6f14b7c, whose deck and circuit are those of this run. Its zero-input conversion at codes 32
+and 32 read the same fine code, 127.0715, as this run's conversion at those codes in the
+first search's second round.

@@ -61,11 +61,11 @@ Positive input current flows out of the electrode into `we` and raises the code.
 The datasheet, `doc/datasheet.rst`, gives every result with its limit, margin and run, the offset and gain before and after trim, and the main curves. The table below is written from the same run by `python3 -m tabrel.datasheet`, from the spec folders that `signoff run` leaves in `build/signoff/`. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only). The integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14` with the KLU matrix solver, except the stability, noise and DAC block decks, which take Sparse 1.3 for their nodesets and noise analyses.
 
 <!-- results: written by python3 -m tabrel.datasheet -->
-Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,827 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,400 s, SIGNOFF PASS for both configurations).
 
 | Row | Limit | tt | ss_cold | ff_hot | 5 samples at tt | Worst margin | Simulated on |
 |---|---|---|---|---|---|---|---|
-| offset_trimmed | ±4 codes | 0.5 | -0.5 | -0.5 |   | 3.5 | transistors, extracted core |
+| offset_trimmed | ±4 codes | 0.5 | -0.5 | 0.5 |   | 3.5 | transistors, extracted core |
 | offset_trimmed_mismatch | ±4 codes |   |   |   | -0.5 to 0.5 | 3.5 | transistors, extracted core |
 | gain_error_trimmed | ±2 % | 0.3922 | 0.3922 | 0.3922 |   | 1.608 | transistors, extracted core |
 | gain_error_trimmed_mismatch | ±2 % |   |   |   | -0.1307 to 0.3922 | 1.608 | transistors, extracted core |
@@ -86,15 +86,13 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
 | flow_hold_slack | ≥ 0 ns | 0.1919 |   |   |   | 0.1919 | routed control |
 | flow_drc | ≤ 0 | 0 |   |   |   | 0 | routed control |
 | flow_antenna | ≤ 0 | 0 |   |   |   | 0 | routed control |
-| trim_step_monotonic | ≥ 0 LSB |   |   |   | 0.3874 to 0.9427 | 0.3874 | DAC block, extracted core |
-| dac_imbalance | ±6 % | 0.001904 | 2.185e-05 | 0.02475 |   | 5.975 | DAC block, extracted core |
-| trim_reach_low | ≤ -8 % | -8.319 | -8.25 | -8.257 |   | 0.2498 | DAC block, extracted core |
-| trim_reach_high | ≥ 7.75 % | 8.05 | 7.982 | 7.995 |   | 0.2323 | DAC block, extracted core |
-| trim_step_mean_high | ≤ 0.275 % | 0.2601 | 0.2614 | 0.2631 |   | 0.01191 | DAC block, extracted core |
-| trim_step_mean_low | ≥ 0.225 % | 0.2598 | 0.2577 | 0.258 |   | 0.03265 | DAC block, extracted core |
-| amplifier_dc_gain | ≥ 80 dB | 91.5 | 92.78 | 83.18 |   | 3.182 | transistors, extracted core |
-| amplifier_swing_low | ≥ 0 mV | 141.9 | 138.2 | 147.7 |   | 138.2 | transistors, extracted core |
-| amplifier_swing_high | ≥ 0 mV | 141.3 | 118.1 | 147.2 |   | 118.1 | transistors, extracted core |
+| stops_plus | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
+| stops_vref | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
+| overload_flag_short | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
+| overload_hold_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
+| overload_hold_next_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
+| overload_hold_next | ≤ 2 codes | 0.5 | 0.5 | 0.5 |   | 1.5 | transistors, extracted core |
+| overload_hold_electrode | ≤ 50 mV | 3.594 | 3.58 | 3.622 |   | 46.38 | transistors, extracted core |
 | overload_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_flag_gain | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_false_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
@@ -102,6 +100,8 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
 | overload_next_gain | ≤ 2 codes | 0 | 0 | 0.5 |   | 1.5 | transistors, extracted core |
 | overload_electrode | ≤ 50 mV | 3.874 | 3.392 | 4.298 |   | 45.7 | transistors, extracted core |
 | overload_electrode_gain | ≤ 50 mV | 1.422 | 1.318 | 1.553 |   | 48.45 | transistors, extracted core |
+| supply_dvdd_alone | ≤ 5 uA | 0.0658 | 0.007836 | 1.931 |   | 3.069 | transistors, extracted core |
+| supply_avdd_alone | ≤ 10 uA | 5.324 | 5.353 | 5.289 |   | 4.647 | transistors, extracted core |
 | window_trip_high | 250 to 450 mV | 352.7 | 383.6 | 324.1 |   | 66.42 | window block, schematic |
 | window_trip_low | -450 to -250 mV | -353.4 | -384.6 | -324.3 |   | 65.37 | window block, schematic |
 | window_trip_high_mismatch | 250 to 450 mV |   |   |   | 332.4 to 362.9 | 82.42 | window block, schematic |
@@ -111,11 +111,6 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
 | swing_low | ≥ -250 mV | -196.7 | -176.2 | -219 |   | 31.03 | transistors, extracted core |
 | swing_trips | ≤ 0 trips | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | swing_flags | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
-| overload_flag_short | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
-| overload_hold_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
-| overload_hold_next_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
-| overload_hold_next | ≤ 2 codes | 0.5 | 0.5 | 0.5 |   | 1.5 | transistors, extracted core |
-| overload_hold_electrode | ≤ 50 mV | 3.594 | 3.58 | 3.622 |   | 46.38 | transistors, extracted core |
 | overload_clamp_electrode | ≤ 50 mV | 16.66 | 16.98 | 16.99 |   | 33.01 | transistors, extracted core |
 | overload_clamp_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | window_clamp_missed | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
@@ -124,24 +119,29 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit c0f9318 (4,82
 | window_flag_dropped | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
 | window_false_clamps | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
 | window_switch_pass | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
-| stops_plus | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
-| stops_vref | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
-| supply_dvdd_alone | ≤ 5 uA | 0.0658 | 0.007836 | 1.931 |   | 3.069 | transistors, extracted core |
-| supply_avdd_alone | ≤ 10 uA | 5.324 | 5.353 | 5.289 |   | 4.647 | transistors, extracted core |
+| trim_step_monotonic | ≥ 0 LSB |   |   |   | 0.3874 to 0.9427 | 0.3874 | DAC block, extracted core |
+| dac_imbalance | ±6 % | 0.001904 | 2.185e-05 | 0.02475 |   | 5.975 | DAC block, extracted core |
+| trim_reach_low | ≤ -8 % | -8.319 | -8.25 | -8.257 |   | 0.2498 | DAC block, extracted core |
+| trim_reach_high | ≥ 7.75 % | 8.05 | 7.982 | 7.995 |   | 0.2323 | DAC block, extracted core |
+| trim_step_mean_high | ≤ 0.275 % | 0.2601 | 0.2614 | 0.2631 |   | 0.01191 | DAC block, extracted core |
+| trim_step_mean_low | ≥ 0.225 % | 0.2598 | 0.2577 | 0.258 |   | 0.03265 | DAC block, extracted core |
+| amplifier_dc_gain | ≥ 80 dB | 91.5 | 92.78 | 83.18 |   | 3.182 | transistors, extracted core |
+| amplifier_swing_low | ≥ 0 mV | 141.9 | 138.2 | 147.7 |   | 138.2 | transistors, extracted core |
+| amplifier_swing_high | ≥ 0 mV | 141.3 | 118.1 | 147.2 |   | 118.1 | transistors, extracted core |
 | release_charge | ±0.5 fC | 0.06939 | 0.1326 | -0.01091 |   | 0.3674 | extracted tabrel_dac alone |
 
 Offset and gain before and after trim:
 
 | Corner or sample | Offset before, model (codes) | Gain error before, model | trim_p, trim_n | Offset after, transistors (codes) | Gain error after, transistors | Model less transistors after trim |
 |---|---|---|---|---|---|---|
-| tt | -0.04 | -0.04% | 32, 32 | +0.5 (-0.42) | +0.39% (-0.09%) | +0.60 nA, +0.05% |
+| tt | -0.04 | -0.04% | 32, 32 | +0.5 (-0.43) | +0.39% (-0.13%) | +0.62 nA, +0.10% |
 | ss_cold | -0.06 | -0.03% | 32, 32 | -0.5 (-0.45) | +0.39% (-0.08%) |   |
-| ff_hot | -0.05 | -0.04% | 32, 32 | -0.5 (-0.35) | +0.39% (-0.10%) |   |
-| tt, sample 1 | -0.61 | +0.44% | 36, 32 | +0.5 (-0.25) | -0.13% (-0.11%) | +0.47 nA, +0.05% |
-| tt, sample 2 | +0.18 | +0.28% | 32, 33 | -0.5 (-0.38) | +0.39% (+0.11%) | +0.64 nA, +0.06% |
-| tt, sample 3 | -0.15 | -0.14% | 33, 32 | -0.5 (-0.32) | +0.39% (-0.35%) | +0.54 nA, +0.07% |
-| tt, sample 4 | +0.28 | +0.16% | 31, 33 | -0.5 (-0.33) | +0.39% (+0.11%) | +0.49 nA, +0.03% |
-| tt, sample 5 | -0.51 | +0.64% | 36, 33 | +0.5 (-0.36) | +0.39% (-0.06%) | +0.48 nA, +0.07% |
+| ff_hot | -0.05 | -0.04% | 32, 32 | +0.5 (-0.37) | +0.39% (-0.15%) |   |
+| tt, sample 1 | -0.61 | +0.44% | 36, 32 | -0.5 (-0.24) | -0.13% (-0.12%) | +0.46 nA, +0.05% |
+| tt, sample 2 | +0.18 | +0.28% | 32, 33 | +0.5 (-0.38) | +0.39% (+0.11%) | +0.64 nA, +0.07% |
+| tt, sample 3 | -0.15 | -0.14% | 33, 32 | +0.5 (-0.33) | +0.39% (-0.34%) | +0.56 nA, +0.07% |
+| tt, sample 4 | +0.28 | +0.16% | 31, 33 | +0.5 (-0.30) | +0.39% (+0.05%) | +0.45 nA, +0.08% |
+| tt, sample 5 | -0.51 | +0.64% | 36, 33 | +0.5 (-0.34) | +0.39% (-0.05%) | +0.46 nA, +0.06% |
 <!-- end of results -->
 
 The table above holds every row, the window, swing, short-conversion, long-hold, clamp, stop and supply rows among them.
