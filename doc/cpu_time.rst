@@ -744,7 +744,14 @@ alone. Against the run held to 5 ns, 10 and 20 ns moved the fine code by 0.0004 
 codes and 50 ns by 0.0098 codes (2 fC, 0.015 nA over the conversion), against the ±4 codes
 and ±2% that the trim rows allow. The trim deck now holds its step to 50 ns. The saving is
 smaller than the 14% that the same change gave on the ``minus`` conversion of 47d7de5
-(above), where most time points also fall in the few ns after the clock edges. The other
+(above), where most time points also fall in the few ns after the clock edges. The same conversion at two inputs that no bench uses, +75 nA and -180 nA (trim codes 32 and
+32, the deck and netlist of c0f9318), was run at 10 and 50 ns, the four side by side after the
+clean-clone run on 6f14b7c had ended. At +75 nA the 10 ns run read code 176 with the last
+decision high and the 50 ns run code 175 with it low, fine codes 174.9074 and 174.9253 (0.018
+codes apart, 850.7 against 780.4 s); at -180 nA both read code 13, fine codes 12.6640 and
+12.6572 (0.007 codes apart, 767.4 against 720.5 s). The whole code can move by one count where
+the input sits near a code edge; the fine code, which the trim search and the trim rows' fine
+figures take, moves by under 0.02 codes. The other
 conversion decks keep 10 ns: the shunted bench reads an offset in nA where 0.015 nA is 3% of
 its reading, and the model agreement row compares whole codes.
 
