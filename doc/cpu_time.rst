@@ -750,8 +750,9 @@ clean-clone run on 6f14b7c had ended. At +75 nA the 10 ns run read code 176 with
 decision high and the 50 ns run code 175 with it low, fine codes 174.9074 and 174.9253 (0.018
 codes apart, 850.7 against 780.4 s); at -180 nA both read code 13, fine codes 12.6640 and
 12.6572 (0.007 codes apart, 767.4 against 720.5 s). The whole code can move by one count where
-the input sits near a code edge; the fine code, which the trim search and the trim rows' fine
-figures take, moves by under 0.02 codes. The other
+the input sits near a code edge, as any change of the time points can make it; the fine code,
+which the trim search takes, moves by under 0.02 codes. The trim rows judge whole codes, with
+3.5 codes and 1.6% in hand in the run on 6f14b7c. The other
 conversion decks keep 10 ns: the shunted bench reads an offset in nA where 0.015 nA is 3% of
 its reading, and the model agreement row compares whole codes.
 
