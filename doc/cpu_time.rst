@@ -758,9 +758,11 @@ its reading, and the model agreement row compares whole codes.
 
 In the run on c0f9318, the stop benches started 67 and 68 minutes in, because their rows
 came last in the file. The own rows of ``signoff/tabrel.toml`` are now in sections ordered by
-their benches' run time in that run, longest first (stop_plus, stop_vref, overload_short,
-overload_g64, overload, overload_gain, supplies, then the window, swing, clamp, DAC block and
-amplifier rows). The locked rows come first whatever the order of the project's file, so the
+the run time of their longest bench in that run, longest first: the stop benches (8.7 and 6.1
+minutes), overload_g64 then overload_short (5.1, 1.6), overload and overload_gain (4.9, 3.6),
+supplies (4.2), the window block and swing (0.5, 2.8), the clamp (2.4), and the DAC block and
+amplifier rows (1.8, 0.4). The clean-clone run on 6f14b7c below had overload_short before
+overload_g64; it was moved after that run. The locked rows come first whatever the order of the project's file, so the
 trim, shunted, gainmod, noise, power, function, stability, start-up and model benches keep
 their places.
 

@@ -62,13 +62,14 @@ def test_a_tie_goes_to_the_lower_code():
 
 
 # THE THREE SEARCHES
-def test_trim_of_a_channel_with_known_errors():
-    # +Iref 3 nA low and -Iref 4 nA high at mid-scale, both arrays 0.5 nA a step
-    def fine_code(trim_p, trim_n, input_na):
-        iplus = 197.0 + 0.5 * (trim_p - 32)
-        iminus = 204.0 + 0.5 * (trim_n - 32)
-        return 255 * (input_na + iplus) / (iplus + iminus)
+def fine_code(trim_p, trim_n, input_na):
+    """A channel with +Iref 3 nA low and -Iref 4 nA high at mid-scale, both arrays 0.5 nA a step."""
+    iplus = 197.0 + 0.5 * (trim_p - 32)
+    iminus = 204.0 + 0.5 * (trim_n - 32)
+    return 255 * (input_na + iplus) / (iplus + iminus)
 
+
+def test_trim_of_a_channel_with_known_errors():
     trim_p, trim_n, record = trim(fine_code)
     assert [step[0] for step in record] == ["offset", "gain", "offset"]
     offset = fine_code(trim_p, trim_n, 0.0) - ideal_code(1, 256, 0.0)
@@ -157,11 +158,6 @@ def test_a_round_that_gives_other_codes_is_refused():
 
 
 def test_three_searches_in_rounds_match_the_serial_trim():
-    def fine_code(trim_p, trim_n, input_na):
-        iplus = 197.0 + 0.5 * (trim_p - 32)
-        iminus = 204.0 + 0.5 * (trim_n - 32)
-        return 255 * (input_na + iplus) / (iplus + iminus)
-
     batches = []
 
     def fine_codes(points):

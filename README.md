@@ -171,7 +171,7 @@ make layout     # the drawn tabrel_dac, build/layout/tabrel_dac.gds
 make model      # the channel model under the control, in Icarus and in Verilator
 make test       # unit tests, then signoff run on signoff/tabrel.toml and signoff/tabrel_dac.toml, whole
 make records    # records on the model at tt, kept in doc/records/
-make trim-transistors   # the trim search on transistors at tt (about 1.5 h on 8 cores, alone)
+make trim-transistors   # the trim search on transistors at tt (89 minutes on 8 cores, alone, on 985c384)
 signoff sim signoff/tabrel.toml stop_sweep --corner tt   # 2,592 comparator decisions over inputs, G and vref, counted in runs that stop (about 70 minutes)
 make plots      # the layout picture and the records' plots, from the built GDS and a signoff run
 ```
