@@ -849,7 +849,8 @@ check's start (541 core-minutes in all, against 573 on c0f9318):
      - 46 min
 
 The trim jobs ended 1.7 to 2.8 minutes earlier than on c0f9318 (33.6 to 35.6 against 35.7 to
-37.9 minutes), about the 8.5% that the step cap saved on one conversion. The stop benches now
+37.9 minutes), 5 to 7% less, against the 8.5% that the step cap saved on the one conversion
+run by hand. The stop benches now
 start 47 and 48 minutes in, against 67 and 68, and the last runs to end are short ones (the
 DAC block at ss_cold, 68.6 minutes in). The model bench at ss_cold, which starts 45 minutes in
 because its locked row comes after the start-up row, ends 66.3 minutes in and is now the

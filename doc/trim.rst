@@ -142,7 +142,8 @@ On transistors
 ``make trim-transistors`` runs the same three searches on transistor conversions at tt
 (``python3 -m tabrel.trim bench/trim.sp --transistors --jobs 9``, extracted core, the trim
 deck's OSR=256 conversion with its input and codes set), and logs each conversion to
-``build/signoff/trim_transistors/spec/trim_transistors/tt/search.log`` as it ends.
+``build/signoff/trim_transistors/spec/trim_transistors/tt/search.log`` once it and the
+conversions before it in its round have ended.
 
 One conversion at a time, the serial search needs 27 conversions (two ends of the range, six
 bisection steps and the closing comparison, for each of three searches) of 12 to 15 minutes

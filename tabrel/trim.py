@@ -138,7 +138,7 @@ def input_name(input_na):
 def on_transistors(deck, root, header, netlist, folder, pdk_root, log, jobs):
     """A fine_codes for the trim search in rounds that converts on transistors: the conversions
     of one call run at once, at most jobs of them, each in its own folder with one ngspice
-    thread, and each is written to log as it ends. Returns fine_codes and the figures of every
+    thread, and each is written to log in the call's order once it and those before it have ended. Returns fine_codes and the figures of every
     conversion by its (trim_p, trim_n, input_na)."""
     done, rounds = {}, [0]
 
