@@ -865,3 +865,12 @@ still read -0.5 to +0.5 codes against ±4, and ``offset_trimmed`` at ff_hot read
 -0.5 codes. At tt the trim bench read fine codes of 31.7628,
 127.0715 and 222.7588 against 31.6792, 127.0816 and 222.7523 on c0f9318 (offset -0.4285
 against -0.4184 codes, gain error -0.133 against -0.093%, residue-corrected).
+
+A second clean-clone ``.ci/run`` on f439947 (the same benches and circuit as 6f14b7c, with
+overload_g64's rows moved ahead of overload_short's and documents changed), alone on the
+machine, took 4,933 s (82.2 minutes) and ended SIGNOFF PASS for both configurations (spec
+check 4,578 s, 62 of 62 items; faults 158 s; unit tests 131 s against 97 s on 6f14b7c). Its
+trim jobs took 38.4 to 42.4 minutes against 33.6 to 35.6 on 6f14b7c with the same trim code
+and deck, so the machine ran about 15% slower than in the first run, and the cause was not
+found. The 80 minutes set for this stage were met on 6f14b7c and missed by 2.2 minutes on
+f439947; they are not met with a margin that holds over such a spread.
