@@ -76,20 +76,34 @@ $(RECORD_PLOTS) &: tabrel/plots.py $(wildcard doc/records/*.csv) $(MODEL_SPEC)/m
 	$(PYTHON) -m tabrel.plots --records doc/records --spec $(MODEL_SPEC) --out doc
 
 # CHECKS
-test: unit signoff
+# The unit tests (about two minutes, most of it the logic bench in Icarus) run beside the
+# channel's sign-off, with their output kept in build/unit.log and printed after it, so that
+# they take no time of their own. Every part runs whatever another's verdict, and any part
+# failing fails the target.
+test: model build
+	@mkdir -p build/signoff
+	$(RECORD_COMMIT)
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	signoff run $(CONFIG); channel=$$?; \
+	wait $$unit; tests=$$?; cat build/unit.log; \
+	signoff run signoff/tabrel_dac.toml; core=$$?; \
+	test $$channel -eq 0 -a $$tests -eq 0 -a $$core -eq 0
 
 unit: model
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run whatever the first one's verdict, and either failing fails the target.
 # The commit comes first in build/signoff/commit.txt, then any uncommitted change to the design,
 # so that tabrel.datasheet can refuse figures of another commit.
 DESIGN := bench tabrel model spice rtl layout
+define RECORD_COMMIT
+git rev-parse HEAD > build/signoff/commit.txt
+git status --porcelain -- $(DESIGN) >> build/signoff/commit.txt
+endef
 
+# Both configurations run whatever the first one's verdict, and either failing fails the target.
 signoff: build
 	@mkdir -p build/signoff
-	git rev-parse HEAD > build/signoff/commit.txt
-	git status --porcelain -- $(DESIGN) >> build/signoff/commit.txt
+	$(RECORD_COMMIT)
 	signoff run $(CONFIG); channel=$$?; \
 	signoff run signoff/tabrel_dac.toml; core=$$?; \
 	test $$channel -eq 0 -a $$core -eq 0

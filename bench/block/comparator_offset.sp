@@ -29,7 +29,9 @@ xload dout d dvdd 0 sg13g2_buf_1
 
 .save v(d) v(stb) v(vin) v(vmid) v(dvdd)
 .control
-tran 0.2n 21u 0 1n
+* Steps of at most 5 ns: the strobe's edges and the latch set their own steps, and 1 ns
+* gave the same offset at twice the time (doc/cpu_time.rst).
+tran 0.2n 21u 0 5n
 meas tran vdvdd find v(dvdd) at=1u
 let halfd = vdvdd / 2
 * the first fall of d, and the last strobe rising edge before it

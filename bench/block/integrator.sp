@@ -82,12 +82,14 @@ cw_bias ibamp 0 10f $ wire
 .control
 * zero input, release charge
 * Charge on the floating gate reaches C1 about a hundred times larger, so this run takes
-* a tight tolerance and 0.5 ns steps. With reltol=1e-4 and chgtol=1e-13 alone, release_fc
-* moved by 10 fC with the step size.
+* a tight tolerance and steps of at most 1 ns. With reltol=1e-4 and chgtol=1e-13 alone,
+* release_fc moved by 10 fC with the step size. At this tolerance and ff_hot it read -13.601 fC
+* with 0.5 ns steps, -13.594 with 1 ns and -13.336 with 2 ns; 1 ns took about 35% less time
+* than 0.5 ns (doc/cpu_time.rst).
 alterparam ifar=0
 reset
 option reltol=1e-5 chgtol=1e-14
-tran 0.1n 10.5u 0 0.5n
+tran 0.1n 10.5u 0 1n
 meas tran vout_zero find v(vout) at=10.5u
 meas tran vmid_zero find v(vmid) at=10.5u
 meas tran vavdd find v(avdd) at=10.5u

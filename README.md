@@ -169,7 +169,8 @@ The project needs, on the PATH: `signoff` (the project's sign-off command), ngsp
 make convert    # one conversion of -150, 0 and +150 nA at the typical corner; prints the codes
 make layout     # the drawn tabrel_dac, build/layout/tabrel_dac.gds
 make model      # the channel model under the control, in Icarus and in Verilator
-make test       # unit tests, then signoff run on signoff/tabrel.toml and signoff/tabrel_dac.toml, whole
+make test       # signoff run on signoff/tabrel.toml with the unit tests beside it (their output after it), then on signoff/tabrel_dac.toml
+make unit       # the unit tests alone
 make records    # records on the model at tt, kept in doc/records/
 make trim-transistors   # the trim search on transistors at tt (89 minutes on 8 cores, alone, on 985c384)
 signoff sim signoff/tabrel.toml stop_sweep --corner tt   # 2,592 comparator decisions over inputs, G and vref, counted in runs that stop (about 70 minutes)
