@@ -874,3 +874,63 @@ trim jobs took 38.4 to 42.4 minutes against 33.6 to 35.6 on 6f14b7c with the sam
 and deck, so the machine ran about 15% slower than in the first run, and the cause was not
 found. The 80 minutes set for this stage were met on 6f14b7c and missed by 2.2 minutes on
 f439947; they are not met with a margin that holds over such a spread.
+
+Cuts after the run on f439947
+-----------------------------
+
+The two runs above spent 97 and 131 s on the unit tests before the spec check began, and 541
+core-minutes in the spec check, about 278 of them in the trim bench (eight jobs of 34 to 36
+minutes: about 3.5 minutes of block runs, then three OSR=256 conversions of about 10 minutes
+each). The changes below were measured one at a time on 24 December 2026, each against the
+same deck run in the same sitting, with the other runs of that sitting beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Measured
+     - Taken
+   * - unit tests beside the channel's sign-off, their output kept in ``build/unit.log`` and
+       printed after it (``make test``)
+     - ``pytest --durations`` on the head with four ngspice runs beside it: 129.5 s in all,
+       127.5 s of them the logic bench in Icarus (``test_benches_pass_in_icarus``)
+     - yes: they now share the first minutes of the spec check
+   * - integrator release run (``bench/block/integrator.sp``, first transient) with steps of at
+       most 1 ns in place of 0.5 ns; it runs 11 times a sign-off, as a block run of the model
+       bench at three corners and of the trim bench at three corners and five samples
+     - at ff_hot, release charge -13.601 fC at 0.5 ns, -13.594 at 1 ns and -13.336 at 2 ns; 121
+       against 80 CPU seconds for the whole deck. ``signoff sim signoff/tabrel.toml
+       blk_integrator --corner tt,ss_cold,ff_hot`` at 1 ns read -10.207, -8.835 and -13.594 fC,
+       against -10.223, -8.841 and -13.601 fC that the model bench took at 0.5 ns in the run on
+       6f14b7c (within 0.16%, under 1e-4 codes a conversion)
+     - yes, 1 ns; 2 ns moved the charge by 2% at ff_hot
+   * - comparator offset run (``bench/block/comparator_offset.sp``) with steps of at most 5 ns in
+       place of 1 ns; it runs 11 times a sign-off, like the integrator's
+     - 0.75 mV at tt, ss_cold and ff_hot (``signoff sim``), as the model bench read at every
+       corner in the run on 6f14b7c; 57.8 against 26.6 CPU seconds at tt, 24.4 at 20 ns
+     - yes, 5 ns
+   * - DAC switching-charge run (``bench/block/dac.sp``) with steps of at most 2 or 5 ns in place
+       of 0.5 ns
+     - q_up 0.0245 fC at 0.5 ns, 0.0199 at 2 ns and -0.0131 at 5 ns; 51 against 40 and 35 CPU
+       seconds
+     - no: the charges, differences of two large integrals, move with the step
+   * - function, gainmod and model agreement decks with steps of at most 50 ns between the
+       clock edges, as the trim deck
+     - function 581 against 551 CPU seconds (-5%), with the zero-input code 32 against 31;
+       gainmod 481 against 439 s (-9%), the same codes; agreement 1,057 against 1,006 s (-5%),
+       one of its six codes 19 against 20
+     - no: under 5 core-minutes a sign-off, and whole codes move where the input sits near a
+       code edge
+   * - power deck on Sparse 1.3 with its nodeset in place of KLU
+     - 1,829 against 1,277 CPU seconds, the same 27.688 uW
+     - no
+   * - the control's output bridges (``bench/single.spice``) with 0.2 ns edges in place of 1 ns
+     - the 25 us probe at tt took 51,382 Newton iterations against 54,042 (-5%), four variants
+       side by side; but at tt, seven benches side by side, function took 645 CPU seconds
+       against 581 and gainmod 558 against 481 in the earlier sitting of eight, with the same
+       codes, and stop_plus 580 against 540 in the run on 6f14b7c
+     - no: the long decks ran slower, not faster (from sittings of seven and eight runs, so
+       within the spread of load between them)
+
+From the counts of runs, the two block-run steps save about 13 core-minutes a sign-off (41 and
+31 CPU seconds a run, 11 runs each), and the unit tests about 1.5 to 2 minutes of wall time.
