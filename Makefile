@@ -50,6 +50,12 @@ build/layout/tabrel_dac.gds: layout/tabrel_dac.py spice/tabrel_dac.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tabrel_dac.py
 
+# BLOCKS DRAWN AHEAD OF THE CHANNEL
+# Each script writes build/layout/CELL.gds; its configuration signoff/CELL.toml checks it.
+build/layout/%.gds: layout/%.py spice/%.spice
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
 # EXTRACTED CORE, REDUCED
 # Both configurations simulate the reduced netlist. Every capacitor on the amplifier gate, the
 # electrode, vout and the first-stage drain is kept whatever its size.
