@@ -934,3 +934,103 @@ same deck run in the same sitting, with the other runs of that sitting beside it
 
 From the counts of runs, the two block-run steps save about 13 core-minutes a sign-off (41 and
 31 CPU seconds a run, 11 runs each), and the unit tests about 1.5 to 2 minutes of wall time.
+
+Whole sign-off on 7778a05
+-------------------------
+
+The clean-clone ``.ci/run`` of 24 December 2026 on commit 7778a05, with the cuts taken above,
+alone on the 8-core machine with ``../shared`` beside it and an empty HOME, took 4,869 s (81.2
+minutes) and ended SIGNOFF PASS for both configurations. ``signoff run signoff/tabrel.toml``
+spent 4,668 s in its spec check (62 of 62 items) and 141 s on its three planted faults; the unit
+tests (329 passed in 127.6 s) ran beside the first minutes of the spec check, and
+``signoff run signoff/tabrel_dac.toml`` took about 45 s. Every figure of the README's and the
+datasheet's tables reads as in the run on 6f14b7c.
+
+The machine ran slow again. The spec check's runs took 613 core-minutes against 541 on
+6f14b7c: the trim jobs 39.0 to 41.3 minutes against 33.6 to 35.6 (their block runs 3.4 minutes,
+their conversions 11 to 12.5 minutes each against about 10), and the model jobs 21.1 to 22.9
+against 19.6 to 21.2. Wall time of each run, and when it started after the spec check's start:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - 5 samples at tt
+     - Started at
+   * - trim
+     - 39.8 min
+     - 41.3 min
+     - 41.2 min
+     - 39.0 to 41.0 min
+     - 0 min
+   * - model
+     - 21.1 min
+     - 22.9 min
+     - 21.3 min
+     -
+     - 51 to 52 min
+   * - power
+     - 22.0 min
+     -
+     -
+     -
+     - 42 min
+   * - shunted, function, gainmod
+     - 11.1, 9.9, 8.5 min
+     - 11.8, 10.8, 8.6 min
+     - 10.8, 11.1, 8.1 min
+     -
+     - 39 to 49 min
+   * - stop_plus, stop_vref
+     - 9.7, 7.3 min
+     -
+     -
+     -
+     - 54, 55 min
+   * - overload_g64, overload, overload_gain
+     - 5.1, 5.0, 3.6 min
+     - 4.8, 5.4, 3.5 min
+     - 5.0, 5.1, 3.6 min
+     -
+     - 60 to 70 min
+   * - supplies, swing, overload_clamp, overload_short
+     - 3.8, 2.8, 2.2, 1.5 min
+     - 4.2, 2.6, 2.3, 1.6 min
+     - 2.8, 2.6, 2.6, 1.7 min
+     -
+     - 64 to 74 min
+   * - startup, noise, stability
+     - 1.5, 0.5, 0.2 min
+     - 1.6, 1.0, 0.3 min
+     - 1.5, 0.4, 0.2 min
+     -
+     - 41 to 51 min
+   * - blk_window, blk_dac
+     - 0.4, 1.0 min
+     - 0.3, 2.0 min
+     - 0.3, 0.9 min
+     - 0.4 to 0.6, 0.8 to 1.0 min each
+     - 71 to 76 min
+   * - logic, flow (two threads)
+     - 2.6, 1.8 min
+     -
+     -
+     -
+     - 52 min
+
+The longest path is the trim jobs, which hold every worker for 39 to 41 minutes, then the
+locked rows ahead of the model bench, whose three jobs start 51 minutes in and end 72 to 74
+minutes in. The longest run against its limit is the trim job at ss_cold, 41.3 of 110 minutes.
+
+Three clean-clone runs of the same benches on this machine now stand at 73.3 minutes
+(6f14b7c), 82.2 (f439947) and 81.2 (7778a05). The 13 core-minutes cut from the block runs and
+the two minutes of unit tests taken off the path are smaller than the 13 to 16% by which the
+machine's speed moved between sittings, so the 80 minutes set for this stage are met on a fast
+sitting and missed by one to two minutes on a slow one. The cuts left, each measured above, are
+under 5 core-minutes each or move whole codes; a larger cut needs fewer time points a clock
+cycle in the channel itself, about 277 of them at tt, of which about 230 fall within 50 ns of
+the two clock edges (the kit buffers, level shifters and switches, and the comparator's
+decision), counted on the 25 us probe.

@@ -152,7 +152,7 @@ the power row.
 
 .. results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,400 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,869 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -349,14 +349,6 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,40
      -
      - 0
      - transistors, extracted core
-   * - overload_flag_short
-     - ≤ 0 conversions
-     - 0
-     - 0
-     - 0
-     -
-     - 0
-     - transistors, extracted core
    * - overload_hold_flag
      - ≤ 0 conversions
      - 0
@@ -388,6 +380,14 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,40
      - 3.622
      -
      - 46.38
+     - transistors, extracted core
+   * - overload_flag_short
+     - ≤ 0 conversions
+     - 0
+     - 0
+     - 0
+     -
+     - 0
      - transistors, extracted core
    * - overload_flag
      - ≤ 0 conversions
@@ -692,7 +692,7 @@ is the trim condition.
 
 .. trim results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,400 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,869 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1

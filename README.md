@@ -61,7 +61,7 @@ Positive input current flows out of the electrode into `we` and raises the code.
 The datasheet, `doc/datasheet.rst`, gives every result with its limit, margin and run, the offset and gain before and after trim, and the main curves. The table below is written from the same run by `python3 -m tabrel.datasheet`, from the spec folders that `signoff run` leaves in `build/signoff/`. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only). The integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14` with the KLU matrix solver, except the stability, noise and DAC block decks, which take Sparse 1.3 for their nodesets and noise analyses.
 
 <!-- results: written by python3 -m tabrel.datasheet -->
-Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,400 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,869 s, SIGNOFF PASS for both configurations).
 
 | Row | Limit | tt | ss_cold | ff_hot | 5 samples at tt | Worst margin | Simulated on |
 |---|---|---|---|---|---|---|---|
@@ -88,11 +88,11 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 6f14b7c (4,40
 | flow_antenna | ≤ 0 | 0 |   |   |   | 0 | routed control |
 | stops_plus | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
 | stops_vref | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
-| overload_flag_short | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_hold_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_hold_next_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_hold_next | ≤ 2 codes | 0.5 | 0.5 | 0.5 |   | 1.5 | transistors, extracted core |
 | overload_hold_electrode | ≤ 50 mV | 3.594 | 3.58 | 3.622 |   | 46.38 | transistors, extracted core |
+| overload_flag_short | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_flag_gain | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_false_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
