@@ -82,9 +82,12 @@ def shapes_of(cell, layer):
 # PMOS risers come down on Metal2 and NMOS risers come up on Metal4. The inputs enter at
 # the left edge and the strobes and d leave at the right edge, and the devices are placed
 # in that order, so the vin and vmid tracks never share an x with stb, stbb or d.
+# The differential nets are nested about the p1 and p2 pair, so that each net of a pair
+# has the mirror of its twin's neighbours. With h1 beside y2, the extracted offset was
+# 14 mV against 0.75 mV for the schematic.
 
-TRACKS = ["vss", "vin", "vmid", "ib", "tail", "p1", "p2", "foot", "y1", "y2", "h1", "h2", "o1",
-          "o2", "u1", "u2", "sq", "sqb", "q", "qb", "stb", "stbb", "d", "avdd"]
+TRACKS = ["vss", "vin", "vmid", "ib", "tail", "q", "sq", "u1", "o1", "h1", "y1", "p1", "p2", "y2",
+          "h2", "o2", "u2", "sqb", "qb", "avdd", "foot", "stb", "stbb", "d"]
 LEFT_PINS = ["vin", "vmid", "ib"]
 RIGHT_PINS = ["stb", "stbb", "d"]
 TRACK_Y = {net: 0.8 + 0.7 * index for index, net in enumerate(TRACKS)}
