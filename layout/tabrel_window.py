@@ -83,8 +83,8 @@ def strips_of(cell):
 # CHANNEL TRACKS
 # Every net that leaves its device runs on a Metal3 track in the channel above y = 0.
 # PMOS-side risers come down on Metal2 and NMOS-side risers come up on Metal4. The analog
-# nets sit at the bottom and span the left half only; the latch and WE gate nets sit at the
-# top and span the right half only, so vout and vmid never run beside q, qn or rstwe.
+# nets sit at the bottom over the left half, and the latch and WE gate nets at the top over
+# the right half, which keeps vout and vmid clear of q, qn and the rstwe lines.
 
 TRACKS = ["vout", "vmid", "vhi", "vlo", "vcn", "vn", "nref", "nsink", "th", "tl", "hs", "ls", "dh",
           "dl", "pd", "outh", "outl", "int", "vss", "avdd", "trip", "nand", "overb", "op", "over",
@@ -313,7 +313,7 @@ for layer in ("pSD", "EXTBlock"):
 
 
 # PMOS STACK
-# xmpd in the middle of its three copies.
+# xmpd among its three copies.
 
 p_base = CHANNEL_TOP + 1.6
 p_x = res_right + 4.0
@@ -331,7 +331,7 @@ box("pSD", p_x - 0.18, p_placed[1][1] - 0.4, p_x + p_long + 0.86, p_placed[-2][1
 
 
 # NMOS STACK
-# Copies of xmnrefm on either side of it, the two tails at the ends.
+# xmnrefm among its three copies, the two tails at the ends.
 
 n_x = 0.0
 n_long = microns(devices["xmnrefm"]["l"])
@@ -392,7 +392,7 @@ def well_row(entries, start, net, thick=True):
 
 p_row_end = well_row(p_analog + p_logic, p_row_start, "avdd")
 
-# dvdd wells: the NOR's thick-oxide PMOS, then the thin-oxide output inverter
+# dvdd wells for the NOR and the output inverter
 d_row_start = p_row_end + 6.0
 d_row_end = well_row(["xmop", "xmoq"], d_row_start, "dvdd")
 lv_p_start = d_row_end + 6.0
