@@ -4,7 +4,7 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 RTL := rtl/tabrel_control.sv
 
-.PHONY: all build cosim control layout extracted model plots test unit signoff convert records trim-transistors timing clean
+.PHONY: all build cosim control layout extracted model plots test unit signoff convert records trim-transistors timing clean blocks blocks-signoff
 
 all: build
 
@@ -51,10 +51,25 @@ build/layout/tabrel_dac.gds: layout/tabrel_dac.py spice/tabrel_dac.spice
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tabrel_dac.py
 
 # BLOCKS DRAWN AHEAD OF THE CHANNEL
-# Each script writes build/layout/CELL.gds; its configuration signoff/CELL.toml checks it.
+# Each script writes build/layout/CELL.gds and the netlist that LVS compares it with (the
+# schematic less its estimated wire loads); signoff/CELL.toml checks the cell on its own. The
+# channel still simulates these blocks from their schematics, and make test runs none of this.
+BLOCKS := tabrel_comparator tabrel_bias tabrel_window tabrel_clkdrv
+
+blocks: $(BLOCKS:%=build/layout/%.gds) build/reduced/tabrel_window.spice
+
+blocks-signoff: blocks
+	status=0; for cell in $(BLOCKS); do signoff run signoff/$$cell.toml -j 2 || status=1; done; exit $$status
+
 build/layout/%.gds: layout/%.py spice/%.spice
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+
+build/extracted/tabrel_window.spice: build/layout/tabrel_window.gds spice/tabrel_window.spice
+	signoff extract signoff/tabrel_window.toml -D reduced= --out build/signoff/extract tabrel_window
+
+build/reduced/tabrel_window.spice: build/extracted/tabrel_window.spice build/layout/tabrel_window.gds tabrel/reduce.py
+	$(PYTHON) -m tabrel.reduce $< --layout build/layout/tabrel_window.gds --keep vout vmid over rstwe rstweb --out $@
 
 # EXTRACTED CORE, REDUCED
 # Both configurations simulate the reduced netlist. Every capacitor on the amplifier gate, the

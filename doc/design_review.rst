@@ -13,7 +13,7 @@ and saw the specification and the changed plan, found R53 to R57. A review of th
 transistors outside the benches, added R58 to R64, and one more reviewer, who had no part in
 that change and saw the specification and the changed plan, found R65 to R67. The runs of
 the flag's bound added R68, and the clean-clone CI run of 47d7de5 at ss_cold added R69 and
-R70, the bound's runs on R70's fix R71, and the corner runs on it R72. Each finding is kept below with the fix we adopted and the test
+R70, the bound's runs on R70's fix R71, and the corner runs on it R72. The first drawn cuts of the comparator, bias, window detector and clock driver added R73 and R74. Each finding is kept below with the fix we adopted and the test
 or run that covers it.
 
 .. list-table::
@@ -741,4 +741,29 @@ or run that covers it.
        30 kohm and 300 pF, ss_cold, both flagged (31 and 2) with those after them; ±180 nA at
        OSR=16, ff_hot, none flagged (15 and 2), swing -160 and +242 mV against the ±324 mV
        trip points.
+   * - R73
+     - Drawing the clock driver's delay cell showed that its two thick-oxide load devices
+       (``xmc`` and ``xmc2`` in ``tabrel_clkdrv_delay``) have their drain on the starved node
+       and their gate on vss, so the node sees a drain junction and not the 3 by 3 um gate that
+       its comment names as the load. The break-before-make delays are shorter than sized.
+     - medium
+     - Not made yet. The gate goes on the starved node (drain, source and bulk on vss), and
+       the delays are taken again. Every channel bench would move, so the fix goes with the
+       drawn clock driver's entry into the channel.
+     - ``signoff run signoff/tabrel_clkdrv.toml`` on the drawn cell as it stands: the
+       smallest break-before-make margin 3.14 ns at ff_hot against the row's 1 ns.
+   * - R74
+     - The first drawn cut of the window detector carries 24 to 32 fF of wiring on each of the
+       comparator outputs of its two input pairs and on the NAND inputs, which sit at the
+       ends of long channel tracks. On the reduced extracted netlist at tt the detector took
+       379 and 387 ns to trip 100 mV past the high and low edges of the window, against 38.4 and
+       48.1 ns on the schematic, and the clamp 403 ns against 50.6 ns; the high trip point on the slow ramp
+       read 376 mV against 353 mV (``signoff sim signoff/tabrel.toml blk_window --corner tt``
+       for the schematic).
+     - high
+     - Not made yet. The loads go directly above their pairs, with the NAND beside them, and
+       those four nets are routed locally. The detector's delay rows join the block's own
+       configuration before it enters the channel.
+     - ``signoff run signoff/tabrel_window.toml`` (its one row, the high trip point, met:
+       376 mV at tt on the reduced netlist against 250 to 450 mV).
 

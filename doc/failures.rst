@@ -317,3 +317,22 @@ One stop under KLU at ss_cold
    2,592 decisions at tt stopped none, and the sweep runs at tt only, so the rate at ss_cold
    is not known. KLU was kept for its 17%, and the cause of this stop was not found.
 
+Schematic wire loads refused by LVS
+   The schematics of the comparator, bias, window detector and clock driver hold estimated
+   wire capacitors (``cw*``, ``ck``), and signoff's LVS refuses them as ideal elements that
+   can't be drawn. Each layout script now also writes the netlist that LVS compares against,
+   the schematic less those lines (``build/layout/CELL.spice``). The channel keeps simulating
+   the schematics with their wire loads until the drawn blocks replace them.
+
+Comparator offset from the track order
+   In the first drawn cut of the comparator, the track of h1 ran beside that of y2 and the
+   tracks of y1 and y2 differed by 2.6 fF, and the extracted cell read a systematic offset of
+   14.25 mV at tt against 0.75 mV on the schematic. The differential tracks are now nested
+   about the input pair's drains, and the drawn cell reads 2.25 mV at tt and ff_hot and
+   0.75 mV at ss_cold (``signoff run signoff/tabrel_comparator.toml``).
+
+Window detector slowed by its tracks
+   The first drawn cut of the window detector is about ten times slower than its schematic,
+   because the outputs of its two input pairs drive 24 to 32 fF of channel tracks (R74). No
+   row of that cut judges the delay. The fix, local routing of those nets, is not made yet.
+

@@ -5,6 +5,7 @@ import pya
 
 SCHEMATIC = "spice/tabrel_clkdrv.spice"
 GDS = "build/layout/tabrel_clkdrv.gds"
+DRAWN_SCHEMATIC = "build/layout/tabrel_clkdrv.spice"
 
 
 # SCHEMATIC SIZES
@@ -583,5 +584,12 @@ for net, x in (("vss", -1.5), ("dvdd", -0.8)):
     top.box("Metal2", x - 0.15, min(ends), x + 0.15, max(ends))
 
 
+
+# LVS SCHEMATIC
+# The schematic's wire capacitor on k stands for wiring that is now drawn and extracted, so the
+# netlist that LVS compares against leaves it out.
+
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 layout.write(GDS)
+with open(SCHEMATIC) as source, open(DRAWN_SCHEMATIC, "w") as drawn:
+    drawn.writelines(line for line in source if not line.lower().startswith("ck "))

@@ -33,6 +33,8 @@ The analog blocks run on sg13_hv devices at 3.0 to 3.6 V, the logic on sg13g2_st
 | tabrel_clkdrv | `spice/tabrel_clkdrv.spice` | Seven level shifters with true and complement outputs, break-before-make delays, reset state while dvdd is absent |
 | tabrel_control | `rtl/tabrel_control.sv` | Phases, decimator, code, ready, ovr and the WE hold after an overload |
 
+The comparator, bias, window detector and clock driver also have first drawn cuts (`layout/CELL.py`), each checked on its own by `signoff/CELL.toml` with DRC, LVS and one row on the extracted cell. The channel still simulates those four from their schematics, and `make test` runs none of their configurations (`doc/design_review.rst`, R73 and R74).
+
 `spice/tabrel_channel.spice` wires the six analog blocks. The drawn core is simulated from a reduction of Magic's extracted netlist (`make extracted`, `tabrel/reduce.py`): parallel strips and resistor segments merged, capacitors under 0.1 fF moved to ground except those on g, we, vout and x. Each Newton iteration of the channel then costs 4% more than with the schematic core, against 44% with Magic's netlist (`doc/cpu_time.rst`). The phase sequence is in `doc/timing.rst`.
 
 ## Pins
@@ -168,6 +170,7 @@ The project needs, on the PATH: `signoff` (the project's sign-off command), ngsp
 ```
 make convert    # one conversion of -150, 0 and +150 nA at the typical corner; prints the codes
 make layout     # the drawn tabrel_dac, build/layout/tabrel_dac.gds
+make blocks-signoff   # first drawn cuts of the comparator, bias, window detector and clock driver, each through its own configuration (signoff/CELL.toml)
 make model      # the channel model under the control, in Icarus and in Verilator
 make test       # signoff run on signoff/tabrel.toml with the unit tests beside it (their output after it), then on signoff/tabrel_dac.toml
 make unit       # the unit tests alone
