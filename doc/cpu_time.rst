@@ -1034,3 +1034,9 @@ under 5 core-minutes each or move whole codes; a larger cut needs fewer time poi
 cycle in the channel itself, about 277 of them at tt, of which about 230 fall within 50 ns of
 the two clock edges (the kit buffers, level shifters and switches, and the comparator's
 decision), counted on the 25 us probe.
+
+A fourth clean-clone ``.ci/run``, on c2e4161 (the benches of 7778a05, with the first drawn
+cuts of four blocks that no row of ``make test`` runs), was started alone on the machine at
+17:28 on 24 December 2026. Its unit tests took 149 s beside the spec check, and its trim jobs
+42.5 to 44.6 minutes against 39.0 to 41.3 on 7778a05 and 33.6 to 35.6 on 6f14b7c, the slowest
+sitting yet for the same work.
