@@ -1039,4 +1039,5 @@ A fourth clean-clone ``.ci/run``, on c2e4161 (the benches of 7778a05, with the f
 cuts of four blocks that no row of ``make test`` runs), was started alone on the machine at
 17:28 on 24 December 2026. Its unit tests took 149 s beside the spec check, and its trim jobs
 42.5 to 44.6 minutes against 39.0 to 41.3 on 7778a05 and 33.6 to 35.6 on 6f14b7c, the slowest
-sitting yet for the same work.
+sitting yet for the same work. It took 5,119 s (85.3 minutes) in all and ended SIGNOFF PASS for
+both configurations (spec check 4,926 s, 62 of 62 items; faults 137 s).
