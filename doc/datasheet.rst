@@ -144,6 +144,11 @@ blocks, the window detector among them, as schematics with estimated wire loads.
 estimate from ``.noise`` in the integrate phase, because ngspice has no periodic noise
 analysis. The logic and flow rows run once, on RTL and on the routed control.
 
+The untrimmable offset (``offset_untrimmable``) is taken in shunt mode at zero input, G=1 and
+OSR=256. Most of it is the charge that lands on C1 once per conversion as integration
+begins, and that charge adds to it in inverse proportion to the conversion length, so a
+shorter conversion shows a larger equivalent current.
+
 In the clean-clone run on commit c0f9318, power at tt is 21.5 µW from avdd and 6.2 µW from dvdd, with the control as kit cells from
 Yosys over one conversion; the window detector takes about 3.0 µW of it (``blk_window`` at tt). The OpenROAD flow's
 own report for the routed control gives 13.4 µW at its fast corner (1.32 V, -40 C), with
