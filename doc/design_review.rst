@@ -48,8 +48,8 @@ or run that covers it.
      - Charge left on the amplifier gate reaches C1 multiplied by about 101, the finite-gain
        step adds more, and an early integrate edge drains charge into vref.
      - medium
-     - Compensated auto-zero switch (0.2 fC), at least 80 dB of DC gain, and vref and vmid
-       let go before the integrate switch closes (ordered in ``tabrel_clkdrv``).
+     - Compensated auto-zero switch (0.2 fC), at least 80 dB of DC gain, and vref lets go
+       before the integrate switch closes and vmid after it (ordered in ``tabrel_clkdrv``).
      - ``offset_untrimmable`` over the whole window at every corner; ``dc_gain_db`` in the
        stability bench; the edge order in the clock-driver block bench.
    * - R4

@@ -353,7 +353,7 @@ TOP_EDGE = ROW_Y + SHIFT_TOP
 
 # DELAY BAND
 
-delay_x = {"xdi1": 0.4, "xdi2": 14.8, "xdi3": 29.2, "xdrw": 49.4, "xdrp": 63.8}
+delay_x = {"xdi1": 0.4, "xdi2": 14.8, "xdi3": 29.2, "xdi4": 49.4, "xdrw": 63.8, "xdrp": 78.2}
 for name, x in delay_x.items():
     top.place(delay, x, 0.0)
 
@@ -364,44 +364,53 @@ def delay_port(name, port):
 
 
 # NAND AND INVERTER
-# Same rows as the delay cells. The second column is mirrored so that the series node and
-# the NAND output each sit on one side.
+# Same rows as the delay cells, each gate in a 5.8 um slot of the band: int's between xdi3
+# and xdi4, the plate reset's after xdrp. The second column is mirrored so that the series
+# node and the NAND output each sit on one side.
 
-nand_x = 44.6
-gp1 = top.mos(devices["xmgp1"], nand_x, 0.0)
-gn1 = top.mos(devices["xmgn1"], nand_x + gate_left(devices["xmgp1"]) - gate_left(devices["xmgn1"]), 1.5)
-gp2 = top.mos(devices["xmgp2"], nand_x + 1.31, 0.0, mirror=True)
-gn2 = top.mos(devices["xmgn2"], nand_x + 1.31, 1.5, mirror=True)
-ip = top.mos(devices["xmip"], nand_x + 2.62, 0.0)
-inv = top.mos(devices["xmin"], nand_x + 2.62 + gate_left(devices["xmip"]) - gate_left(devices["xmin"]), 1.5)
+def draw_nand(nand_x, names):
+    p1, n1, p2, n2, p_inv, n_inv = (devices[name] for name in names)
+    gp1 = top.mos(p1, nand_x, 0.0)
+    gn1 = top.mos(n1, nand_x + gate_left(p1) - gate_left(n1), 1.5)
+    gp2 = top.mos(p2, nand_x + 1.31, 0.0, mirror=True)
+    gn2 = top.mos(n2, nand_x + 1.31, 1.5, mirror=True)
+    ip = top.mos(p_inv, nand_x + 2.62, 0.0)
+    inv = top.mos(n_inv, nand_x + 2.62 + gate_left(p_inv) - gate_left(n_inv), 1.5)
 
-top.pcell("ntap1", {"w": "5.40u", "l": "1u"}, 43.4, -1.6)
-top.pcell("ptap1", {"w": "5.40u", "l": "0.6u"}, 43.4, 2.45)
-top.box("Metal1", 43.2, -1.57, 49.0, -0.63)
-top.box("Metal1", 43.2, 2.62, 49.0, 2.88)
-top.box("NWell", 43.2, -1.84, 49.0, 0.31)
-top.box("pSD", nand_x - 0.18, -0.3, ip.activ.right + 0.18, 0.6)
-for strip in (gp1.left, gp2.right, ip.left):
-    top.strip_to(strip, -0.7)
-for strip in (gn2.right, inv.left):
-    top.strip_to(strip, 2.65)
-nand_out = top.join(gp1.right, gn1.right)
-top.box("Metal1", gp1.right.left, gp1.right.bottom, gp2.left.right, gp1.right.top)
-for strip in (gn1.left, gn2.left):
-    top.strip_to(strip, 2.2)
-top.box("Metal1", gn1.left.left, 2.0, gn2.left.right, 2.2)
-inverter_out = top.join(ip.right, inv.right)
-pad_i = top.bridge(gp1, gn1, 0.9, nand_out)
-pad_d3 = top.bridge(gp2, gn2, 0.9, gp2.left)
-pad_n = top.bridge(ip, inv, 0.9, inverter_out)
-nand_x_out = nand_out.center().x
-top.via(nand_x_out, 0.15, 1, 2)
-top.via(pad_n, 0.9, 1, 2)
-top.wire("Metal2", [(nand_x_out, 0.15), (pad_n, 0.15), (pad_n, 0.9)], 0.2)
-top.via(pad_i, 0.9, 1, 3)
-top.via(pad_d3, 0.9, 1, 3)
-int_a_x = inverter_out.center().x
-top.via(int_a_x, 1.65, 1, 4)
+    left, right = nand_x - 1.4, nand_x + 4.4
+    top.pcell("ntap1", {"w": "5.40u", "l": "1u"}, left + 0.2, -1.6)
+    top.pcell("ptap1", {"w": "5.40u", "l": "0.6u"}, left + 0.2, 2.45)
+    top.box("Metal1", left, -1.57, right, -0.63)
+    top.box("Metal1", left, 2.62, right, 2.88)
+    top.box("NWell", left, -1.84, right, 0.31)
+    top.box("pSD", nand_x - 0.18, -0.3, ip.activ.right + 0.18, 0.6)
+    for strip in (gp1.left, gp2.right, ip.left):
+        top.strip_to(strip, -0.7)
+    for strip in (gn2.right, inv.left):
+        top.strip_to(strip, 2.65)
+    nand_out = top.join(gp1.right, gn1.right)
+    top.box("Metal1", gp1.right.left, gp1.right.bottom, gp2.left.right, gp1.right.top)
+    for strip in (gn1.left, gn2.left):
+        top.strip_to(strip, 2.2)
+    top.box("Metal1", gn1.left.left, 2.0, gn2.left.right, 2.2)
+    inverter_out = top.join(ip.right, inv.right)
+
+    pad_first = top.bridge(gp1, gn1, 0.9, nand_out)
+    pad_second = top.bridge(gp2, gn2, 0.9, gp2.left)
+    pad_n = top.bridge(ip, inv, 0.9, inverter_out)
+    nand_x_out = nand_out.center().x
+    top.via(nand_x_out, 0.15, 1, 2)
+    top.via(pad_n, 0.9, 1, 2)
+    top.wire("Metal2", [(nand_x_out, 0.15), (pad_n, 0.15), (pad_n, 0.9)], 0.2)
+    top.via(pad_first, 0.9, 1, 3)
+    top.via(pad_second, 0.9, 1, 3)
+    out_x = inverter_out.center().x
+    top.via(out_x, 1.65, 1, 4)
+    return pad_first, pad_second, out_x
+
+
+pad_i, pad_d3, int_a_x = draw_nand(44.6, ("xmgp1", "xmgn1", "xmgp2", "xmgn2", "xmip", "xmin"))
+pad_d1, pad_d4, rstp_nd_x = draw_nand(93.6, ("xmrp1", "xmrn1", "xmrp2", "xmrn2", "xmrip", "xmrin"))
 
 
 # DELAY CHAIN
@@ -413,6 +422,17 @@ x1, y1 = delay_port("xdi3", "y")
 top.wire("Metal3", [(x1, y1), (pad_d3, y1), (pad_d3, 0.9)], 0.3)
 x1, y1 = delay_port("xdi1", "a")
 top.wire("Metal3", [(x1, y1), (x1, -0.8), (pad_i, -0.8), (pad_i, 0.9)], 0.3)
+x2, y2 = delay_port("xdi4", "a")
+top.wire("Metal3", [(pad_d3, 0.9), (pad_d3, -0.8), (x2, -0.8), (x2, y2)], 0.3)
+
+# PLATE RESET INPUTS
+# The Metal3 lane at y = -0.8 carries int_i, int_d3 and int_d4 in turn, so their spans must
+# stay apart if a cell moves.
+
+x1, y1 = delay_port("xdi4", "y")
+top.wire("Metal3", [(x1, y1), (x1, -0.8), (pad_d4, -0.8), (pad_d4, 0.9)], 0.3)
+x1, y1 = delay_port("xdrp", "y")
+top.wire("Metal3", [(x1, y1), (pad_d1, y1), (pad_d1, 0.9)], 0.3)
 
 
 # SHIFTER ROW
@@ -449,10 +469,10 @@ for net, (x, y) in inputs:
     top.label(net, "Metal4", x, BOTTOM_EDGE + 0.2)
 
 tracks = [("xsint", (int_a_x, 1.65), 8.7), ("xsrw", delay_port("xdrw", "y"), 9.3),
-          ("xsrp", delay_port("xdrp", "y"), 9.9)]
+          ("xsrp", (rstp_nd_x, 1.65), 9.9)]
 for name, (x, y), track in tracks:
-    if name != "xsint":
-        top.via(x, y, 3, 4, pad=0.38)
+    if name == "xsrw":
+        top.via(x, y, 3, 4, pad=0.38)  # the delay cell's port stops at Metal3
     top.box("Metal4", x - 0.15, y, x + 0.15, track)
     top.via(x, track, 3, 4)
     target_x, _ = shifter_port(name, "a")
@@ -563,7 +583,7 @@ top.box("ThickGateOx", ROW_END, ROW_Y - 1.8, DETECTOR_END, ROW_Y + 4.9)
 
 # OXIDE OVER THE TAP ROWS
 
-top.box("ThickGateOx", -0.4, 2.15, 78.2, 7.4)
+top.box("ThickGateOx", -0.4, 2.15, 98.4, 7.4)
 top.box("ThickGateOx", -0.4, ROW_Y - 1.8, ROW_END, ROW_Y + 4.9)
 
 

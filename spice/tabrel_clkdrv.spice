@@ -50,10 +50,10 @@ xmk2p k kb avdd avdd sg13_hv_pmos w=0.3u l=0.4u $ buffer for k
 xmk2n k kb vss vss sg13_hv_nmos w=0.3u l=0.45u $ buffer for k
 
 * BREAK-BEFORE-MAKE DELAYS
-* rst follows its input one cell late on both edges. int rises three cells
-* late and falls at once, because a cell's rising delay is the shorter one.
+* rstwe follows its input one cell late on both edges, rstp closes one cell late. int rises
+* three cells late and falls at once, because a cell's rising delay is the shorter one.
 xdrw rstwe_ni rstwe_nd dvdd vss tabrel_clkdrv_delay
-xdrp rstp_ni rstp_nd dvdd vss tabrel_clkdrv_delay
+xdrp rstp_ni rstp_d1 dvdd vss tabrel_clkdrv_delay
 xdi1 int_i int_d1 dvdd vss tabrel_clkdrv_delay
 xdi2 int_d1 int_d2 dvdd vss tabrel_clkdrv_delay
 xdi3 int_d2 int_d3 dvdd vss tabrel_clkdrv_delay
@@ -63,6 +63,18 @@ xmgn1 int_n int_i int_s vss sg13_lv_nmos w=0.3u l=0.13u $ NAND stack
 xmgn2 int_s int_d3 vss vss sg13_lv_nmos w=0.3u l=0.13u $ NAND stack
 xmip int_a int_n dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u $ inverter after the NAND
 xmin int_a int_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter after the NAND
+
+* PLATE RESET AFTER INT
+* rstp opens one cell after int closes and closes one cell after its input falls. vout is
+* then pulled from the auto-zero level to vmid through the plate reset, and not through C1,
+* which would leave about 50 fC on the double layer at the start of every integration.
+xdi4 int_d3 int_d4 dvdd vss tabrel_clkdrv_delay
+xmrp1 rstp_n rstp_d1 dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u $ NAND of rstp and int's last copy
+xmrp2 rstp_n int_d4 dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u $ NAND of rstp and int's last copy
+xmrn1 rstp_n rstp_d1 rstp_s vss sg13_lv_nmos w=0.3u l=0.13u $ NAND stack
+xmrn2 rstp_s int_d4 vss vss sg13_lv_nmos w=0.3u l=0.13u $ NAND stack
+xmrip rstp_nd rstp_n dvdd dvdd sg13_lv_pmos w=0.3u l=0.13u $ inverter after the NAND
+xmrin rstp_nd rstp_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ inverter after the NAND
 
 * SHIFTERS
 xsint avdd dvdd vss int_a k int intb tabrel_clkdrv_shift

@@ -114,8 +114,9 @@ let d_rst_on_last_ns = (max(t_rw_on, t_rp_on) - tin_start) * 1e9
 print d_int_off_ns d_rst_on_ns d_az_off_ns d_rst_off_ns d_int_on_ns
 let margin_start_ns = d_rst_on_ns - d_int_off_ns
 let margin_az_rst_ns = d_rst_off_first_ns - d_az_off_ns
-let margin_rst_int_ns = d_int_on_ns - d_rst_off_ns
-print margin_start_ns margin_az_rst_ns margin_rst_int_ns
+let margin_rst_int_ns = d_int_on_ns - (t_rw_off - tin_end) * 1e9
+let margin_int_plate_ns = (t_rp_off - tin_end) * 1e9 - d_int_on_ns
+print margin_start_ns margin_az_rst_ns margin_rst_int_ns margin_int_plate_ns
 
 * settling to 90 percent of the swing, slowest of the sequenced outputs
 let lo = 0.1 * vavdd

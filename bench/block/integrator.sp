@@ -28,7 +28,8 @@ vce ce 0 1.5 $ counter-electrode drive
 
 * SWITCH DRIVES
 * Reset period from 0 to 500 ns with az closed for its last 250 ns, then the release edge
-* at 500 ns, where tabrel_clkdrv opens az first, then the resets, and closes int last.
+* at 500 ns, where tabrel_clkdrv opens az first, then the WE reset, closes int and opens the
+* plate reset last.
 * az starts closed so that the operating point has a defined gate.
 vaz az_src 0 pwl(0 0 2n 0 3n {dvdd} 250n {dvdd} 251n 0 500n 0 501n {dvdd})
 vrel rel_src 0 pwl(0 0 500n 0 501n {dvdd})
