@@ -39,7 +39,7 @@ vshunt shunt 0 0
 .csparam input={range_input}
 
 .control
-tran 10n 49u 0 50n
+tran 10n 49u
 meas tran vdvdd find v(dvdd) at=1u
 let threshold = 0.5*vdvdd
 let code = 128*(code7 gt threshold)+64*(code6 gt threshold)+32*(code5 gt threshold)+16*(code4 gt threshold)
