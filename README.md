@@ -154,7 +154,7 @@ The planted faults are `[[fault]]` entries of the two configurations, each run b
 |---|---|---|
 | Trim bit 5 of the +Iref array with the 40 um length of the main source (moves the DAC current that the model takes) | `tests/faults/trim_leg_length.patch` | dac_imbalance |
 | Load cascode gate tied to the load's own bias | `tests/faults/cascode_bias.patch` | amplifier_swing_low |
-| ovr compared with the osr pin instead of the latched OSR | `tests/faults/ovr_live_osr.patch` | logic_bench |
+| WE hold taken from the overload flag as it stood before the edge, one cycle after the trip is counted | `tests/faults/hold_late.patch` | logic_bench |
 | az routed under the g strap without azb | `tests/faults/az_unpaired.patch` | release_charge (`signoff/tabrel_dac.toml`) |
 
 The drawn `tabrel_dac` (layout script `layout/tabrel_dac.py`, 61,638 µm²) passes signoff's DRC and LVS. From `signoff extract`, az couples 0.017 fF and azb 0.029 fF into the amplifier gate.
