@@ -212,3 +212,43 @@ were monotonic over steps 30 to 33 at every crossing (``monotonic_up``, ``monoto
 The smallest output saturation margin, 62 mV at fast_hot_low on the high side of vout, is
 the one figure to watch: it is the stability bench's replica at vout = 2.4 V, the top of the
 integrate-phase range, and it stays positive.
+
+Negative end of the range at the narrowest window
+-------------------------------------------------
+
+The window detector is narrowest with fast devices at 3.6 V and 0 C, where ``blk_window``
+trips at +314 and -315 mV (``signoff sim signoff/tabrel.toml blk_window --corner ff_hot
+--at temp=0``). The ``range_end`` cases were run there once, outside CI, with ``signoff sim
+signoff/tabrel.toml range_end --corner ff_hot --at temp=0 --at
+range_input=-200n,-190n,-180n`` (ff_hot's passives and a 1.32 V dvdd, 0 C), before and after
+the plate reset was moved behind the integrate switch. The run before the change had the
+deck's first step cap of 10 ns, the run after it 50 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - OSR=16, before (6a07fd3)
+     - OSR=64, before
+     - OSR=16, after (96fb8c9)
+     - OSR=64, after
+   * - -200 nA
+     - code 2, ``ovr`` set, peak 333 mV
+     - code 36, ``ovr`` set, peak 322 mV
+     - code 1, clear, peak 186 mV
+     - code 1, clear, peak 184 mV
+   * - -190 nA
+     - code 2, ``ovr`` set, peak 330 mV
+     - code 2, ``ovr`` set, peak 236 mV
+     - code 1, clear, peak 125 mV
+     - code 2, clear, peak 129 mV
+   * - -180 nA
+     - code 2, ``ovr`` set, peak 326 mV
+     - code 4, ``ovr`` set, peak 183 mV
+     - code 1, clear, peak 88 mV
+     - code 4, clear, peak 85 mV
+
+The ideal codes are 0, 0.375 and 0.75 at OSR=16 and 0, 1.575 and 3.15 at OSR=64. Before the
+change each OSR=64 conversion was flagged by the hold that its OSR=16 predecessor started,
+and at -200 nA its code was 36. After it no conversion is flagged, and every code is within
+one of the ideal.

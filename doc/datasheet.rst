@@ -848,7 +848,7 @@ Limits of use
   what the loop's lag leaves on Cdl, must pass the window before the last edge, so a dead band
   lies beyond full scale that narrows with OSR. At G=1 and tt, from the ``overload_short`` deck
   (5 us of reset with the input flowing, then one conversion, with the benches' 10 kohm,
-  100 pF electrode, run by ``signoff sim ... --at flag_input=...`` on commit 702ce35), the
+  100 pF electrode, run by ``signoff sim ... --at flag_input=...`` on commit 96fb8c9), the
   flag is set:
 
   .. list-table::
@@ -858,15 +858,18 @@ Limits of use
        - Positive input
        - Negative input
      * - 4
-       - from +550 nA (+2.75 of full scale); +500 nA is not flagged
-       - from -800 nA (-4.0 of full scale); -750 nA is not flagged
+       - from +600 nA (+3.0 of full scale); +550 nA is not flagged
+       - from -900 nA (-4.5 of full scale); -800 nA is not flagged
      * - 16
        - from +235 nA (+1.18 of full scale); +220 nA is not flagged
-       - from -210 nA (-1.05 of full scale); -200 nA is not flagged
+       - from -250 nA (-1.25 of full scale); -235 nA is not flagged
 
-  At -200 nA and OSR=16, full scale, vout comes within 18 mV of the 353 mV trip point,
-  because the negative end swings about 135 mV further than the positive one
-  (``signoff/pending``). The
+  The ends of the range convert without the flag. At -200, -190 and -180 nA, each conversion at
+  OSR=16 and OSR=64 right after another at the same input ends with ``ovr`` low and its code
+  within 3 of the ideal at the three corners (rows ``range_end_flags`` and
+  ``range_end_codes``) and at ff, 3.6 V and 0 C, where the window is narrowest
+  (``doc/crossings.rst``). At OSR=16 and tt, +200 nA takes vout 195 mV below vmid and
+  -200 nA 162 mV above it (``overload_short`` with ``--at flag_osr=16`` on 96fb8c9). The
   rows set the flag at ±1 uA at OSR=4, at ±1.5 of full scale at G=1, OSR=16 and at -1.26 of
   full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every corner.
 - In those overloads the potential across Cdl moves by at most 4.3 mV in the clean-clone run

@@ -661,20 +661,11 @@ or run that covers it.
        drift above vmid stays an assumption, stated beside its equation.
      - The logic bench on the model after the change (0 failures).
    * - R68
-     - At G=1 and OSR=16 with the benches' electrode, a -200 nA input (full scale, inside
-       the range) converted right after a 5 us reset with its current flowing takes vout
-       359 mV above vmid and sets ``ovr``; -190 nA reaches 306 mV. The swing rows take the
-       slowest electrode with the inputs back to back, where the largest swing is 179 mV.
+     - At G=1, OSR=16, -200 and -190 nA after another conversion passed the 353 mV trip, as
+       vout began integrating 50 mV below vmid.
      - medium
-     - Not fixed. The flag's bound at OSR=16 is stated from these runs in the datasheet. The
-       case was listed in ``signoff/pending`` until the faster detector of R70, after which
-       -200 nA is no longer flagged at tt; it was not run at ss_cold or ff_hot, and the cause
-       of the larger negative swing is not found. The negative end swings about 160 mV more
-       than the positive one, which the ideal first-order loop does not explain. With the
-       faster detector of R70 (702ce35), -200 nA reaches 336 mV and is not flagged at tt,
-       and -210 nA is.
-     - ``overload_short`` at tt with ``--at flag_osr=16 --at flag_input=190n,200n``, and on
-       702ce35 with ``--at flag_input=200n,210n,220n,235n``.
+     - The plate reset opens after the integrate switch closes.
+     - ``range_end_flags``, ``range_end_codes``.
    * - R69
      - At ss_cold the operating point of the ``overload_gain`` deck, with -31.5 nA flowing at
        t=0, did not converge (gmin and source stepping failed), so its three rows gave no
