@@ -169,6 +169,7 @@ The project needs, on the PATH: `signoff` (the project's sign-off command), ngsp
 
 ```
 make convert    # one conversion of -150, 0 and +150 nA at the typical corner; prints the codes
+signoff sim signoff/tabrel.toml conversion --corner tt --at conversion_input=-190n --at conversion_osr=16   # one input at a chosen G and OSR, twice after a short conversion; codes, flags and swing
 make layout     # the drawn tabrel_dac, build/layout/tabrel_dac.gds
 make blocks-signoff   # first drawn cuts of the comparator, bias, window detector and clock driver, each through its own configuration (signoff/CELL.toml)
 make model      # the channel model under the control, in Icarus and in Verilator
