@@ -146,7 +146,7 @@ Offset and gain before and after trim:
 | tt, sample 5 | -0.51 | +0.64% | 36, 33 | +0.5 (-0.34) | +0.39% (-0.05%) | +0.46 nA, +0.06% |
 <!-- end of results -->
 
-The table above holds every row, the window, swing, short-conversion, long-hold, clamp, stop and supply rows among them.
+The table above holds every row, the window, swing, negative-end, short-conversion, long-hold, clamp, stop and supply rows among them. The negative-end rows convert -200, -190 and -180 nA at G=1, OSR=16 and OSR=64, each after a conversion at the same input, with the benches' 10 kohm, 100 pF electrode. The datasheet's limits of use give the flag's bounds beyond full scale, and a faster electrode (3 kohm, 30 pF) with which -190 nA at OSR=16 is still flagged at ff_hot.
 
 The planted faults are `[[fault]]` entries of the two configurations, each run by `signoff run` on a patched copy of the project:
 
