@@ -882,5 +882,12 @@ Limits of use
 - A short ``rst_n`` clears no charge on Cdl.
 - The code moves with the electrode: over Rs of 3 to 30 kohm and Cdl of 30 to 300 pF the model
   moves an OSR=64 code by up to 3 codes.
+- With a faster electrode the negative end comes closer to the window. With Rs of 3 kohm and
+  Cdl of 30 pF, -190 nA at G=1 and OSR=16, after a conversion at the same input, takes vout
+  339 mV above vmid at tt (348 mV with vref at 1.8 V) and is not flagged, but at ff_hot it
+  reaches 344 mV against the 324 mV trip point and sets ``ovr``. +190 nA reaches 182 mV below
+  vmid at tt and 205 mV at ff_hot. These runs are outside CI (``signoff sim
+  signoff/tabrel.toml conversion --at electrode_rs=3k --at electrode_cdl=30p`` on f8c8a9d),
+  and no row holds this electrode.
 
 .. image:: tabrel_dac_layout.png
