@@ -265,15 +265,31 @@ Carry-over of one conversion only
    19 zero-input conversions after 1 uA at G=1, OSR=4, each against its reference.
 
 In-range flag at the negative end
-   At G=1, OSR=16 with the benches' electrode, -200 nA right after a reset with its current
-   flowing takes vout 359 mV above vmid and sets ``ovr``, and -190 nA reaches 306 mV, where
-   the positive end reaches 178 mV at +200 nA (``overload_short`` at tt with
-   ``--at flag_osr=16``). The swing rows take the slowest electrode with the inputs back to
-   back and read at most 179 mV. With a 3 kohm, 30 pF electrode and vref at 1.8 V, -190 nA
-   swings 364 mV and sets ``ovr`` as well, while with the 30 kohm, 300 pF electrode it swings
-   57 mV (``overload_short`` at tt with ``--at electrode_rs``, ``electrode_cdl`` and
-   ``vref_level``, with the circuits of bdeed3a). The cause is not yet found, and the case is listed in
-   ``signoff/pending``.
+   At G=1, a conversion at -200 to -180 nA that followed another at the same input set
+   ``ovr`` and lost its code: at OSR=16, -200 and -190 nA at tt (vout 364 and 360 mV above
+   vmid against the 353 mV trip point) and all three at ff_hot (343 to 333 mV against
+   324 mV), and the OSR=64 conversions after them through the hold. The positive end stayed
+   inside the window. At the end of the reset the integrate switch closed after the plate
+   reset had let go, so vout's 50 fF charged from the auto-zero level to vmid through C1,
+   drew about 55 fC from the electrode and started the integration about 50 mV below vmid.
+   Together with about 200 fC that the previous conversion's last down pulses had left on
+   Cdl, which a 500 ns reset clears only partly through Rs·Cdl, this kept vout below vmid
+   at the second decision, and the loop's 2.3 us lag let a second down pulse through before
+   vout saw the first. The clock driver now opens the plate reset one delay cell after the
+   integrate switch closes, so vout is taken to vmid from the vmid pin. The ``range_end``
+   bench holds this case as rows (``signoff sim signoff/tabrel.toml range_end`` on 6a07fd3
+   for the figures before the change). With a 3 kohm, 30 pF electrode -190 nA at OSR=16 is
+   still flagged at ff_hot, as the datasheet's limits of use state.
+
+Stop at a conversion start with a 50 ns step cap
+   With its step capped at 50 ns, the ``range_end`` run at -180 nA and ss_cold on 96fb8c9
+   stopped with "timestep too small" 12 ns after the conversion-start edge at 47.5 us. Three
+   delay cells of the clock driver (``xdrw``, ``xdi1``, ``xdrp``) were switching their output
+   inverters together after a 1 ns step. The circuit before the plate-reset change ran the
+   same case to its end, and six more ss_cold runs at 50 ns on each circuit (-185 to
+   -150 nA and +150 nA) all ran to their end, so one stop in seven runs does not show which
+   circuit is the stiffer. ``range_end`` keeps the 10 ns cap of the other conversion decks,
+   with which all nine of its cases ran to their end; the trim deck keeps 50 ns.
 
 Operating point with the clamp latch at ss_cold
    The clean-clone CI run of 47d7de5 gave no value for the ``overload_gain`` rows at ss_cold:
