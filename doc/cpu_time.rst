@@ -1041,3 +1041,27 @@ cuts of four blocks that no row of ``make test`` runs), was started alone on the
 42.5 to 44.6 minutes against 39.0 to 41.3 on 7778a05 and 33.6 to 35.6 on 6f14b7c, the slowest
 sitting yet for the same work. It took 5,119 s (85.3 minutes) in all and ended SIGNOFF PASS for
 both configurations (spec check 4,926 s, 62 of 62 items; faults 137 s).
+
+Whole sign-off on fff5ace
+-------------------------
+
+The clean-clone ``.ci/run`` of 25 December 2026 on commit fff5ace, with the ``range_end``
+rows and the clock driver's plate-reset change, alone on the 8-core machine with
+``../shared`` beside it and an empty HOME, took 5,474 s (91.2 minutes) and ended SIGNOFF PASS
+for both configurations. The spec check took 5,276 s (64 of 64 items), the three planted
+faults 141 s, and the unit tests (329 passed in 124 s) ran beside the spec check.
+
+- The trim jobs took 41 to 44 minutes, against 42.5 to 44.6 on c2e4161, from the start of the
+  spec check.
+- The model jobs started 55 minutes in and took 21 to 23 minutes, which is again the longest
+  path.
+- The nine ``range_end`` runs (three inputs at each corner) took 4 to 5 minutes of wall time
+  each, started 62 to 69 minutes in, and spent 260 to 317 s each in ngspice's analysis
+  (2,576 s in all, 43 CPU minutes).
+- shunted, function and gainmod took 9 to 13 minutes a corner, power 20 minutes, and stop_plus and
+  stop_vref 9 and 6 minutes.
+
+The ``range_end`` rows add 43 CPU minutes, about 7% of the spec check's work, and run after
+the long benches, among the overload benches. The whole run took 5.9 minutes longer than the
+one on c2e4161 (85.3 minutes), and stays under CI's 120 minutes but not under the 80 minutes
+set for this stage (``signoff/pending``).

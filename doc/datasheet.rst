@@ -157,7 +157,7 @@ the power row.
 
 .. results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,869 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 25 December 2026 on commit fff5ace (5,474 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +173,8 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
    * - offset_trimmed
      - ±4 codes
      - 0.5
-     - -0.5
      - 0.5
+     - -0.5
      -
      - 3.5
      - transistors, extracted core
@@ -199,16 +199,16 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      -
      -
      -
-     - -0.1307 to 0.3922
-     - 1.608
+     - -0.1307 to 0.915
+     - 1.085
      - transistors, extracted core
    * - offset_untrimmable
      - ±1 nA
-     - 0.3515
-     - 0.2816
-     - 0.4706
+     - 0.4907
+     - 0.3961
+     - 0.6359
      -
-     - 0.5294
+     - 0.3641
      - transistors, extracted core
    * - gain_modulation
      - ±2 codes
@@ -236,11 +236,11 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      - transistors, extracted core
    * - power
      - ≤ 35 uW
-     - 27.69
+     - 28.21
      -
      -
      -
-     - 7.312
+     - 6.792
      - transistors, extracted core
    * - function_typical
      - ±3 codes
@@ -284,8 +284,8 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      - transistors, extracted core
    * - model_agreement
      - ±2 codes
+     - 0
      - -1
-     - 1
      - -1
      -
      - 1
@@ -354,6 +354,22 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      -
      - 0
      - transistors, extracted core
+   * - range_end_flags
+     - ≤ 0 conversions
+     -
+     -
+     -
+     -
+     - 0
+     - transistors, extracted core
+   * - range_end_codes
+     - ±3 codes
+     -
+     -
+     -
+     -
+     - 2
+     - transistors, extracted core
    * - overload_hold_flag
      - ≤ 0 conversions
      - 0
@@ -380,11 +396,11 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      - transistors, extracted core
    * - overload_hold_electrode
      - ≤ 50 mV
-     - 3.594
-     - 3.58
-     - 3.622
+     - 3.504
+     - 3.511
+     - 3.503
      -
-     - 46.38
+     - 46.49
      - transistors, extracted core
    * - overload_flag_short
      - ≤ 0 conversions
@@ -436,27 +452,27 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      - transistors, extracted core
    * - overload_electrode
      - ≤ 50 mV
-     - 3.874
-     - 3.392
-     - 4.298
+     - 3.177
+     - 3.153
+     - 3.29
      -
-     - 45.7
+     - 46.71
      - transistors, extracted core
    * - overload_electrode_gain
      - ≤ 50 mV
-     - 1.422
-     - 1.318
-     - 1.553
+     - 1.315
+     - 1.235
+     - 1.415
      -
-     - 48.45
+     - 48.59
      - transistors, extracted core
    * - supply_dvdd_alone
      - ≤ 5 uA
-     - 0.0658
-     - 0.007836
-     - 1.931
+     - 0.06602
+     - 0.007867
+     - 1.938
      -
-     - 3.069
+     - 3.062
      - transistors, extracted core
    * - supply_avdd_alone
      - ≤ 10 uA
@@ -508,19 +524,19 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      - window block, schematic
    * - swing_high
      - ≤ 250 mV
-     - 65.48
-     - 73.03
-     - 81.86
+     - 65.13
+     - 66.57
+     - 99.05
      -
-     - 168.1
+     - 151
      - transistors, extracted core
    * - swing_low
      - ≥ -250 mV
-     - -196.7
-     - -176.2
-     - -219
+     - -174.4
+     - -159.9
+     - -189.2
      -
-     - 31.03
+     - 60.8
      - transistors, extracted core
    * - swing_trips
      - ≤ 0 trips
@@ -540,11 +556,11 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      - transistors, extracted core
    * - overload_clamp_electrode
      - ≤ 50 mV
-     - 16.66
-     - 16.98
-     - 16.99
+     - 14.68
+     - 15.29
+     - 14.61
      -
-     - 33.01
+     - 34.71
      - transistors, extracted core
    * - overload_clamp_flag
      - ≤ 0 conversions
@@ -607,13 +623,13 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      -
      -
      -
-     - 0.3874 to 0.9427
-     - 0.3874
+     - 0.4642 to 0.8564
+     - 0.4642
      - DAC block, extracted core
    * - dac_imbalance
      - ±6 %
      - 0.001904
-     - 2.185e-05
+     - 2.2e-05
      - 0.02475
      -
      - 5.975
@@ -697,7 +713,7 @@ is the trim condition.
 
 .. trim results: written by python3 -m tabrel.datasheet
 
-Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,869 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 25 December 2026 on commit fff5ace (5,474 s, SIGNOFF PASS for both configurations).
 
 .. list-table::
    :header-rows: 1
@@ -710,61 +726,61 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
      - Gain error after, transistors
      - Model less transistors after trim
    * - tt
+     - -0.03
+     - -0.03%
+     - 32, 32
+     - +0.5 (-0.47)
+     - +0.39% (-0.08%)
+     - +0.70 nA, +0.05%
+   * - ss_cold
+     - -0.05
+     - -0.03%
+     - 32, 32
+     - +0.5 (-0.42)
+     - +0.39% (-0.11%)
+     -
+   * - ff_hot
      - -0.04
      - -0.04%
      - 32, 32
-     - +0.5 (-0.43)
+     - -0.5 (-0.39)
      - +0.39% (-0.13%)
-     - +0.62 nA, +0.10%
-   * - ss_cold
-     - -0.06
-     - -0.03%
-     - 32, 32
-     - -0.5 (-0.45)
-     - +0.39% (-0.08%)
-     -
-   * - ff_hot
-     - -0.05
-     - -0.04%
-     - 32, 32
-     - +0.5 (-0.37)
-     - +0.39% (-0.15%)
      -
    * - tt, sample 1
-     - -0.61
-     - +0.44%
-     - 36, 32
-     - -0.5 (-0.24)
-     - -0.13% (-0.12%)
-     - +0.46 nA, +0.05%
-   * - tt, sample 2
-     - +0.18
-     - +0.28%
-     - 32, 33
-     - +0.5 (-0.38)
-     - +0.39% (+0.11%)
-     - +0.64 nA, +0.07%
-   * - tt, sample 3
-     - -0.15
-     - -0.14%
+     - -0.16
+     - +0.05%
      - 33, 32
-     - +0.5 (-0.33)
-     - +0.39% (-0.34%)
-     - +0.56 nA, +0.07%
+     - -0.5 (-0.43)
+     - -0.13% (-0.16%)
+     - +0.69 nA, +0.08%
+   * - tt, sample 2
+     - -0.26
+     - +0.09%
+     - 33, 32
+     - +0.5 (-0.50)
+     - +0.39% (-0.12%)
+     - +0.66 nA, +0.07%
+   * - tt, sample 3
+     - -0.10
+     - -0.09%
+     - 33, 32
+     - +0.5 (-0.44)
+     - +0.39% (-0.28%)
+     - +0.78 nA, +0.07%
    * - tt, sample 4
-     - +0.28
-     - +0.16%
-     - 31, 33
-     - +0.5 (-0.30)
-     - +0.39% (+0.05%)
-     - +0.45 nA, +0.08%
+     - +0.10
+     - -0.65%
+     - 30, 31
+     - +0.5 (-0.27)
+     - +0.39% (-0.33%)
+     - +0.49 nA, +0.21%
    * - tt, sample 5
-     - -0.51
-     - +0.64%
-     - 36, 33
-     - +0.5 (-0.34)
-     - +0.39% (-0.05%)
-     - +0.46 nA, +0.06%
+     - -0.30
+     - +0.30%
+     - 34, 32
+     - +0.5 (-0.24)
+     - +0.92% (-0.01%)
+     - +0.44 nA, +0.05%
 
 .. end of trim results
 
@@ -868,7 +884,11 @@ Limits of use
   OSR=16 and OSR=64 right after another at the same input ends with ``ovr`` low and its code
   within 3 of the ideal at the three corners (rows ``range_end_flags`` and
   ``range_end_codes``) and at ff, 3.6 V and 0 C, where the window is narrowest
-  (``doc/crossings.rst``). At OSR=16 and tt, +200 nA takes vout 195 mV below vmid and
+  (``doc/crossings.rst``). In the clean-clone run on fff5ace every corner read codes 1 and 1
+  at -200 nA, 1 and 2 at -190 nA and 1 and 4 at -180 nA (OSR=16, OSR=64), with vout at most
+  177, 174 and 179 mV above vmid at tt, ss_cold and ff_hot. The results table leaves the
+  corner cells of these two rows empty, because each corner holds three inputs, and gives
+  the worst margin over all nine runs. At OSR=16 and tt, +200 nA takes vout 195 mV below vmid and
   -200 nA 162 mV above it (``overload_short`` with ``--at flag_osr=16`` on 96fb8c9). The
   rows set the flag at ±1 uA at OSR=4, at ±1.5 of full scale at G=1, OSR=16 and at -1.26 of
   full scale at G=8, and leave it clear at 0 and +150 nA at OSR=4, at every corner.

@@ -278,8 +278,12 @@ In-range flag at the negative end
    vout saw the first. The clock driver now opens the plate reset one delay cell after the
    integrate switch closes, so vout is taken to vmid from the vmid pin. The ``range_end``
    bench holds this case as rows (``signoff sim signoff/tabrel.toml range_end`` on 6a07fd3
-   for the figures before the change). With a 3 kohm, 30 pF electrode -190 nA at OSR=16 is
-   still flagged at ff_hot, as the datasheet's limits of use state.
+   for the figures before the change). In the clean-clone run on fff5ace no conversion is
+   flagged, every code is within 1 of the ideal, and vout stays within 179 mV of vmid. The
+   charge that the integrate switch drew through C1 had also cancelled part of the release
+   charge, so ``offset_untrimmable`` rose from 0.35, 0.28 and 0.47 nA to 0.49, 0.40 and
+   0.64 nA at tt, ss_cold and ff_hot, inside its 1 nA. With a 3 kohm, 30 pF electrode
+   -190 nA at OSR=16 is still flagged at ff_hot, as the datasheet's limits of use state.
 
 Stop at a conversion start with a 50 ns step cap
    With its step capped at 50 ns, the ``range_end`` run at -180 nA and ss_cold on 96fb8c9

@@ -63,25 +63,25 @@ Positive input current flows out of the electrode into `we` and raises the code.
 The datasheet, `doc/datasheet.rst`, gives every result with its limit, margin and run, the offset and gain before and after trim, and the main curves. The table below is written from the same run by `python3 -m tabrel.datasheet`, from the spec folders that `signoff run` leaves in `build/signoff/`. In every bench `tabrel_dac` is simulated extracted from its layout (capacitance only). The integrator, comparator, bias and clock driver are simulated as schematics with estimated wire loads, and the control runs in Icarus (as kit cells in the power bench). All runs use `method=gear reltol=1e-4 chgtol=5e-14` with the KLU matrix solver, except the stability, noise and DAC block decks, which take Sparse 1.3 for their nodesets and noise analyses.
 
 <!-- results: written by python3 -m tabrel.datasheet -->
-Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,869 s, SIGNOFF PASS for both configurations).
+Figures from the clean-clone .ci/run of 25 December 2026 on commit fff5ace (5,474 s, SIGNOFF PASS for both configurations).
 
 | Row | Limit | tt | ss_cold | ff_hot | 5 samples at tt | Worst margin | Simulated on |
 |---|---|---|---|---|---|---|---|
-| offset_trimmed | ±4 codes | 0.5 | -0.5 | 0.5 |   | 3.5 | transistors, extracted core |
+| offset_trimmed | ±4 codes | 0.5 | 0.5 | -0.5 |   | 3.5 | transistors, extracted core |
 | offset_trimmed_mismatch | ±4 codes |   |   |   | -0.5 to 0.5 | 3.5 | transistors, extracted core |
 | gain_error_trimmed | ±2 % | 0.3922 | 0.3922 | 0.3922 |   | 1.608 | transistors, extracted core |
-| gain_error_trimmed_mismatch | ±2 % |   |   |   | -0.1307 to 0.3922 | 1.608 | transistors, extracted core |
-| offset_untrimmable | ±1 nA | 0.3515 | 0.2816 | 0.4706 |   | 0.5294 | transistors, extracted core |
+| gain_error_trimmed_mismatch | ±2 % |   |   |   | -0.1307 to 0.915 | 1.085 | transistors, extracted core |
+| offset_untrimmable | ±1 nA | 0.4907 | 0.3961 | 0.6359 |   | 0.3641 | transistors, extracted core |
 | gain_modulation | ±2 codes | 0 | 0 | 0 |   | 2 | transistors, extracted core |
 | noise | ≤ 1 pA/rtHz | 0.285 | 0.2762 | 0.2968 |   | 0.7032 | transistors, extracted core |
 | noise_stretch (stretch) | ≤ 0.5 pA/rtHz | 0.285 | 0.2762 | 0.2968 |   | 0.2032 | transistors, extracted core |
-| power | ≤ 35 uW | 27.69 |   |   |   | 7.312 | transistors, extracted core |
+| power | ≤ 35 uW | 28.21 |   |   |   | 6.792 | transistors, extracted core |
 | function_typical | ±3 codes | 0.875 |   |   |   | 2.125 | transistors, extracted core |
 | function | ±3 codes | 0.875 | 0.875 | 0.875 |   | 2.125 | transistors, extracted core |
 | stability_integrate | ≥ 60 deg | 116.8 | 119.9 | 112.8 |   | 52.78 | transistors, extracted core |
 | stability_autozero | ≥ 60 deg | 74.76 | 75.06 | 74.99 |   | 14.76 | transistors, extracted core |
 | startup | ≤ 50 us | 35.57 | 36.58 | 35.37 |   | 13.42 | transistors, extracted core |
-| model_agreement | ±2 codes | -1 | 1 | -1 |   | 1 | model against transistors, extracted core |
+| model_agreement | ±2 codes | 0 | -1 | -1 |   | 1 | model against transistors, extracted core |
 | logic_bench | ≤ 0 | 0 |   |   |   | 0 | RTL and model |
 | logic_reset | ≤ 0 | 0 |   |   |   | 0 | RTL |
 | flow_setup_slack | ≥ 0 ns | 123.4 |   |   |   | 123.4 | routed control |
@@ -90,30 +90,32 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
 | flow_antenna | ≤ 0 | 0 |   |   |   | 0 | routed control |
 | stops_plus | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
 | stops_vref | ≤ 0 runs | 0 |   |   |   | 0 | transistors, extracted core |
+| range_end_flags | ≤ 0 conversions |   |   |   |   | 0 | transistors, extracted core |
+| range_end_codes | ±3 codes |   |   |   |   | 2 | transistors, extracted core |
 | overload_hold_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_hold_next_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_hold_next | ≤ 2 codes | 0.5 | 0.5 | 0.5 |   | 1.5 | transistors, extracted core |
-| overload_hold_electrode | ≤ 50 mV | 3.594 | 3.58 | 3.622 |   | 46.38 | transistors, extracted core |
+| overload_hold_electrode | ≤ 50 mV | 3.504 | 3.511 | 3.503 |   | 46.49 | transistors, extracted core |
 | overload_flag_short | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_flag_gain | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_false_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | overload_next | ≤ 2 codes | 0 | 0 | 0 |   | 2 | transistors, extracted core |
 | overload_next_gain | ≤ 2 codes | 0 | 0 | 0.5 |   | 1.5 | transistors, extracted core |
-| overload_electrode | ≤ 50 mV | 3.874 | 3.392 | 4.298 |   | 45.7 | transistors, extracted core |
-| overload_electrode_gain | ≤ 50 mV | 1.422 | 1.318 | 1.553 |   | 48.45 | transistors, extracted core |
-| supply_dvdd_alone | ≤ 5 uA | 0.0658 | 0.007836 | 1.931 |   | 3.069 | transistors, extracted core |
+| overload_electrode | ≤ 50 mV | 3.177 | 3.153 | 3.29 |   | 46.71 | transistors, extracted core |
+| overload_electrode_gain | ≤ 50 mV | 1.315 | 1.235 | 1.415 |   | 48.59 | transistors, extracted core |
+| supply_dvdd_alone | ≤ 5 uA | 0.06602 | 0.007867 | 1.938 |   | 3.062 | transistors, extracted core |
 | supply_avdd_alone | ≤ 10 uA | 5.324 | 5.353 | 5.289 |   | 4.647 | transistors, extracted core |
 | window_trip_high | 250 to 450 mV | 352.7 | 383.6 | 324.1 |   | 66.42 | window block, schematic |
 | window_trip_low | -450 to -250 mV | -353.4 | -384.6 | -324.3 |   | 65.37 | window block, schematic |
 | window_trip_high_mismatch | 250 to 450 mV |   |   |   | 332.4 to 362.9 | 82.42 | window block, schematic |
 | window_trip_low_mismatch | -450 to -250 mV |   |   |   | -356.6 to -349 | 93.44 | window block, schematic |
 | window_false_trips | ≤ 0 trips | 0 | 0 | 0 |   | 0 | window block, schematic |
-| swing_high | ≤ 250 mV | 65.48 | 73.03 | 81.86 |   | 168.1 | transistors, extracted core |
-| swing_low | ≥ -250 mV | -196.7 | -176.2 | -219 |   | 31.03 | transistors, extracted core |
+| swing_high | ≤ 250 mV | 65.13 | 66.57 | 99.05 |   | 151 | transistors, extracted core |
+| swing_low | ≥ -250 mV | -174.4 | -159.9 | -189.2 |   | 60.8 | transistors, extracted core |
 | swing_trips | ≤ 0 trips | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | swing_flags | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
-| overload_clamp_electrode | ≤ 50 mV | 16.66 | 16.98 | 16.99 |   | 33.01 | transistors, extracted core |
+| overload_clamp_electrode | ≤ 50 mV | 14.68 | 15.29 | 14.61 |   | 34.71 | transistors, extracted core |
 | overload_clamp_flag | ≤ 0 conversions | 0 | 0 | 0 |   | 0 | transistors, extracted core |
 | window_clamp_missed | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
 | window_clamp_dropped | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
@@ -121,8 +123,8 @@ Figures from the clean-clone .ci/run of 24 December 2026 on commit 7778a05 (4,86
 | window_flag_dropped | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
 | window_false_clamps | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
 | window_switch_pass | ≤ 0 events | 0 | 0 | 0 |   | 0 | window block, schematic |
-| trim_step_monotonic | ≥ 0 LSB |   |   |   | 0.3874 to 0.9427 | 0.3874 | DAC block, extracted core |
-| dac_imbalance | ±6 % | 0.001904 | 2.185e-05 | 0.02475 |   | 5.975 | DAC block, extracted core |
+| trim_step_monotonic | ≥ 0 LSB |   |   |   | 0.4642 to 0.8564 | 0.4642 | DAC block, extracted core |
+| dac_imbalance | ±6 % | 0.001904 | 2.2e-05 | 0.02475 |   | 5.975 | DAC block, extracted core |
 | trim_reach_low | ≤ -8 % | -8.319 | -8.25 | -8.257 |   | 0.2498 | DAC block, extracted core |
 | trim_reach_high | ≥ 7.75 % | 8.05 | 7.982 | 7.995 |   | 0.2323 | DAC block, extracted core |
 | trim_step_mean_high | ≤ 0.275 % | 0.2601 | 0.2614 | 0.2631 |   | 0.01191 | DAC block, extracted core |
@@ -136,14 +138,14 @@ Offset and gain before and after trim:
 
 | Corner or sample | Offset before, model (codes) | Gain error before, model | trim_p, trim_n | Offset after, transistors (codes) | Gain error after, transistors | Model less transistors after trim |
 |---|---|---|---|---|---|---|
-| tt | -0.04 | -0.04% | 32, 32 | +0.5 (-0.43) | +0.39% (-0.13%) | +0.62 nA, +0.10% |
-| ss_cold | -0.06 | -0.03% | 32, 32 | -0.5 (-0.45) | +0.39% (-0.08%) |   |
-| ff_hot | -0.05 | -0.04% | 32, 32 | +0.5 (-0.37) | +0.39% (-0.15%) |   |
-| tt, sample 1 | -0.61 | +0.44% | 36, 32 | -0.5 (-0.24) | -0.13% (-0.12%) | +0.46 nA, +0.05% |
-| tt, sample 2 | +0.18 | +0.28% | 32, 33 | +0.5 (-0.38) | +0.39% (+0.11%) | +0.64 nA, +0.07% |
-| tt, sample 3 | -0.15 | -0.14% | 33, 32 | +0.5 (-0.33) | +0.39% (-0.34%) | +0.56 nA, +0.07% |
-| tt, sample 4 | +0.28 | +0.16% | 31, 33 | +0.5 (-0.30) | +0.39% (+0.05%) | +0.45 nA, +0.08% |
-| tt, sample 5 | -0.51 | +0.64% | 36, 33 | +0.5 (-0.34) | +0.39% (-0.05%) | +0.46 nA, +0.06% |
+| tt | -0.03 | -0.03% | 32, 32 | +0.5 (-0.47) | +0.39% (-0.08%) | +0.70 nA, +0.05% |
+| ss_cold | -0.05 | -0.03% | 32, 32 | +0.5 (-0.42) | +0.39% (-0.11%) |   |
+| ff_hot | -0.04 | -0.04% | 32, 32 | -0.5 (-0.39) | +0.39% (-0.13%) |   |
+| tt, sample 1 | -0.16 | +0.05% | 33, 32 | -0.5 (-0.43) | -0.13% (-0.16%) | +0.69 nA, +0.08% |
+| tt, sample 2 | -0.26 | +0.09% | 33, 32 | +0.5 (-0.50) | +0.39% (-0.12%) | +0.66 nA, +0.07% |
+| tt, sample 3 | -0.10 | -0.09% | 33, 32 | +0.5 (-0.44) | +0.39% (-0.28%) | +0.78 nA, +0.07% |
+| tt, sample 4 | +0.10 | -0.65% | 30, 31 | +0.5 (-0.27) | +0.39% (-0.33%) | +0.49 nA, +0.21% |
+| tt, sample 5 | -0.30 | +0.30% | 34, 32 | +0.5 (-0.24) | +0.92% (-0.01%) | +0.44 nA, +0.05% |
 <!-- end of results -->
 
 The table above holds every row, the window, swing, negative-end, short-conversion, long-hold, clamp, stop and supply rows among them. The negative-end rows convert -200, -190 and -180 nA at G=1, OSR=16 and OSR=64, each after a conversion at the same input, with the benches' 10 kohm, 100 pF electrode. The datasheet's limits of use give the flag's bounds beyond full scale, and a faster electrode (3 kohm, 30 pF) with which -190 nA at OSR=16 is still flagged at ff_hot.
