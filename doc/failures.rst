@@ -278,7 +278,9 @@ In-range flag at the negative end
    vout saw the first. The clock driver now opens the plate reset one delay cell after the
    integrate switch closes, so vout is taken to vmid from the vmid pin. The ``range_end``
    bench holds this case as rows (``signoff sim signoff/tabrel.toml range_end`` on 6a07fd3
-   for the figures before the change). In the clean-clone run on fff5ace no conversion is
+   for the peaks before the change; the charges and levels above were read from the
+   waveforms of its -190 nA case at tt, and the 2.3 us lag is ``blk_integrator``'s
+   ``lag_us`` at tt). In the clean-clone run on fff5ace no conversion is
    flagged, every code is within 1 of the ideal, and vout stays within 179 mV of vmid. The
    charge that the integrate switch drew through C1 had also cancelled part of the release
    charge, so ``offset_untrimmable`` rose from 0.35, 0.28 and 0.47 nA to 0.49, 0.40 and
